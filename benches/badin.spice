@@ -1,0 +1,75 @@
+* badin: the whole meisense channel with bad inputs (design review R6). After calibration and a valid
+* 50 % frame, IREF is removed for one frame, then restored with VREF at VDD - 0.1 V, above the integrators'
+* swing (VDD - 0.25 V), for another. Neither frame may stop on its own: the controller's FSTOP must set the
+* latch, ERR must rise, and neither frame may copy anything onto the hold. Prints err_flag (1 if ERR is high
+* at the end of each bad frame) and hold_change_pct_fs (change of HOLDP - HOLDN from the valid frame's DRDY
+* to the end of the second bad frame, in % of the 0.8 V full scale).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/vgamp.spice
+.include ../cells/trimdac.spice
+.include ../cells/mirror.spice
+.include ../cells/integ_ota.spice
+.include ../cells/comparator.spice
+.include ../cells/bias.spice
+.include ../top/integrator.spice
+.include ../build/ctrl/meisense_ctrl.spice
+.include ../top/meisense.spice
+.include pmic_stage.spice
+
+.param vdd=1.8 tr=2n
+* frame k starts at tf0 + k * tfr (see chan_conv); frame 1 is valid, frames 2 and 3 are bad
+.param tf0=27.75u tfr=10u
+
+vddch vdd 0 pwl(0 0 1u {vdd})
+vpwr pwr 0 pwl(0 0 1u 1.2)
+* 50 % of full scale from the start
+vtgt tgt 0 pwl(0 0 1u 0 2u 5)
+xvp tgt pwr vin vin_program
+xpmic vin pwr in_s pmic_stage
+vsense in_s in 0
+
+vbench vb 0 3.3
+* IREF: 10 uA, removed 0.25 us into frame 2 (inside RST), restored 0.25 us into frame 3
+iiref vb iref_s pwl(0 0 1u 10u {tf0+2*tfr+0.25u} 10u {tf0+2*tfr+0.25u+tr} 0 {tf0+3*tfr+0.25u} 0 {tf0+3*tfr+0.25u+tr} 10u)
+riref vb iref_s 20meg
+viref iref_s iref 0
+* VREF: 1.2 V, then VDD - 0.1 V from 0.25 us into frame 3
+vvref vref_s 0 pwl(0 0 1u 1.2 {tf0+3*tfr+0.25u} 1.2 {tf0+3*tfr+0.25u+tr} {vdd-0.1})
+rvref vref_s vref 1k
+vvcm vcm_s 0 pwl(0 0 1u 0.4)
+rvcm vcm_s vcm 100
+vclk clk_s 0 pulse(0 {vdd} 0.25u {tr} {tr} {0.25u-tr} 0.5u)
+rclk clk_s clk 100
+ven en_s 0 pwl(0 0 2u 0 {2u+tr} {vdd})
+ren en_s en 1k
+
+xch vdd 0 in pwr iref vref vcm clk en holdp holdn done drdy err meisense
+xlp 0 holdp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xln 0 holdn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+clp holdp 0 50f
+cln holdn 0 50f
+xod done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
+xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
+xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
+
+
+.option method=gear
+.save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
+
+.control
+tran 100n 68u 0 200n
+* the valid frame's result, at its DRDY (cycle 19 of frame 1)
+meas tran h1p find v(holdp) at=47.5u
+meas tran h1n find v(holdn) at=47.5u
+* ERR at the end of each bad frame, and the hold at the end of the second
+meas tran e2 find v(err) at=57.6u
+meas tran e3 find v(err) at=67.6u
+meas tran h3p find v(holdp) at=67.6u
+meas tran h3n find v(holdn) at=67.6u
+let half = v(vdd)[length(v(vdd))-1] / 2
+let err_flag = (e2 gt half) * (e3 gt half)
+let hold_change_pct_fs = 100 * abs((h3p - h3n) - (h1p - h1n)) / 0.8
+print err_flag
+print hold_change_pct_fs
+.endc
+.end

@@ -1,0 +1,92 @@
+* trimdac_dc: input-referred trim LSB, range and monotonicity: trimdac on vgamp's folding nodes, the
+* loop closed through the bench PMIC stage (PWR 1.2 V, VIN - PWR 12 mV), V(SNS) - V(PWR) at all 64 codes
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/vgamp.spice
+.include ../cells/trimdac.spice
+.include pmic_stage.spice
+.param vdd=1.8 code=32
+* pwp: PWR during the run; vinp: VIN - PWR; calp: CAL level (1 = calibrating)
+.param pwp=1.2 vinp=12e-3 calp=0
+vdd vdd 0 {vdd}
+* bench PMIC stage: PWR driven stiffly, VIN sets the sense current
+vpwr pwr 0 {pwp}
+vin vin 0 {pwp+vinp}
+xp vin pwr in pmic_stage
+* IB of each block: 2 uA into the pin, from a current source with 10 Mohm in parallel
+iib1 vdd ib1 2u
+rib1 vdd ib1 10meg
+iib2 vdd ib2 2u
+rib2 vdd ib2 10meg
+* CAL and the code through 1 kohm source impedances (static levels in this DC bench)
+vcal cals 0 {vdd*calp}
+rcal cals cal 1k
+vd0 d0s 0 {vdd*(code-2*floor(code/2))}
+vd1 d1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vd2 d2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vd3 d3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vd4 d4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vd5 d5s 0 {vdd*(floor(code/32)-2*floor(code/64))}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+* the amplifier: SNS and FB both on IN (the sense drain), PWR the power drain's Kelvin
+xvg in in pwr out cal dec trp trn ib1 vdd 0 vgamp
+xtr d0 d1 d2 d3 d4 d5 trp trn ib2 vdd 0 trimdac
+* DEC loaded by a kit inverter (the controller's synchroniser input)
+xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
+* OUT: zero-volt ammeter, then the mirror's input. cells/mirror.spice is not available yet: a
+* diode-connected nfet_01v8 W 20 um L 1 um stands in for the mirror input.
+vmeas out outm 0
+xmir outm outm 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.control
+set num_threads=1
+set e0 = 0
+set e32 = 0
+set e63 = 0
+set eprev = 0
+set nonmono = 0
+set dmin = 100
+set dmax = -100
+foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alterparam code = $cc
+  reset
+  op
+  let e = (v(in) - v(pwr))*1e3
+  echo code $cc err_mv $&e
+  if $cc eq 0
+    set e0 = "$&e"
+  else
+    let st = $eprev - e
+    if st lt 0
+      let nm = $nonmono + 1
+      set nonmono = "$&nm"
+    end
+    let dn = min(st, $dmin)
+    let dx = max(st, $dmax)
+    set dmin = "$&dn"
+    set dmax = "$&dx"
+  end
+  if $cc eq 32
+    set e32 = "$&e"
+  end
+  if $cc eq 63
+    set e63 = "$&e"
+  end
+  set eprev = "$&e"
+end
+let lsb = ($e0 - $e63)/63
+let rp = $e0 - $e32
+let rn = $e63 - $e32
+let dnlmin = $dmin/lsb - 1
+let dnlmax = $dmax/lsb - 1
+echo lsb_mv = $&lsb
+echo range_pos_mv = $&rp
+echo range_neg_mv = $&rn
+echo nonmono_steps = $nonmono
+echo dnl_min_lsb = $&dnlmin
+echo dnl_max_lsb = $&dnlmax
+.endc
+.end

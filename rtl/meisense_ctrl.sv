@@ -1,0 +1,120 @@
+// meisense_ctrl: calibration sequencer, 6-bit SAR offset trim and conversion framing of the meisense channel.
+//
+// EN low holds everything in reset: TRIM = 32, CAL high, integrators in reset (RST, CLR high), DONE low.
+// After EN rises (reset released through a two-flop synchroniser), the SAR trims the virtual-ground
+// amplifier: bit 5 down to bit 0, one slot of SLOT cycles each. The trial bit is set at the start of its slot;
+// at the slot's last cycle the synchronised DEC decides: DEC = 1 (the error at this code is still positive,
+// more code is needed) keeps the bit, DEC = 0 clears it. Two more cycles, then DONE rises and CAL falls.
+// Then conversion frames of FRAME cycles run: RST and CLR in cycles 0-1, integration from cycle 2, the
+// comparator's STOP ends it; if the synchronised STOP has not come by the end of cycle 16, FSTOP sets the
+// comparator's latch and ERR rises, and that frame has no HS or DRDY, so the hold keeps its last value.
+// HS in cycles 17-18 copies the integrators onto the hold capacitors; DRDY in cycle 19 marks a valid result.
+// The first frame after DONE runs with the loop just closed from its rail: it has no DRDY.
+// Every output comes straight from a flip-flop.
+module meisense_ctrl #(
+    parameter int SLOT  = 8,    // cycles per SAR bit: 6 for the amplifier's decision, 2 for the DEC synchroniser
+    parameter int FRAME = 20    // cycles per conversion frame (10 us at 2 MHz)
+) (
+    input  logic       CLK,
+    input  logic       EN,
+    input  logic       STOP,    // comparator latch output, asynchronous
+    input  logic       DEC,     // amplifier decision during CAL, asynchronous
+    output logic       CAL,
+    output logic [5:0] TRIM,
+    output logic       RST,
+    output logic       CLR,
+    output logic       FSTOP,
+    output logic       HS,
+    output logic       DONE,
+    output logic       DRDY,
+    output logic       ERR
+);
+    // Reset: asserted at once by EN low, released on the clock through two flops.
+    logic rst_m, rst_n;
+    always_ff @(posedge CLK or negedge EN)
+        if (!EN) {rst_n, rst_m} <= 2'b00;
+        else     {rst_n, rst_m} <= {rst_m, 1'b1};
+
+    // Two-flop synchronisers for the asynchronous analog inputs.
+    logic dec_m, dec_s, stop_m, stop_s;
+    always_ff @(posedge CLK or negedge rst_n)
+        if (!rst_n) {dec_s, dec_m, stop_s, stop_m} <= 4'b0;
+        else        {dec_s, dec_m, stop_s, stop_m} <= {dec_m, DEC, stop_m, STOP};
+
+    // ---- Calibration ----
+    localparam int SLOTW = $clog2(SLOT);
+    logic [SLOTW-1:0] slot_cnt;
+    logic [2:0]       bit_idx;     // 5 .. 0 during the search
+    logic [1:0]       tail_cnt;    // the two cycles after the last decision
+    logic             searching, tailing;
+
+    always_ff @(posedge CLK or negedge rst_n)
+        if (!rst_n) begin
+            TRIM      <= 6'd32;
+            slot_cnt  <= '0;
+            bit_idx   <= 3'd5;
+            searching <= 1'b1;
+            tailing   <= 1'b0;
+            tail_cnt  <= '0;
+            CAL       <= 1'b1;
+            DONE      <= 1'b0;
+        end else if (searching) begin
+            if (slot_cnt == SLOTW'(SLOT - 1)) begin
+                slot_cnt <= '0;
+                if (!dec_s) TRIM[bit_idx] <= 1'b0;
+                if (bit_idx != 3'd0) begin
+                    TRIM[bit_idx - 3'd1] <= 1'b1;
+                    bit_idx <= bit_idx - 3'd1;
+                end else begin
+                    searching <= 1'b0;
+                    tailing   <= 1'b1;
+                end
+            end else begin
+                slot_cnt <= slot_cnt + 1'b1;
+            end
+        end else if (tailing) begin
+            tail_cnt <= tail_cnt + 1'b1;
+            if (tail_cnt == 2'd1) begin
+                tailing <= 1'b0;
+                DONE    <= 1'b1;
+                CAL     <= 1'b0;
+            end
+        end
+
+    // ---- Conversion frames ----
+    logic [4:0] frame_cnt;
+    logic       first_frame;   // the frame right after DONE
+    logic       no_stop;       // this frame had no STOP by the end of cycle 16
+
+    // Cycle that the frame counter will hold after this edge; outputs are registered from it.
+    logic [4:0] next_cnt;
+    assign next_cnt = (frame_cnt == 5'(FRAME - 1)) ? 5'd0 : frame_cnt + 5'd1;
+
+    always_ff @(posedge CLK or negedge rst_n)
+        if (!rst_n) begin
+            frame_cnt   <= 5'(FRAME - 1);
+            first_frame <= 1'b1;
+            no_stop     <= 1'b0;
+            RST         <= 1'b1;
+            CLR         <= 1'b1;
+            FSTOP       <= 1'b0;
+            HS          <= 1'b0;
+            DRDY        <= 1'b0;
+            ERR         <= 1'b0;
+        end else if (!DONE) begin
+            RST <= 1'b1;
+            CLR <= 1'b1;
+        end else begin
+            frame_cnt <= next_cnt;
+            RST       <= (next_cnt <= 5'd1);
+            CLR       <= (next_cnt <= 5'd1);
+            if (frame_cnt == 5'd16) begin
+                no_stop <= !stop_s;
+                ERR     <= !stop_s;
+            end
+            FSTOP <= (next_cnt >= 5'd17) && ((frame_cnt == 5'd16) ? !stop_s : no_stop);
+            HS    <= (next_cnt == 5'd17 || next_cnt == 5'd18) && ((frame_cnt == 5'd16) ? stop_s : !no_stop);
+            DRDY  <= (next_cnt == 5'(FRAME - 1)) && !no_stop && !first_frame;
+            if (frame_cnt == 5'(FRAME - 1) && !RST) first_frame <= 1'b0;
+        end
+endmodule

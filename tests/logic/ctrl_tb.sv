@@ -1,0 +1,245 @@
+// ctrl_tb: self-checking bench of the synthesised meisense controller around the model.
+//
+// The DUT is build/ctrl/meisense_ctrl.v (sky130_fd_sc_hd cells, kit Verilog models). Around it: the amplifier's
+// decision (model/vg_decision.sv: error(code) = vos - (code - 32) * lsb, DEC = error > 0 after t_dec) and the
+// comparator's STOP latch (tests/logic/comp_stop.sv). A 2 MHz clock; EN, STOP and DEC change off the clock edges.
+//
+// Each case sets an offset and a decision delay, holds EN low, then raises EN and checks:
+//   reset     with EN low every output is at its reset value (also right after EN falls mid-run)
+//   done      DONE rises within 52 clock edges of EN rising, and CAL falls on the same edge
+//   code      the final TRIM is vg_model::target_code(vos): the code leaving the smallest positive error,
+//             63 when every code leaves a positive error, 0 when none does (the rule rejects every trial)
+//   frames    frames of 20 cycles: RST and CLR in 0-1; with STOP in time, HS in 17-18 and DRDY in 19, except
+//             no DRDY in the first frame after DONE; with no STOP by cycle 16 (none, or late), FSTOP in 17-19,
+//             ERR from 17 until the next frame's decision, no HS and no DRDY; TRIM, DONE, CAL held
+//   abort     EN low in mid-calibration (some cases) and mid-conversion (every case) returns to reset
+// A STOP counts as in time when it comes at most 6.2 us after RST falls (the two-flop synchroniser must see it by
+// the end of cycle 16, 6.5 us); late ones come 8 us after, in cycle 18. Nothing in between is used.
+// Prints failures (failed checks), cases_up and cases_down (cases run and checked whose target code is above or
+// below 32), cases_mid (target 32), cases (all run), done_cycles_max (most clock edges from EN to DONE), and a last
+// line "ctrl_tb complete" that the script requires.
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+    import vg_model::*;
+
+    localparam real TCLK     = 500.0;   // 2 MHz
+    localparam int  DONE_MAX = 52;      // clock edges from EN to DONE
+    localparam int  NF       = 5;       // frames checked per case
+    localparam real T_OK_MAX = 6200.0;  // latest STOP (ns after RST falls) that must count as in time
+    localparam int  STDERR   = 32'h8000_0002;
+
+    logic CLK = 1'b0, EN = 1'b0;
+    wire  STOP, DEC;
+    wire  CAL, RST, CLR, FSTOP, HS, DONE, DRDY, ERR;
+    wire  [5:0] TRIM;
+    real  vos = 0.0, t_dec = 2000.0, t_stop = -1.0;
+
+    meisense_ctrl dut (
+        .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL),
+        .TRIM_0(TRIM[0]), .TRIM_1(TRIM[1]), .TRIM_2(TRIM[2]), .TRIM_3(TRIM[3]), .TRIM_4(TRIM[4]), .TRIM_5(TRIM[5]),
+        .RST(RST), .CLR(CLR), .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR)
+    );
+    vg_decision vg (.vos(vos), .t_dec(t_dec), .cal(CAL), .code(TRIM), .dec(DEC));
+    comp_stop   cmp (.rst(RST), .clr(CLR), .fstop(FSTOP), .t_stop(t_stop), .stop(STOP));
+
+    always #(TCLK / 2) CLK = ~CLK;
+
+    int failures = 0, cases_up = 0, cases_down = 0, cases_mid = 0, cases_run = 0, done_max = 0;
+
+    task automatic fail(input int id, input string what);
+        failures++;
+        $fdisplay(STDERR, "ctrl_tb: case %0d (vos %0.4f mV) t=%0t ns: %s", id, vos * 1e3, $time, what);
+    endtask
+
+    function automatic string outs();
+        return $sformatf("CAL=%b TRIM=%0d(%b) RST=%b CLR=%b FSTOP=%b HS=%b DONE=%b DRDY=%b ERR=%b",
+                         CAL, TRIM, TRIM, RST, CLR, FSTOP, HS, DONE, DRDY, ERR);
+    endfunction
+
+    function automatic bit at_reset();
+        return CAL === 1'b1 && TRIM === 6'd32 && RST === 1'b1 && CLR === 1'b1 && FSTOP === 1'b0 &&
+               HS === 1'b0 && DONE === 1'b0 && DRDY === 1'b0 && ERR === 1'b0;
+    endfunction
+
+    task automatic check_reset(input int id, input string where);
+        if (!at_reset()) fail(id, {where, ": not at reset: ", outs()});
+    endtask
+
+    // ---- The model's own known answers (model/vg_decision.sv), on a spare instance ----
+    real        m_vos = 1.0e-3, m_tdec = 1000.0;
+    logic       m_cal = 1'b1;
+    logic [5:0] m_code = 6'd32;
+    wire        m_dec;
+    vg_decision vg_check (.vos(m_vos), .t_dec(m_tdec), .cal(m_cal), .code(m_code), .dec(m_dec));
+
+    task automatic model_checks();
+        // target codes: 1 mV / 0.3 mV = 3.33 steps, so code 35; 0 V: error(32) = 0 is not positive, so 31;
+        // +9 mV: 61 (error 0.3 mV); -9 mV: 1; past the ends: 63 and 0.
+        int want [6] = '{35, 31, 61, 1, 63, 0};
+        real v [6]   = '{1.0e-3, 0.0, 9.0e-3, -9.0e-3, 20.0e-3, -20.0e-3};
+        for (int j = 0; j < 6; j++)
+            if (target_code(v[j]) != want[j])
+                fail(-1, $sformatf("model: target_code(%0.1f mV) = %0d, not %0d", v[j] * 1e3, target_code(v[j]), want[j]));
+        if (error_v(1.0e-3, 40) > -1.39e-3 || error_v(1.0e-3, 40) < -1.41e-3)
+            fail(-1, $sformatf("model: error(40) at 1 mV is %g V, not -1.4 mV", error_v(1.0e-3, 40)));
+        #1100;
+        if (m_dec !== 1'b1) fail(-1, "model: DEC not 1 at code 32 with vos = +1 mV");
+        m_code = 6'd40;                 // error -1.4 mV: DEC falls t_dec later, holds 1 meanwhile
+        #500;
+        if (m_dec !== 1'b1) fail(-1, "model: DEC did not hold the previous decision during t_dec");
+        #600;
+        if (m_dec !== 1'b0) fail(-1, "model: DEC not 0 at code 40 with vos = +1 mV after t_dec");
+        m_code = 6'd34; #1100;
+        if (m_dec !== 1'b1) fail(-1, "model: DEC not 1 at code 34 with vos = +1 mV");
+        m_cal = 1'b0; #1;
+        if (m_dec !== 1'b0) fail(-1, "model: DEC not 0 with CAL low");
+    endtask
+
+    // ---- One case ----
+    // stops: the STOP of each frame: >= 0 in time (ns after RST falls), 8000 late, -1 none
+    real stops [NF];
+    task automatic run_case(input int id, input real v, input real td, input int abort_at);
+        int  want, n, k_abort;
+        bit  done_seen, ok, err_exp, frame_bad;
+
+        vos = v; t_dec = td; t_stop = -1.0;
+        want = target_code(v);
+        // EN is low here; the model settles on the new offset within t_dec (< 3 us) while in reset.
+        repeat (8) @(posedge CLK);
+        #50 check_reset(id, "EN low");
+
+        // Calibration cut short by EN low.
+        if (abort_at > 0) begin
+            #(97 + 13 * (id % 7)) EN = 1'b1;
+            repeat (abort_at) @(posedge CLK);
+            #(211) EN = 1'b0;
+            #20 check_reset(id, $sformatf("EN low after %0d cycles of calibration", abort_at));
+            repeat (3) @(posedge CLK);
+            #50 check_reset(id, "EN low, 3 cycles after the abort");
+            repeat (5) @(posedge CLK);
+        end
+
+        // EN rises between clock edges.
+        @(posedge CLK);
+        #(60 + 29 * (id % 13)) EN = 1'b1;
+        n = 0;
+        done_seen = 1'b0;
+        while (n < 70 && !done_seen) begin
+            @(posedge CLK);
+            n++;
+            #50;
+            if (DONE === 1'b1) done_seen = 1'b1;
+            else if (!(CAL === 1'b1 && RST === 1'b1 && CLR === 1'b1 && DONE === 1'b0 && FSTOP === 1'b0 &&
+                       HS === 1'b0 && DRDY === 1'b0 && ERR === 1'b0)) begin
+                fail(id, {$sformatf("calibration cycle %0d: ", n), outs()});
+                n = 1000;     // one report for the case
+            end
+        end
+        if (!done_seen) begin
+            fail(id, $sformatf("no DONE within %0d clock edges of EN", n));
+            EN = 1'b0;
+            return;
+        end
+        if (n > done_max) done_max = n;
+        if (n > DONE_MAX) fail(id, $sformatf("DONE %0d clock edges after EN (at most %0d)", n, DONE_MAX));
+        if (CAL !== 1'b0) fail(id, "CAL did not fall with DONE");
+        if (TRIM !== want[5:0])
+            fail(id, $sformatf("final code %0d, target %0d (error there %0.4f mV)", TRIM, want,
+                               error_v(v, want) * 1e3));
+        cases_run++;
+        if (want > MID) cases_up++;
+        else if (want < MID) cases_down++;
+        else cases_mid++;
+
+        // Conversion frames: the edge after DONE starts frame 0, cycle 0.
+        err_exp = 1'b0;
+        for (int f = 0; f < NF; f++) begin
+            ok = (stops[f] >= 0.0 && stops[f] <= T_OK_MAX);
+            frame_bad = 1'b0;
+            for (int k = 0; k < 20; k++) begin
+                @(posedge CLK);
+                #50;
+                if (k == 0) t_stop = stops[f];      // RST is high: the next crossing counts from RST falling
+                if (k == 17) err_exp = !ok;
+                if (!frame_bad && !(
+                        RST   === (k <= 1) && CLR === (k <= 1) &&
+                        HS    === (ok && (k == 17 || k == 18)) &&
+                        DRDY  === (ok && k == 19 && f >= 1) &&
+                        FSTOP === (!ok && k >= 17) &&
+                        ERR   === err_exp &&
+                        DONE  === 1'b1 && CAL === 1'b0 && TRIM === want[5:0])) begin
+                    fail(id, $sformatf("frame %0d (%s%s) cycle %0d: %s", f,
+                                       ok ? "STOP in time" : (stops[f] < 0.0 ? "no STOP" : "late STOP"),
+                                       f == 0 ? ", first" : "", k, outs()));
+                    frame_bad = 1'b1;
+                end
+            end
+        end
+
+        // EN low mid-conversion.
+        k_abort = id % 20;
+        repeat (k_abort) @(posedge CLK);
+        #(37 + 17 * (id % 11)) EN = 1'b0;
+        #20 check_reset(id, $sformatf("EN low in frame cycle %0d", k_abort));
+        repeat (2) @(posedge CLK);
+        #50 check_reset(id, "EN low, 2 cycles after");
+    endtask
+
+    // ---- Cases ----
+    real offs [$];
+    int  seed = 20240611;   // fixed
+    real ok_t [4] = '{400.0, 2500.0, 5000.0, 6200.0};
+    real tdec [4] = '{1000.0, 2000.0, 2500.0, 2900.0};
+
+    initial begin
+        int  pat;
+        $timeformat(-9, 0, "", 0);
+        model_checks();
+
+        // Ends of the range and beyond: +-9 mV, the last codes (+-31 lsb), past them.
+        offs.push_back( 9.0e-3);  offs.push_back(-9.0e-3);
+        offs.push_back( 31 * LSB); offs.push_back(-31 * LSB);
+        offs.push_back( 31 * LSB + 0.01e-3); offs.push_back(-31 * LSB + 0.01e-3);
+        offs.push_back( 32 * LSB); offs.push_back(-32 * LSB);
+        offs.push_back( 12.0e-3); offs.push_back(-12.0e-3);
+        // On a code boundary (error exactly 0 at a code: DEC = 0 there) and 10 uV beside it, both signs.
+        for (int k = 1; k <= 29; k += 4) begin
+            offs.push_back( k * LSB); offs.push_back( k * LSB + 0.01e-3); offs.push_back( k * LSB - 0.01e-3);
+            offs.push_back(-k * LSB); offs.push_back(-k * LSB + 0.01e-3); offs.push_back(-k * LSB - 0.01e-3);
+        end
+        offs.push_back(0.0); offs.push_back(0.15e-3); offs.push_back(0.01e-3); offs.push_back(-0.01e-3);
+        // A fixed-seed spread over +-11 mV.
+        for (int j = 0; j < 16; j++) offs.push_back($dist_uniform(seed, -11000, 11000) * 1.0e-6);
+
+        repeat (8) @(posedge CLK);
+        foreach (offs[i]) begin
+            pat = i % 5;
+            for (int f = 0; f < NF; f++) stops[f] = ok_t[(i + f) % 4];
+            case (pat)
+                1: stops[2] = -1.0;
+                2: begin stops[0] = -1.0; stops[2] = 8000.0; end
+                3: begin stops[1] = -1.0; stops[2] = -1.0; end
+                4: begin stops[1] = 8000.0; stops[3] = -1.0; end
+                default: ;
+            endcase
+            run_case(i, offs[i], tdec[i % 4], (i % 3 == 0) ? 3 + (i * 7) % 45 : 0);
+        end
+
+        $display("failures = %0d", failures);
+        $display("cases_up = %0d", cases_up);
+        $display("cases_down = %0d", cases_down);
+        $display("cases_mid = %0d", cases_mid);
+        $display("cases = %0d", cases_run);
+        $display("done_cycles_max = %0d", done_max);
+        $display("ctrl_tb complete");
+        $finish;
+    end
+
+    // A hung bench ends without its last line, which the script reads as a failure to run.
+    initial begin
+        #50ms;
+        $fdisplay(STDERR, "ctrl_tb: time-out");
+        $finish;
+    end
+endmodule

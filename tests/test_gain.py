@@ -1,0 +1,87 @@
+"""Tests of tools/gain.py, the chan_conv gain extractor, on the synthetic raw files of tests/cases/.
+
+Each case's known answer is written beside it in tests/cases/make_cases.py, its generator.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run(name, *extra):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "gain.py"), "--raw", str(CASES / name), *extra],
+                          capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if " = " in line and not line.startswith("#"):
+            key, value = line.split(" = ")
+            figures[key] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def test_known_gain_error():
+    code, fig, _ = run("conv_gain_plus1pct.raw")
+    assert code == 0
+    assert fig["gain_err_pct"] == pytest.approx(1.0, abs=0.01)   # +1 %: a factor of 2 or a sign slip fails
+    assert fig["err_pct_fs"] == pytest.approx(0.5, abs=0.01)     # largest error, 4 mV at the 100 % frames
+    assert fig["vsum_min_v"] == pytest.approx(0.30, abs=1e-6)
+    assert fig["droop_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_current_takes_the_larger_frame_either_way():
+    _, first, _ = run("conv_gain_plus1pct.raw")   # 50 % frame 120 uA, 100 % frames 100 uA
+    _, second, _ = run("conv_early_err.raw")       # 50 % frame 100 uA, 100 % frames 130 uA
+    assert first["idd_ua"] == pytest.approx(120, rel=0.002)
+    assert second["idd_ua"] == pytest.approx(130, rel=0.002)
+
+
+def test_worst_error_found_early_or_late_and_of_either_sign():
+    _, early, _ = run("conv_early_err.raw")   # +4 mV in frame 4
+    _, late, _ = run("conv_late_err.raw")     # -4 mV in frame 8
+    assert early["err_pct_fs"] == pytest.approx(0.5, abs=0.01)
+    assert late["err_pct_fs"] == pytest.approx(0.5, abs=0.01)
+    assert early["gain_err_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_settling_and_zero_step():
+    code, fig, _ = run("conv_settle.raw")
+    assert code == 0
+    assert fig["settle_pct_fs"] == pytest.approx(0.2, abs=0.005)
+    assert fig["step3_pct_fs"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_droop():
+    code, fig, _ = run("conv_droop.raw")
+    assert code == 0
+    assert fig["droop_pct_fs"] == pytest.approx(0.110, abs=0.003)
+
+
+def test_swapped_stop_polarity_fails():
+    code, fig, err = run("conv_stop_inverted.raw")
+    assert code != 0 and not fig
+    assert "STOP" in err
+
+
+@pytest.mark.parametrize("name", ["conv_truncated.raw", "conv_garbled.raw", "no_such_file.raw"])
+def test_broken_input_fails(name):
+    code, fig, err = run(name)
+    assert code != 0 and not fig
+    assert "error" in err
+
+
+def test_levels_that_do_not_fit_the_run_fail():
+    code, fig, _ = run("conv_gain_plus1pct.raw", "--levels", "0,3,3,3,1,100,100,100,50,0,0,0")
+    assert code != 0 and not fig
+
+
+def test_disturbed_first_frame_is_left_out():
+    _, clean, _ = run("conv_gain_plus1pct.raw")
+    code, disturbed, _ = run("conv_disturbed_first.raw")
+    assert code == 0
+    for key in ("gain_err_pct", "err_pct_fs", "settle_pct_fs", "idd_ua"):
+        assert disturbed[key] == pytest.approx(clean[key], abs=1e-6)

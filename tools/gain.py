@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+"""Gain extractor of the chan_conv bench: reads its raw file and prints the conversion figures.
+
+    python3 tools/gain.py --raw chan_conv.raw [--levels 0,3,3,3,1,100,100,100,50,0]
+
+The bench runs the whole channel: power-up, EN, calibration, then conversion frames. --levels names the sense
+current of each frame after DONE in % of full scale, the first being the invalid frame that has no DRDY. For
+each frame (RST rising edge to the next) the extractor takes:
+  - the integration window, from RST falling to STOP rising;
+  - the charge through the zero-volt sources of the sense drain (i(vsense)) and of IREF (i(viref)) over that
+    window, so the ideal output is Vref * (Qin/Qref - 1/2) with Vref = V(VREF) - V(VCM) (design review R7);
+  - the held output V(HOLDP) - V(HOLDN) at the middle of its DRDY cycle.
+Printed, as `name = number`:
+  gain_err_pct    full-scale gain against ideal, from the last 0 % frame and the last settled 100 % frame
+  err_pct_fs      largest |held - ideal| over the frames with DRDY, % of full scale (FS = Vref)
+  settle_pct_fs   first 100 % frame after the 1 % frame against the frame two cycles later, % FS
+  step3_pct_fs    first 3 % frame after a 0 % frame against the frame two cycles later, % FS (if present)
+  droop_pct_fs    largest change of the held output from the end of one HS to the start of the next, % FS
+  idd_ua          mean channel supply current over a 50 % frame and a 100 % frame, the larger (R3)
+  vsum_min_v      lowest summing-node voltage of the three integrators while HS is high (R8)
+Anything missing or unreadable is an error (exit 1); no figure is guessed.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import rawfile  # noqa: E402
+
+DEFAULT_LEVELS = "0,3,3,3,1,100,100,100,50,0"
+
+
+class GainError(Exception):
+    pass
+
+
+def edges(t, v, level, rising=True):
+    """Times where v crosses level upward (rising) or downward, linearly interpolated."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        if above[i + 1] == rising:
+            frac = (level - v[i]) / (v[i + 1] - v[i])
+            out.append(t[i] + frac * (t[i + 1] - t[i]))
+    return np.array(out)
+
+
+def integral(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1], with the end points interpolated."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise GainError(f"window {t0:.4g} to {t1:.4g} s lies outside the run")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.trapezoid(yy, tt))
+
+
+def at(t, y, time):
+    return float(np.interp(time, t, y))
+
+
+def extract(data, levels):
+    t = data["time"]
+    if np.any(np.diff(t) < 0):
+        raise GainError("time does not rise")
+    vdd = float(np.max(data["v(vdd)"]))
+    half = vdd / 2
+    done = edges(t, data["v(done)"], half)
+    if len(done) == 0:
+        raise GainError("DONE never rose: calibration did not finish")
+    t_done = done[0]
+    rst_rise = edges(t, data["v(rst)"], half)
+    rst_fall = edges(t, data["v(rst)"], half, rising=False)
+    stop_rise = edges(t, data["v(stop)"], half)
+    drdy_rise = edges(t, data["v(drdy)"], half)
+    drdy_fall = edges(t, data["v(drdy)"], half, rising=False)
+    hs_rise = edges(t, data["v(hs)"], half)
+    hs_fall = edges(t, data["v(hs)"], half, rising=False)
+    falls = rst_fall[rst_fall > t_done]
+    # A frame begins where RST rises; the first frame after DONE starts with RST still high from calibration.
+    starts = np.concatenate(([t_done], rst_rise[rst_rise > t_done]))
+    if len(falls) < len(levels):
+        raise GainError(f"{len(falls)} frames after DONE, {len(levels)} named by --levels")
+    diff = data["v(holdp)"] - data["v(holdn)"]
+    vref = data["v(vref)"] - data["v(vcm)"]
+    frames = []
+    for k, level in enumerate(levels):
+        begin = falls[k]
+        end_frame = starts[k + 1] if k + 1 < len(starts) else t[-1]
+        stops = stop_rise[(stop_rise > begin) & (stop_rise < end_frame)]
+        if len(stops) == 0:
+            raise GainError(f"frame {k} ({level} %): no STOP")
+        stop = stops[0]
+        if at(t, data["v(stop)"], begin) > half:
+            raise GainError(f"frame {k}: STOP is high when integration begins (a swapped polarity?)")
+        q_in = integral(t, data["i(vsense)"], begin, stop)
+        q_ref = integral(t, data["i(viref)"], begin, stop)
+        if q_ref <= 0:
+            raise GainError(f"frame {k}: reference charge {q_ref:.3g} C is not positive (sign of i(viref)?)")
+        v_ref = at(t, vref, stop)
+        ready = drdy_rise[(drdy_rise > begin) & (drdy_rise < end_frame)]
+        frame = {"level": level, "start": starts[k], "begin": begin, "stop": stop, "end": end_frame, "ratio": q_in / q_ref,
+                 "ideal": v_ref * (q_in / q_ref - 0.5), "vref": v_ref, "held": None}
+        if len(ready) > 0:
+            fall = drdy_fall[drdy_fall > ready[0]]
+            if len(fall) == 0:
+                raise GainError(f"frame {k}: DRDY never falls")
+            if fall[0] - ready[0] > 1e-6:
+                raise GainError(f"frame {k}: DRDY is high for {1e6 * (fall[0] - ready[0]):.3g} us, longer than a cycle (a swapped polarity?)")
+            frame["held"] = at(t, diff, 0.5 * (ready[0] + fall[0]))
+        elif k > 0:
+            raise GainError(f"frame {k} ({level} %) has no DRDY")
+        hs = hs_rise[(hs_rise > begin) & (hs_rise < end_frame)]
+        hs_end = hs_fall[(hs_fall > begin) & (hs_fall < end_frame)]
+        frame["hs"] = (hs[0], hs_end[0]) if len(hs) and len(hs_end) else None
+        frames.append(frame)
+    if frames[0]["held"] is not None:
+        raise GainError("the first frame after DONE has a DRDY (it must not)")
+    valid = frames[1:]
+    fs = float(np.mean([f["vref"] for f in valid]))
+    out = {}
+    zeros = [f for f in valid if f["level"] == 0]
+    fulls = [i for i, f in enumerate(valid) if f["level"] == 100]
+    if not zeros or not fulls:
+        raise GainError("the staircase needs a 0 % and a 100 % frame after the invalid frame")
+    zero = zeros[-1]
+    # The settled full-scale frame: the last of a run of 100 % frames.
+    full = valid[fulls[-1]]
+    measured = full["held"] - zero["held"]
+    ideal = full["ideal"] - zero["ideal"]
+    if abs(ideal) < 1e-6:
+        raise GainError("no input span between the 0 % and 100 % frames")
+    out["gain_err_pct"] = 100 * (measured / ideal - 1)
+    out["err_pct_fs"] = 100 * max(abs(f["held"] - f["ideal"]) for f in valid) / fs
+    out["settle_pct_fs"] = step_figure(frames, 1, 100, fs)
+    if any(f["level"] == 3 for f in valid):
+        out["step3_pct_fs"] = step_figure(frames, 0, 3, fs)
+    # Droop: from the end of one HS to the start of the next, where both frames had a transfer.
+    droops = []
+    for a, b in zip(frames, frames[1:]):
+        if a["hs"] and b["hs"]:
+            droops.append(abs(at(t, diff, b["hs"][0] - 100e-9) - at(t, diff, a["hs"][1] + 100e-9)))
+    if not droops:
+        raise GainError("no two consecutive hold transfers to measure droop")
+    out["droop_pct_fs"] = 100 * max(droops) / fs
+    idd = []
+    for level in (50, 100):
+        chosen = [f for f in valid if f["level"] == level]
+        if not chosen:
+            raise GainError(f"no {level} % frame for the supply current")
+        f = chosen[-1]
+        t0, t1 = f["start"], f["end"]
+        # ngspice gives a source's current into its + terminal: the supply's own current is its negative.
+        idd.append(-integral(t, data["i(vddch)"], t0, t1) / (t1 - t0))
+    if max(idd) <= 0:
+        raise GainError(f"supply current {max(idd):.3g} A is not positive (sign of i(vddch)?)")
+    out["idd_ua"] = 1e6 * max(idd)
+    lows = []
+    for f in frames:
+        if f["hs"]:
+            window = (t >= f["hs"][0]) & (t <= f["hs"][1])
+            for node in ("v(sumd)", "v(sumr)", "v(sumz)"):
+                lows.append(float(np.min(data[node][window])))
+    out["vsum_min_v"] = min(lows)
+    return out, frames
+
+
+def step_figure(frames, before, after, fs):
+    """The first frame at level `after` that follows a frame at `before` (the invalid first frame counts as the
+    one before, since its sense current sets the loop's state), against the frame two later."""
+    for i in range(1, len(frames) - 2):
+        if frames[i - 1]["level"] == before and frames[i]["level"] == after:
+            if not (frames[i + 1]["level"] == after and frames[i + 2]["level"] == after):
+                raise GainError(f"the step to {after} % is not held for three frames")
+            return 100 * abs(frames[i]["held"] - frames[i + 2]["held"]) / fs
+    raise GainError(f"no step from {before} % to {after} %")
+
+
+NEEDED = ["time", "v(vdd)", "v(done)", "v(rst)", "v(stop)", "v(drdy)", "v(hs)", "v(holdp)", "v(holdn)", "v(vref)",
+          "v(vcm)", "i(vsense)", "i(viref)", "i(vddch)", "v(sumd)", "v(sumr)", "v(sumz)"]
+
+
+def load(path):
+    plots = [p for p in rawfile.read(path) if "time" in p["data"]]
+    if not plots:
+        raise GainError(f"{path}: no transient plot")
+    plot = plots[-1]
+    data = {}
+    for name in NEEDED:
+        # A vector written from a `let` has the bare name (rst for v(rst)).
+        bare = name[2:-1] if name.startswith("v(") else name
+        data[name] = np.real(rawfile.find(plot, bare if bare in plot["data"] and name not in plot["data"] else name))
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--raw", required=True)
+    parser.add_argument("--levels", default=DEFAULT_LEVELS)
+    parser.add_argument("--frames", action="store_true", help="also print each frame")
+    args = parser.parse_args(argv)
+    try:
+        levels = [float(x) for x in args.levels.split(",")]
+        out, frames = extract(load(args.raw), levels)
+    except (GainError, rawfile.RawError, ValueError) as error:
+        print(f"gain.py: error: {error}", file=sys.stderr)
+        return 1
+    if args.frames:
+        for k, f in enumerate(frames):
+            held = "none" if f["held"] is None else f"{f['held']:.5f}"
+            print(f"# frame {k}: level {f['level']:g} %, Qin/Qref {f['ratio']:.5f}, ideal {f['ideal']:.5f} V, held {held} V")
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Write a synthesised structural Verilog netlist of sky130_fd_sc_hd cells as a SPICE subcircuit.
+
+    python3 tools/v2spice.py NETLIST.v --top meisense_ctrl --ports "CLK EN ..." -o OUT.spice
+
+Each cell instance becomes an X line whose nodes follow the port order of the kit cell's .subckt line in
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (A VGND VNB VPB VPWR Y, not Liberty's),
+with VGND and VNB on VSS, VPB and VPWR on VDD. An `assign` of one net to another merges them; an assign that
+would join two ports inserts a kit buffer. Anything it can't read is an error, never skipped.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# Outputs that a synthesised netlist may leave open (the tie cell drives only the level it is used for).
+OPTIONAL_OUTPUTS = {"sky130_fd_sc_hd__conb_1": ("HI", "LO")}
+SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_ports(path=KIT):
+    ports = {}
+    for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*)", Path(path).read_text()):
+        ports[match[1]] = match[2].split()
+    if not ports:
+        raise NetlistError(f"{path}: no .subckt lines")
+    return ports
+
+
+def parse(text, top):
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    module = re.search(rf"\bmodule\s+{re.escape(top)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
+    if not module:
+        raise NetlistError(f"no module {top}")
+    body = module[2]
+    ports = [p.strip() for p in module[1].split(",") if p.strip()]
+    assigns, instances = [], []
+    for statement in body.split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        if re.match(r"(input|output|inout|wire)\b", statement):
+            if "[" in statement:
+                raise NetlistError(f"bus declaration left after splitnets: {statement}")
+            continue
+        if statement.startswith("assign "):
+            match = re.fullmatch(r"assign (\S+) = (\S+)", statement)
+            if not match:
+                raise NetlistError(f"unreadable assign: {statement}")
+            assigns.append((match[1], match[2]))
+            continue
+        match = re.fullmatch(r"(\w+) (\S+) \((.*)\)", statement)
+        if not match:
+            raise NetlistError(f"unreadable statement: {statement[:80]}")
+        pins = dict(re.findall(r"\.(\w+)\(\s*([^()\s]*)\s*\)", match[3]))
+        if len(pins) != match[3].count("."):
+            raise NetlistError(f"unreadable pin list of {match[2]}")
+        instances.append((match[1], match[2].lstrip("\\"), pins))
+    return ports, assigns, instances
+
+
+def convert(text, top, order, kit):
+    ports, assigns, instances = parse(text, top)
+    if sorted(order) != sorted(ports):
+        raise NetlistError(f"--ports {order} do not match the module's ports {ports}")
+    alias = {}
+
+    def find(net):
+        while net in alias:
+            net = alias[net]
+        return net
+
+    extra = []
+    for left, right in assigns:
+        if re.fullmatch(r"1'b[01]", right):
+            raise NetlistError(f"constant assign {left} = {right}: run hilomap")
+        a, b = find(left), find(right)
+        if a == b:
+            continue
+        if a in ports and b in ports:
+            extra.append(("sky130_fd_sc_hd__buf_1", f"assignbuf_{left}", {"A": b, "X": a}))
+        elif a in ports:
+            alias[b] = a
+        else:
+            alias[a] = b
+    lines = [f"* {top}: sky130_fd_sc_hd netlist written by tools/v2spice.py from the Yosys netlist (generated; do not edit)",
+             f".subckt {top} {' '.join(order)} VDD VSS"]
+    for cell, name, pins in instances + extra:
+        if cell not in kit:
+            raise NetlistError(f"cell {cell} is not in the kit's SPICE")
+        nodes = []
+        for port in kit[cell]:
+            if port in SUPPLY:
+                nodes.append(SUPPLY[port])
+            elif port in pins:
+                net = find(pins[port]) if pins[port] else f"nc_{name}_{port}"
+                if re.fullmatch(r"1'b[01]", net):
+                    raise NetlistError(f"constant on {name}.{port}: run hilomap")
+                nodes.append(re.sub(r"[^\w]", "_", net))
+            elif port in OPTIONAL_OUTPUTS.get(cell, ()):
+                nodes.append(f"nc_{re.sub(r'[^0-9A-Za-z_]', '_', name)}_{port}")
+            else:
+                raise NetlistError(f"{name} ({cell}) leaves pin {port} unconnected")
+        label = re.sub(r"[^\w]", "_", name)
+        lines.append(f"x{label} {' '.join(nodes)} {cell}")
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("netlist")
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--ports", required=True, help="the subcircuit's port order, VDD VSS added at the end")
+    parser.add_argument("-o", "--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        text = convert(Path(args.netlist).read_text(), args.top, args.ports.split(), kit_ports())
+    except (NetlistError, OSError) as error:
+        print(f"v2spice: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

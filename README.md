@@ -1,0 +1,51 @@
+# meisense
+
+meisense is a load-current telemetry channel for a PMIC, on SKY130 1.8 V devices (supply 1.62 to 1.98 V,
+-40 to 125 C). It holds the sense FET's drain (IN) at the power FET's drain (PWR, 0.9 to 1.5 V) so the copy
+ratio stays exact, and converts the sense current, 0 to 10 uA, into a held differential voltage at 100 kS/s
+by reference-timed current integration (current-mode track-and-hold acquisition, after Genov and
+Cauwenberghs, "16-channel single-chip current-mode track-and-hold acquisition system with 100 dB dynamic
+range", sections 2 and 3.4):
+
+    V(HOLDP) - V(HOLDN) = Vref * (Iin/Iref - 1/2),   Vref = VREF - VCM = 0.8 V,   Iref = 10 uA
+
+A reference current integrates beside the data; a comparator firing at VREF stops every integrator; a
+half-current reference channel gives the zero level. Capacitor value and clock drop out. After EN, a 6-bit
+SAR trims the virtual-ground amplifier's offset with its inputs shorted at the present drain voltage.
+
+```
+ VIN ─┬─[power FET]── PWR ─────────────────────────────┐ (Kelvin, high-Z)
+      └─[sense FET]── IN ─┬─ SNS ┐                      │
+          (bench)         │   ┌──▼──────────────────────▼──┐  TRP/TRN ┌─────────┐
+                          │   │ vgamp: NMOS folded cascode │◄─────────┤ trimdac │◄─ TRIM[5:0]
+                          └─FB┤ + floating class-AB output ├─ DEC ─┐   └─────────┘       ▲
+                              │ + PMOS feedback device     │       │                     │
+                              └────────────┬───────────────┘       │  ┌────────────────┐ │
+                                       OUT │ Iin                   └─►│ ctrl (SV, sc_hd)│─┘
+ IREF ──► mirror_ref ──┐             mirror_data                     │ sequencer + SAR │─ DONE DRDY ERR
+ (10 uA)   │1/10   │1/20                │1/10                       └─┬─────▲──────────┘
+           ▼       ▼                    ▼                   RST,HS,FSTOP│     │ STOP (synchronised)
+      integ_ref  integ_zero        integ_data   (3 x integ_ota + MIM)   ▼     │
+          │ VO        │ VH             │ VH ──────────────► HOLDP             │
+          ▼           └─────────────────────────────────► HOLDN             │
+      comparator (VREF) ── STOP latch (set by crossing or FSTOP, cleared in RST) ── steers all three
+ bias: copies of IREF for every block; CLK 2 MHz, EN, VREF 1.2 V, VCM 0.4 V from the bench
+```
+
+Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR.
+
+## Set-up and use
+Tools needed on the machine: ngspice 45, Yosys (with read_slang), Icarus Verilog, Python 3 with pip, the
+SKY130 kit under $PDK_ROOT, and **signoff**, the project's sign-off command (`signoff help`). Only a last line
+SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list, signoff/pending.
+
+The two set-up commands, each doing everything on a fresh machine:
+
+    make conv     # the main job: build, then one conversion run of the whole channel at the typical corner,
+                  # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2)
+    make test     # the tests of the project's own tools (pytest)
+
+`make check` runs `signoff run` on every configuration in signoff/ (CI does the same in .ci/run).
+
+RESULTS_PLACEHOLDER
