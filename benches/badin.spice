@@ -31,7 +31,7 @@ vsense in_s in 0
 vbench vb 0 3.3
 * IREF: 10 uA, removed 0.25 us into frame 2 (inside RST), restored 0.25 us into frame 3
 iiref vb iref_s pwl(0 0 1u 10u {tf0+2*tfr+0.25u} 10u {tf0+2*tfr+0.25u+tr} 0 {tf0+3*tfr+0.25u} 0 {tf0+3*tfr+0.25u+tr} 10u)
-riref vb iref_s 20meg
+riref iref_s 0 20meg
 viref iref_s iref 0
 * VREF: 1.2 V, then VDD - 0.1 V from 0.25 us into frame 3
 vvref vref_s 0 pwl(0 0 1u 1.2 {tf0+3*tfr+0.25u} 1.2 {tf0+3*tfr+0.25u+tr} {vdd-0.1})
@@ -53,7 +53,7 @@ xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
 
-.option method=gear
+.option method=gear chgtol=1e-15
 .save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
 
 .control

@@ -31,7 +31,7 @@ vsense in_s in 0
 
 vbench vb 0 3.3
 iiref vb iref_s pwl(0 0 1u 10u)
-riref vb iref_s 20meg
+riref iref_s 0 20meg
 viref iref_s iref 0
 vvref vref_s 0 pwl(0 0 1u 1.2)
 rvref vref_s vref 1k
@@ -52,7 +52,7 @@ xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
 
-.option method=gear
+.option method=gear chgtol=1e-15
 .save v(vdd) v(done) v(in) v(pwr) v(en) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
 
 .control

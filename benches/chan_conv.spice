@@ -40,10 +40,10 @@ xpmic vin pwr in_s pmic_stage
 vsense in_s in 0
 
 * ---- bench reference sources through real source impedances ----
-* IREF: 10 uA from a 3.3 V bench rail through a current source with 20 Mohm output resistance
+* IREF: 10 uA from a current source on a 3.3 V bench rail, with 20 Mohm of output resistance
 vbench vb 0 3.3
 iiref vb iref_s pwl(0 0 1u 10u)
-riref vb iref_s 20meg
+riref iref_s 0 20meg
 viref iref_s iref 0
 vvref vref_s 0 pwl(0 0 1u 1.2)
 rvref vref_s vref 1k
@@ -69,7 +69,7 @@ xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
 
-.option method=gear
+.option method=gear chgtol=1e-15
 .save v(vdd) v(done) v(drdy) v(holdp) v(holdn) v(vref) v(vcm) i(vsense) i(viref) i(vddch) v(in) v(pwr)
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum) v(xch.vor)
 

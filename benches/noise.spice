@@ -22,7 +22,7 @@ xpmic vin pwr in pmic_stage
 iin 0 in dc 0 ac 1
 vbench vb 0 3.3
 iiref vb iref_s 10u
-riref vb iref_s 20meg
+riref iref_s 0 20meg
 rirs iref_s iref 1k
 * controls: conversion (CAL low), trim at mid-code 32
 vcal cal 0 0

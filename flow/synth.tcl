@@ -8,6 +8,14 @@ hierarchy -check -top meisense_ctrl
 synth -top meisense_ctrl -flatten
 dfflibmap -liberty $lib -dont_use *lpflow*
 abc -liberty $lib -dont_use *lpflow*
+# What a clock tree and fanout repair would give: one clock buffer drives every flip-flop's CLK, and the
+# reset synchroniser's last stage, which drives every RESET_B and SET_B, is the strongest flip-flop of its kind.
+read_liberty -lib $lib
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK =sky130_fd_sc_hd__dfstp_1/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
+select -set rstdrv w:rst_n %ci1:+\[Q\] t:sky130_fd_sc_hd__dfrtp_1 %i
+chtype -set sky130_fd_sc_hd__dfrtp_4 @rstdrv
+select -clear
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 splitnets -ports -format _

@@ -30,6 +30,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import rawfile  # noqa: E402
 
+FRAME = 10e-6   # 20 cycles of the 2 MHz clock
 DEFAULT_LEVELS = "0,3,3,3,1,100,100,100,50,0"
 
 
@@ -83,6 +84,9 @@ def extract(data, levels):
     falls = rst_fall[rst_fall > t_done]
     # A frame begins where RST rises; the first frame after DONE starts with RST still high from calibration.
     starts = np.concatenate(([t_done], rst_rise[rst_rise > t_done]))
+    period = np.diff(starts[1:])
+    if len(period) and np.any(np.abs(period - FRAME) > 0.05 * FRAME):
+        raise GainError(f"frames are {1e6 * period.min():.3g} to {1e6 * period.max():.3g} us long, not {1e6 * FRAME:.3g} us: the controller misbehaved")
     if len(falls) < len(levels):
         raise GainError(f"{len(falls)} frames after DONE, {len(levels)} named by --levels")
     diff = data["v(holdp)"] - data["v(holdn)"]

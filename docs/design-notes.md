@@ -67,6 +67,32 @@ corner that showed them; all come from schematic simulations (no layout is drawn
 - **Kit model check:** a pfet W 0.42 / L 20 fails its parameter check at ss, -40 C ("Pclm not positive").
   Fix: L 8 devices in series.
 
+## Controller and its benches
+- **The decision model lost a decision.** The first DEC model in model/vg_decision.sv used a transport delay;
+  when the bench shortened the delay while an older change was pending, the older change landed last and DEC
+  stayed 0 at a code whose error was positive (13 cases ended at code 0). Fix: DEC follows the decision once it
+  has held for t_dec, checked every 5 ns.
+- **The model was not evaluated at time 0** (`always @(vos or code)`), so DEC stayed x until an input changed;
+  the model's own known-answer check caught it. Fix: always_comb.
+- **Icarus 13 rejects unpacked-array task arguments.** Fix: the per-frame STOP times are a module-level array.
+- **Multi-supply cells in the synthesised netlist.** ABC mapped one lpflow_inputiso1p_1 and two
+  lpflow_isobufsrc_1, cells for power-domain isolation that the stock flow's sky130hd set-up forbids; the
+  whole-channel SPICE then held other cells than the flow builds. Fix: -dont_use *lpflow* in flow/synth.tcl.
+- **Whole-channel runs were slow.** With a 20 ns print step ngspice's largest internal step was 20 ns, and with
+  reltol 1e-4 a 138 us chan_conv had not finished in 30 minutes.
+- **Coarser steps made the synthesised flip-flops fail in simulation.** With a 200 ns largest step and the
+  default tolerances, the controller alone (ngspice, kit cells as transistors) never raised DONE, or raised it
+  cycles early: the toggling flip-flop of the slot counter stopped toggling. The cause is ngspice's local
+  truncation error check: its charge floor chgtol (default 1e-14 C) is larger than the charge on a flip-flop's
+  inner nodes, so the step after a clock edge was not cut and the master latch raced through. The
+  trapezoidal rule failed the same way (DONE at 30.75 us, or never, for 26.75 us). Fix: gear integration with
+  chgtol = 1e-15 C in the whole-channel decks (DONE at 26.75 us as in the RTL, about 9 s a simulated us for
+  the controller alone); gain.py refuses frames that are not 10 us long, and chan_cal prints cal_cycles, so a
+  misbehaving controller shows.
+- **CLK and the reset synchroniser drove 36 flip-flops each from one pin or a _1 flip-flop.** Without a clock
+  tree the flip-flops saw the bench's 2 ns edge. Fix: flow/synth.tcl inserts one clkbuf_8 on CLK (what a
+  clock tree of this size gives) and makes the reset synchroniser's last stage a dfrtp_4.
+
 ## Benches
 - **VIN search through the whole channel was too slow.** A .dc sweep of a replica of the sense device inside
   the whole-channel deck solved the whole channel (about 2,000 transistors) at every point and had not
