@@ -1,22 +1,19 @@
 * trimdac_dc: input-referred trim LSB, range and monotonicity: trimdac on vgamp's folding nodes, the
-* loop closed through the bench PMIC stage (PWR 1.2 V, VIN - PWR 12 mV), V(SNS) - V(PWR) at all 64 codes
+* loop closed through the bench PMIC stage (PWR 1.2 V, VIN - PWR 20 mV: above the trim range, so IN stays under VIN at code 0), V(SNS) - V(PWR) at all 64 codes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
+.include ../cells/mirror.spice
+.include ../cells/bias.spice
 .include pmic_stage.spice
 .param vdd=1.8 code=32
 * pwp: PWR during the run; vinp: VIN - PWR; calp: CAL level (1 = calibrating)
-.param pwp=1.2 vinp=12e-3 calp=0
+.param pwp=1.2 vinp=20e-3 calp=0
 vdd vdd 0 {vdd}
 * bench PMIC stage: PWR driven stiffly, VIN sets the sense current
 vpwr pwr 0 {pwp}
 vin vin 0 {pwp+vinp}
 xp vin pwr in pmic_stage
-* IB of each block: 2 uA into the pin, from a current source with 10 Mohm in parallel
-iib1 vdd ib1 2u
-rib1 vdd ib1 10meg
-iib2 vdd ib2 2u
-rib2 vdd ib2 10meg
 * CAL and the code through 1 kohm source impedances (static levels in this DC bench)
 vcal cals 0 {vdd*calp}
 rcal cals cal 1k
@@ -37,10 +34,24 @@ xvg in in pwr out cal dec trp trn ib1 vdd 0 vgamp
 xtr d0 d1 d2 d3 d4 d5 trp trn ib2 vdd 0 trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
-* OUT: zero-volt ammeter, then the mirror's input. cells/mirror.spice is not available yet: a
-* diode-connected nfet_01v8 W 20 um L 1 um stands in for the mirror input.
+* OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the
+* integrators' summing nodes). VCN comes from the bias block, run from a reference mirror at IREF 10 uA as in
+* the channel; the bias block's IBVG and IBTR outputs feed vgamp's and trimdac's IB pins (2 uA each), its
+* other outputs feed diode-connected nfet W/L=2/2 (the other blocks' IB reference devices).
 vmeas out outm 0
-xmir outm outm 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmir outm moa mob vcn 0 mirror
+vmoa moa 0 0.4
+vmob mob 0 0.4
+irf vdd gref 10u
+rrf vdd gref 10meg
+xref gref roa rob vcn 0 mirror
+vroa roa 0 0.4
+vrob rob 0 0.4
+xbias gref vcn ib1 ib2 b3 b4 b5 b6 vdd 0 bias
+xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
 set num_threads=1
 set e0 = 0

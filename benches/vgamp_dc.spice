@@ -1,18 +1,23 @@
-* vgamp_dc: vgamp open-loop gain, offset, output swing and clamp, feedback-device leakage, supply
+* vgamp_dc: vgamp open-loop gain, offset, output swing, feedback-device leakage, supply
 * current, DEC function and decision time (with trimdac on TRP/TRN), and recovery from zero current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
+.include ../cells/mirror.spice
+.include ../cells/bias.spice
 .include pmic_stage.spice
 .param vdd=1.8
-* pwp: PWR; vinp: VIN - PWR; calp: CAL level; olp: 1 = loop open (SNS and FB from the bench);
-* vid: SNS - PWR when open; codea/codeb: trim code before/after tstep; vstep: VIN - PWR after tstep
-.param pwp=1.2 vinp=0 calp=0 olp=0 vid=0 codea=32 codeb=32 vstep=0 tstep=1u
+* pwp: PWR; calp: CAL level; olp: 1 = loop open (SNS and FB from the bench); vid: SNS - PWR when open;
+* codea/codeb: trim code before/after tstep; itga/itgb: sense current (uA) before/after tstep
+.param pwp=1.2 calp=0 olp=0 vid=0 codea=32 codeb=32 itga=0 itgb=0 tstep=1u
 vdd vdd 0 {vdd}
 * vgamp's own supply, so its current is measured alone
 vddg vddg 0 {vdd}
 vpwr pwr 0 {pwp}
-vin vin 0 pwl(0 {pwp+vinp} {tstep} {pwp+vinp} {tstep+1n} {pwp+vstep})
+* VIN from vin_program: a replica of the sense device carrying the target current (itga, then itgb after a
+* 1 ns step at tstep), so the sense current is set at every corner with no search
+vtgt tgt 0 pwl(0 {itga} {tstep} {itga} {tstep+1n} {itgb})
+xvp tgt pwr vin vin_program
 xp vin pwr in pmic_stage
 * loop opened by the bench: SNS and FB from stiff sources when olp = 1, else both on IN through 1 ohm
 vsnso sno 0 {pwp+vid}
@@ -21,11 +26,6 @@ rsnc in sns {1+1e12*olp}
 vfbo fbo 0 {pwp}
 rfbo fbo fb {1+1e12*(1-olp)}
 rfbc in fb {1+1e12*olp}
-* IB of each block: 2 uA into the pin, a current source with 10 Mohm in parallel
-iib1 vdd ib1 2u
-rib1 vdd ib1 10meg
-iib2 vdd ib2 2u
-rib2 vdd ib2 10meg
 * CAL and the code bits through 1 kohm from sources with 1 ns edges at tstep
 vcal cals 0 {vdd*calp}
 rcal cals cal 1k
@@ -49,23 +49,39 @@ xvg sns fb pwr out cal dec trp trn ib1 vddg 0 vgamp
 xtr d0 d1 d2 d3 d4 d5 trp trn ib2 vdd 0 trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
-* OUT: zero-volt ammeter, then the mirror's input. cells/mirror.spice is not available yet: a
-* diode-connected nfet_01v8 W 20 um L 1 um stands in for the mirror input.
+* OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the
+* integrators' summing nodes). VCN comes from the bias block, run from a reference mirror at IREF 10 uA as in
+* the channel; the bias block's IBVG and IBTR outputs feed vgamp's and trimdac's IB pins (2 uA each), its
+* other outputs feed diode-connected nfet W/L=2/2 (the other blocks' IB reference devices).
 vmeas out outm 0
-xmir outm outm 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmir outm moa mob vcn 0 mirror
+vmoa moa 0 0.4
+vmob mob 0 0.4
+irf vdd gref 10u
+rrf vdd gref 10meg
+xref gref roa rob vcn 0 mirror
+vroa roa 0 0.4
+vrob rob 0 0.4
+xbias gref vcn ib1 ib2 b3 b4 b5 b6 vdd 0 bias
+xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
 set num_threads=1
-* ---- 1. supply current: closed loop, 10 % FS (VIN - PWR 0.43 mV at tt is enough: the figure is the amplifier's own) ----
-alterparam vinp = 0.4e-3
+* ---- 1. supply current: closed loop, 10 % FS ----
+alterparam itga = 1
+alterparam itgb = 1
 reset
 op
 let idd = -i(vddg)*1e6
 echo idd_ua = $&idd
-* ---- 2. open loop at PWR 1.2 V: gain, offset, swing (low side) and clamp level ----
+* ---- 2. open loop at PWR 1.2 V: gain, offset, swing ----
 alterparam olp = 1
-alterparam vinp = 0
+alterparam itga = 0
+alterparam itgb = 0
 reset
-dc vsnso 1.197 1.203 50e-6
+dc vsnso 1.19 1.21 50e-6
 let vdi = v(sns) - v(pwr)
 meas dc vos find vdi when v(xvg.ao)=0.9
 meas dc vol min v(xvg.ao)
@@ -73,8 +89,7 @@ meas dc vohc max v(xvg.ao)
 let vosm = vos*1e3
 echo vos_mv = $&vosm
 echo vol_v = $&vol
-let clampmv = (vohc - 1.2)*1e3
-echo clamp_above_fb_mv = $&clampmv
+echo voh12_v = $&vohc
 * fine sweep, +-60 uV about the offset, for the gain
 let lo = 1.2 + vos - 60e-6
 let hi = 1.2 + vos + 60e-6
@@ -85,17 +100,18 @@ let g = -deriv(v(xvg.ao))
 meas dc a0 max g
 let a0db = 20*log10(a0)
 echo a0_db = $&a0db
-* ---- 3. open loop at PWR = FB = 1.5 V: high side and the feedback device's current there ----
+* ---- 3. open loop at PWR = FB = 1.5 V: high side, and the feedback device's current with SNS 10 mV under PWR
+* (beyond the untrimmed offset at every corner, so the output is at its high limit) ----
 alterparam pwp = 1.5
 reset
-dc vsnso 1.497 1.503 100e-6
+dc vsnso 1.49 1.51 100e-6
 meas dc voh max v(xvg.ao)
 let vohd = v(vdd)[0] - voh
 let vohdm = vohd*1e3
 echo voh_v = $&voh
 echo voh_below_vdd_mv = $&vohdm
 let ifb = i(vmeas)
-meas dc ioff find ifb at=1.4972
+meas dc ioff find ifb at=1.49
 let ioffn = ioff*1e9
 echo fb_off_na = $&ioffn
 * ---- 4. DEC: CAL high, inputs shorted at PWR 1.2 V; find the code where DEC flips ----
@@ -115,12 +131,15 @@ foreach b 32 16 8 4 2 1
   end
 end
 echo dec_code = $c
-* DEC = 1 at code c, 0 at c + 1 (residual inside one LSB); decisions from the opposite rail:
-* code 63 (output low) -> c, and code 0 (output high) -> c + 1
-let cp = $c + 1
+* DEC = 1 at code c, 0 at c + 1 (residual inside one LSB). Decisions at +-1 LSB from the opposite rail:
+* code 63 (error far negative, output low) -> c - 1 (error >= +1 LSB): DEC rises;
+* code 0 (error far positive, output high) -> c + 2 (error <= -1 LSB): DEC falls
+let cm = max($c - 1, 0)
+let cp = min($c + 2, 63)
+set cms = "$&cm"
 set cps = "$&cp"
 alterparam codea = 63
-alterparam codeb = $c
+alterparam codeb = $cms
 reset
 tran 2n 5u
 meas tran tdr when v(dec)=0.9 rise=1
@@ -142,49 +161,40 @@ op
 let decl = v(dec)
 echo dec_cal_low_v = $&decl
 * ---- 5. recovery from zero current: 0 % -> 3 % FS at PWR 0.9 V through the sense device ----
-* at the calibrated code from part 4 (residual error >= 0: the output rests on the clamp at zero current)
+* at the calibrated code from part 4; the error is settled when it is within 0.5 mV of its final value
 alterparam pwp = 0.9
 alterparam codea = $c
 alterparam codeb = $c
-set itarget = 0.3e-6
-set dvs = 0.5e-3
-set k = 0
-while $k lt 12
-  alterparam vinp = $dvs
-  reset
-  op
-  let ifb = i(vmeas)
-  let dvn = 2*$dvs + 0.5e-3
-  if ifb gt 0.1*$itarget
-    let dvn = v(in) - v(pwr) + $itarget*(v(vin) - v(in))/ifb
-  end
-  set dvs = "$&dvn"
-  if abs(ifb/$itarget - 1) lt 0.01
-    break
-  end
-  let kn = $k + 1
-  set k = "$&kn"
-end
-alterparam vinp = 0
-alterparam vstep = $dvs
+alterparam itga = 0
+alterparam itgb = 0.3
 alterparam tstep = 2u
 reset
 tran 5n 10u
 let e = v(in) - v(pwr)
+meas tran efin find e at=10u
 meas tran emax max e from=2u to=10u
-meas tran tz when e=0.5e-3 fall=last
-let zs = (tz - 2e-6)*1e6
-if emax lt 0.5e-3
+* settled: the last time after the step that the error is more than 0.5 mV from its final value (no
+* measure that can miss: 0 if it never leaves the band; 8 us means not settled by the end)
+let late = (time gt 2e-6) * (abs(e - efin) gt 0.5e-3) * time
+let zs = (vecmax(late) - 2e-6)*1e6
+if vecmax(late) lt 2e-6
   let zs = 0
 end
 echo zero_step_us = $&zs
+* the last time after the step that the current is under 90 % of its final value
 let ifb = i(vmeas)
-meas tran ti when ifb=0.27e-6 rise=1
-let zi = (ti - 2e-6)*1e6
+meas tran ifin find ifb at=10u
+let low = (time gt 2e-6) * (ifb lt 0.9*ifin) * time
+let zi = (vecmax(low) - 2e-6)*1e6
+if vecmax(low) lt 2e-6
+  let zi = 0
+end
 echo zero_step_i90_us = $&zi
+let ifinu = ifin*1e6
+echo zero_step_ifin_ua = $&ifinu
 meas tran aorest find v(xvg.ao) at=1.9u
 echo zero_rest_ao_v = $&aorest
-let vstepm = $dvs*1e3
-echo zero_step_vin_mv = $&vstepm
+let emaxm = emax*1e3
+echo zero_step_emax_mv = $&emaxm
 .endc
 .end

@@ -6,8 +6,6 @@
 * switch open), Miller capacitor opened; DEC = 1 when the output is high (virtual-ground error at the
 * present code would be positive). DEC = 0 while CAL is low. TRP is the SNS-side folding node (more
 * trim current there makes the settled error more negative), TRN the PWR-side folding node.
-* Output clamp: the output may not rise above about V(FB) + 0.45 V (a follower of FB and a PMOS into the
-* class-AB node), so after zero sense current the loop restarts near the feedback device's turn-off.
 * Sizes from build/gmid (tt, 27 C, |VDS| 0.9 V); currents are typical (IB = 2 uA).
 .subckt vgamp SNS FB PWR OUT CAL DEC TRP TRN IB VDD VSS
 
@@ -28,8 +26,8 @@ xmb5 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps
 xmb6 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- class-AB bias stacks (translinear with the output devices) ----
-* replica of the output PMOS at 1/8 of its W: 1 uA at 0.22 uA/um (gm/ID 15)
-xmr1 NP1 NP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* replica of the output PMOS at 1/8 of its W (same L): 1 uA, the output's density at 8 uA
+xmr1 NP1 NP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.125 l=1 ad=0.3262 as=0.3262 pd=2.83 ps=2.83
 * replica of the class-AB PMOS at 1/3 of its W (gm/ID 15)
 xmr2 VBPAB VBPAB NP1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1 uA sink for the PMOS stack
@@ -38,8 +36,8 @@ xmr3 VBPAB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmr4 VBNAB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * replica of the class-AB NMOS at 1/3 of its W (0.75 uA/um, gm/ID 19)
 xmr5 VBNAB VBNAB NN1 VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-* replica of the output NMOS at 1/8 of its W: 1 uA at 2 uA/um (gm/ID 17)
-xmr6 NN1 NN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* replica of the output NMOS at 1/8 of its W: 1 uA at 0.33 uA/um (gm/ID 20)
+xmr6 NN1 NN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- input stage: cascoded tail and the common-centroid quad ----
 * tail sink, 8 x IB = 16 uA (L 2, gm/ID 14)
@@ -55,11 +53,11 @@ xm2b TRN PWR TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32
 * SNS side, quad D; 32 um2 a side keeps sigma(Vos) under 1 mV
 xm1b TRP INS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ---- folded cascode ----
-* SNS-side folding source, 15 uA at 0.29 uA/um (L 4: gm/ID 10); long for matching
-xmp1 TRP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58
+* SNS-side folding source, 22 uA at 0.29 uA/um (L 4: gm/ID 10); long for matching; 22 uA leaves about 12 uA in the cascode branch, so the cascode gm exceeds the pair gm and the cascoded-Miller feedforward (gain gm1/gm_casc above the Miller zero) stays under 1 (with 15 uA: loop PM 37 deg at ss_cold, PWR 0.9 V, 10 uA)
+xmp1 TRP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
 * PWR-side folding source, same
-xmp2 TRN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=4 ad=15.08 as=15.08 pd=104.58 ps=104.58
-* PMOS cascode, about 6 uA at 0.5 uA/um (L 0.5: gm/ID 15)
+xmp2 TRN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
+* PMOS cascode, about 12 uA (22 uA folding less 8 uA pair and about 1.3 uA trim) at 1 uA/um (L 0.5)
 xmp3 AL VCP TRP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * PMOS cascode of the output branch
 xmp4 A VCP TRN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -71,53 +69,45 @@ xmfn AL VBNAB BL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xmabp B VBPAB A VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * class-AB control, NMOS (3 uA, gm/ID 19)
 xmabn A VBNAB B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS cascode, 6 uA at 1 uA/um (L 0.5: gm/ID 18)
+* NMOS cascode, about 12 uA at 2 uA/um (L 0.5)
 xmn3 BL VCN NL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * NMOS cascode of the output branch
 xmn4 B VCN NR VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* NMOS mirror (wide-swing: gate on the cascode drain), 6 uA at 0.75 uA/um (L 4: gm/ID 12)
+* NMOS mirror (wide-swing: gate on the cascode drain), about 12 uA at 1.5 uA/um (L 4)
 xmn1 NL BL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS mirror output
 xmn2 NR BL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- class-AB output stage ----
-* output PMOS, 8 uA quiescent at 0.22 uA/um (L 0.5: gm/ID 15); low VT leaves the class-AB pair room at 1.62 V
-xmop AO A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* output NMOS, 8 uA quiescent at 2 uA/um (L 0.5: gm/ID 17)
-xmon AO B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascoded Miller capacitor from the output to the PWR-side folding node, opened in CAL
-xcc AO CCB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* output PMOS, 8 uA quiescent at 0.9 uA/um (L 1: VSG 0.47 ff_hot, 0.86 ss_cold at 13 uA): VSG must cover the folding source and the PMOS cascode (0.35 V) at ff, 125 C, where W36/L0.5 gave 0.15 V and the cascode sat in triode (A0 fell to 46 dB); low VT and the wide output NMOS leave the class-AB pair 0.2 V at 1.62 V, ss, -40 C
+xmop AO A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* output NMOS, 8 uA quiescent at 0.33 uA/um (L 0.5: gm/ID 20, VGS 0.57 ss_cold): wide, so B sits low and the class-AB pair keeps its room at 1.62 V
+xmon AO B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* cascoded Miller capacitor from the output to the PWR-side folding node, opened in CAL; 2 pF (31 x 31 um MIM):
+* loop PM 80 deg at the worst point (ss_cold, PWR 0.9 V, 10 uA, where the sense conductance is lowest), 49 deg with 1 pF
+xcc AO CCB sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * Miller switch, on while CAL is low (folding node near VDD: PMOS)
 xmcs CCB CAL TRN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * in CAL the capacitor's inner plate sits on VDD (left floating, it is pumped past VDD and slows the decision)
 xmcu CCB CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- output clamp referenced to FB ----
-* low-VT follower of FB (gate only: no current from the sense node), 1 uA (L 1: gm/ID 15, VGS about 0.5 V): puts the clamp near FB + 0.45 V, where the feedback device leaks under 10 nA at ff, 125 C
-xmls VDD FB X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA sink of the follower
-xmlsb X IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clamp: conducts into the class-AB node when AO rises about 0.2 V above FB; body on its source
-xmcl B X AO AO sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lifts the clamp's gate in CAL, so the open-loop output is free for the decision
-xmcx X CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- CAL logic and switches ----
 * CAL inverter (kit-cell size)
 xmi1 CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * CAL inverter
 xmi2 CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input switch SNS -> SNS-side gates, on while CAL low
-xms1 INS CALB SNS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input switch, PMOS half
-xms2 INS CAL SNS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input short PWR -> SNS-side gates, on while CAL high
-xms3 INS CAL PWR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input short, PMOS half
-xms4 INS CALB PWR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output switch to the feedback gate, on while CAL low
-xmo1 VG CALB AO VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output switch, PMOS half
-xmo2 VG CAL AO VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input switch SNS -> SNS-side gates, on while CAL low; low VT and W 2: at 0.9 V, 1.62 V, -40 C a regular-VT gate was nearly off and its resistance with the pair's gates put a 1-2 MHz pole in the loop (PM 12 deg)
+xms1 INS CALB SNS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input switch, PMOS half (low VT, same reason)
+xms2 INS CAL SNS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input short PWR -> SNS-side gates, on while CAL high (sized as xms1)
+xms3 INS CAL PWR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input short, PMOS half (sized as xms2)
+xms4 INS CALB PWR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output switch to the feedback gate, on while CAL low; low VT so that it stays a low resistance in series with the feedback gate at mid-rail, 1.62 V, -40 C
+xmo1 VG CALB AO VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output switch, PMOS half (low VT, same reason)
+xmo2 VG CAL AO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * holds the feedback device off in CAL
 xmo3 VG CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- feedback device ----

@@ -85,3 +85,9 @@ def test_disturbed_first_frame_is_left_out():
     assert code == 0
     for key in ("gain_err_pct", "err_pct_fs", "settle_pct_fs", "idd_ua"):
         assert disturbed[key] == pytest.approx(clean[key], abs=1e-6)
+
+
+def test_frames_of_the_wrong_length_fail():
+    code, fig, err = run("conv_long_frames.raw")
+    assert code != 0 and not fig
+    assert "controller" in err

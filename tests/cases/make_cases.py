@@ -31,7 +31,8 @@ def write_raw(path, names, columns, title="synthetic case"):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30, stop_inverted=False, droop=0.0):
+def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30, stop_inverted=False, droop=0.0,
+            frame_cycles=20):
     """A conversion run as the chan_conv bench would write it.
 
     Held output of frame k = (1 + gain_err) * ideal + frame_err[k]; supply current idd50 in the 50 % frame,
@@ -41,7 +42,7 @@ def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30
     vdd, vref, iref, fs = 1.8, 0.8, 10e-6, 0.8
     t_done = 27.25e-6
     step = 100e-9
-    t = np.arange(0, t_done + 0.5e-6 + len(LEVELS) * 20 * CLK + 1e-6, step)
+    t = np.arange(0, t_done + 0.5e-6 + len(LEVELS) * frame_cycles * CLK + 1e-6, step)
     done = np.where(t > t_done, vdd, 0.0)
     rst = np.full_like(t, vdd)
     stop = np.zeros_like(t)
@@ -56,7 +57,7 @@ def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30
     t_f0 = t_done + CLK
     held = 0.0
     for k, level in enumerate(LEVELS):
-        t0 = t_f0 + k * 20 * CLK
+        t0 = t_f0 + k * frame_cycles * CLK
         inside = (t >= t0) & (t < t0 + 20 * CLK)
         isense[inside] = level / 100 * iref
         if level == 50:
@@ -131,6 +132,8 @@ def main():
     errs[0] = 0.3  # the invalid frame after DONE holds 300 mV of error (loop just closed from its rail)
     names, cols = channel(frame_err=errs)
     write_raw(HERE / "conv_disturbed_first.raw", names, cols, "invalid first frame off by 300 mV; otherwise as conv_gain_plus1pct")
+    names, cols = channel(frame_cycles=22)
+    write_raw(HERE / "conv_long_frames.raw", names, cols, "frames of 22 cycles: a controller that miscounts")
     names, cols = channel(stop_inverted=True)
     write_raw(HERE / "conv_stop_inverted.raw", names, cols, "STOP written with the wrong polarity")
     names, cols = channel(gain_err=0.0, droop=100.0)

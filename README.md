@@ -48,4 +48,16 @@ The two set-up commands, each doing everything on a fresh machine:
 
 `make check` runs `signoff run` on every configuration in signoff/ (CI does the same in .ci/run).
 
-RESULTS_PLACEHOLDER
+## Layout of the repository
+cells/ leaf blocks (one .subckt a file: vgamp, trimdac, mirror, integ_ota, comparator, bias) · top/ parents
+(integrator, meisense) · rtl/ the controller (SystemVerilog) · flow/ synthesis script and the stock OpenROAD
+flow · benches/ ngspice decks and the logic benches · tools/ the gm/ID table builder (gmid.py), the gain
+extractor (gain.py), the raw-file reader and the netlist writer · model/ the amplifier-decision model of the
+controller's bench · signoff/ the sign-off configuration, the locked limits' copy and the pending list ·
+tests/ pytest, synthetic cases, logic benches and planted faults · docs/ design notes and the review table.
+
+Every device is sized from the project's own gm/ID tables (`make gmid` writes build/gmid/, made by
+tools/gmid.py with ngspice at tt, 27 C); the reason is in the comment beside it.
+
+RESULTS_TABLE
+
