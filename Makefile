@@ -6,7 +6,7 @@ PYTHON ?= python3
 PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
 SIMDIR := build/signoff/meisense.sim.chan_conv/spec/chan_conv/tt
 
-.PHONY: all setup build gmid ctrl test conv check clean
+.PHONY: all setup build gmid ctrl test conv spread check clean
 all: build
 
 setup: build/.setup
@@ -34,6 +34,11 @@ test: build/.setup
 conv: build
 	signoff sim signoff/meisense.toml chan_conv --corner tt --samples 0 || echo "conv: a row above is missed or the run failed"
 	$(PYTHON) tools/gain.py --raw $(SIMDIR)/chan_conv.raw --frames
+
+# Design review R11: the spread of the full-scale gain over three mismatch samples at tt (three whole-channel
+# runs of about 50 minutes each: too long for CI; the result is recorded in docs/design-notes.md when run).
+spread: build
+	signoff sim signoff/meisense.toml chan_conv --corner tt --samples 3 -j 3
 
 check: build
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \

@@ -53,11 +53,11 @@ xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
 
-.option method=gear chgtol=1e-15
+.option method=gear reltol=1e-4
 .save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
 
 .control
-tran 100n 68u 0 200n
+tran 20n 68u
 * the valid frame's result, at its DRDY (cycle 19 of frame 1)
 meas tran h1p find v(holdp) at=47.5u
 meas tran h1n find v(holdn) at=47.5u

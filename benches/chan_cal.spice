@@ -52,11 +52,11 @@ xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
 
-.option method=gear chgtol=1e-15
+.option method=gear reltol=1e-4
 .save v(vdd) v(done) v(in) v(pwr) v(en) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
 
 .control
-tran 100n 56u 0 200n
+tran 20n 56u
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_cycles = ceil((t_done - t_en) / 0.5u)

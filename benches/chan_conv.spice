@@ -69,12 +69,12 @@ xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
 
-.option method=gear chgtol=1e-15
+.option method=gear reltol=1e-4
 .save v(vdd) v(done) v(drdy) v(holdp) v(holdn) v(vref) v(vcm) i(vsense) i(viref) i(vddch) v(in) v(pwr)
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum) v(xch.vor)
 
 .control
-tran 100n 127.7u 0 200n
+tran 20n 127.7u
 let rst = v(xch.rst)
 let stop = v(xch.stop)
 let hs = v(xch.hs)
