@@ -18,7 +18,7 @@
 
 .param vdd=1.8 tr=2n
 * frame k starts at tf0 + k * tfr (see chan_conv); frame 1 is valid, frames 2 and 3 are bad
-.param tf0=27.75u tfr=10u
+.param tf0=28.25u tfr=10u
 
 vddch vdd 0 pwl(0 0 1u {vdd})
 vpwr pwr 0 pwl(0 0 1u 1.2)
@@ -57,15 +57,15 @@ xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 .save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
 
 .control
-tran 20n 68u
-* the valid frame's result, at its DRDY (cycle 19 of frame 1)
-meas tran h1p find v(holdp) at=47.5u
-meas tran h1n find v(holdn) at=47.5u
+tran 20n 68.5u
+* the valid frame's result, in its DRDY cycle (cycle 19 of frame 1)
+meas tran h1p find v(holdp) at=48.0u
+meas tran h1n find v(holdn) at=48.0u
 * ERR at the end of each bad frame, and the hold at the end of the second
-meas tran e2 find v(err) at=57.6u
-meas tran e3 find v(err) at=67.6u
-meas tran h3p find v(holdp) at=67.6u
-meas tran h3n find v(holdn) at=67.6u
+meas tran e2 find v(err) at=58.1u
+meas tran e3 find v(err) at=68.1u
+meas tran h3p find v(holdp) at=68.1u
+meas tran h3n find v(holdn) at=68.1u
 let half = v(vdd)[length(v(vdd))-1] / 2
 let err_flag = (e2 gt half) * (e3 gt half)
 let hold_change_pct_fs = 100 * abs((h3p - h3n) - (h1p - h1n)) / 0.8

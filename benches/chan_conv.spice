@@ -15,10 +15,10 @@
 .param vdd=1.8
 * PWR at mid-span; the span itself is chan_cal's and vgerr's
 .param pwrv=1.2
-* Frame timing: CLK 2 MHz, first rising edge at 0.25 us; EN rises at 2 us; the controller raises DONE 51
-* cycles later (27.25 us) and frame k starts one cycle after that, at tf0 + k * 10 us. The sense current
-* steps 0.25 us into each frame, inside RST (design review R7).
-.param tf0=27.75u tstep=0.25u tfr=10u tr=2n
+* Frame timing: CLK 2 MHz, first rising edge at 0.25 us; EN rises at 2 us; the controller raises DONE at
+* 27.75 us and frame k starts one cycle later, at tf0 + k * 10 us, with RST high for its first two cycles.
+* The sense current steps 0.25 us into a frame, inside RST (design review R7).
+.param tf0=28.25u tstep=0.25u tfr=10u tr=2n
 * target sense current of each level, in uA (vin_program turns it into VIN at this corner)
 .param v0=0 v1=0.1 v3=0.3 v50=5 v100=10
 
@@ -74,7 +74,7 @@ xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum) v(xch.vor)
 
 .control
-tran 20n 127.7u
+tran 20n 128.2u
 let rst = v(xch.rst)
 let stop = v(xch.stop)
 let hs = v(xch.hs)

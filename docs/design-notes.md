@@ -36,11 +36,33 @@ corner that showed them; all come from schematic simulations (no layout is drawn
   at 1 % FS and PWR 1.5 V the loop gain never reached 1. Fix: clamp raised to about V(FB) + 0.45 V.
 - **Trim LSB 0.18 mV.** The pair runs at gm/ID about 30. Fix: the replica's step 15 -> 20 mV and reference
   6.25 -> 5 units: 0.303 mV at tt (trimdac_dc).
-- **Current floor at ff_hot (open at the first cut).** At 1 % and 10 % FS the feedback device still carried 0.35
-  to 1.3 uA, pulling IN 11.7 mV below PWR (vgerr, ff_hot): the clamp, a regular-VT PMOS with a low-VT
-  follower, does not track the low-VT feedback device's turn-off at ff, 125 C.
-- **Design review R5 with a low-VT feedback device.** Its current at VSG 0.55 V (ss, -40 C) over its current at
-  VSG -0.07 V (ff, 125 C) is only 2 to 7 for L 0.35 to 1 um, where the plan needs about 1,000.
+- **Loop gain collapsed at ff_hot** (vgerr -11.7 mV at the first cut). The low-VT output PMOS had only 0.15 V of
+  VSG at ff_hot, so the PMOS cascode above it sat in triode (0.02 V across it) and the loop gain fell to about
+  200; the error grew with PWR. Fix: a narrower, longer output PMOS (0.47 V at ff_hot) and a wider output NMOS.
+  vgerr (schematic, no mismatch): 0.234 mV tt, 0.129 mV ss_cold, -0.346 mV ff_hot.
+- **The output clamp held the feedback device on at ff_hot.** The clamp (a regular-VT PMOS after a low-VT
+  follower of FB) does not track the low-VT feedback device's turn-off at ff, 125 C: 0.35 to 1.3 uA stayed on at
+  1 % and 10 % FS. Fix: the clamp is removed. A clamp from a diode-connected twin of the feedback device, run
+  from PWR, was tried and reverted: at ff_hot the twin reaches 20 nA only with a reversed gate voltage, which a
+  diode can't give, and at ss_cold its operating point failed. Cost: the second review's zero-current case is
+  open again (zero_step, below).
+- **Phase margin 12 deg at ss_cold, PWR 0.9 V.** The regular-VT input switch was nearly off at 0.9 V, 1.62 V,
+  -40 C, a 1 to 2 MHz pole in the loop. Fix: low-VT, wider switches.
+- **Phase margin 37 deg at the same point.** With the Miller capacitor on the folding node, the gain at high
+  frequency flattens at the ratio of the pair's gm to the cascode's, about 3 with 3 uA in the cascodes. Fix:
+  cascode branches at about 12 uA and a 2 pF Miller capacitor (1 pF gave 49 deg); vgloop: at least 80.6 deg
+  over the nine points at ss_cold and 89 deg at tt and ff_hot.
+- **Open: the trim LSB does not hold over corners.** trimdac_dc: 0.300 mV tt, 0.200 mV ss_cold, 0.431 mV ff_hot;
+  range +6.38/-6.21 mV at ss_cold. The unit current rises (24 to 34 nA) while the pair's gm falls (0.119 to
+  0.077 mS a device): the replica's tail (W1/L2, no cascode, 0.28 V across it at ss_cold) and its 0.5 uA
+  reference follow IB differently from vgamp's cascoded tail. Next: cascode the replica's tail and take both
+  currents from the reference of the pair's tail.
+- **Open, design review R5.** The low-VT feedback device can't give both VSG <= 0.55 V at 10 uA at ss_cold and
+  <= 10 nA at VSG = -0.07 V at ff, 125 C: its leakage falls only about 110 mV a decade at 125 C and its
+  threshold moves about 0.3 V between those corners. Best by analysis: 82 to 92 nA (low-VT, L 1 W 80 or L 2 W 200,
+  with the output down to 0.2 V); L 0.5 gives 250 nA, the present L 0.35 W 40 about 4 uA. No circuit attempt
+  was made; the row fb_off stays pending.
+- **Open, ff_hot:** A0 74 dB (plan 80 dB) and -3.9 mV of systematic offset, which the trim covers there.
 - **A W20/L1 diode standing in for the mirror** had too much VGS at 10 uA at ss_cold: the feedback device lost
   its VSD at PWR 0.9 V. The benches now load OUT with the real mirror.
 - **ngspice control language.** Vectors are lost across `op` plots, and `>` inside `let` is a redirection:
@@ -82,13 +104,13 @@ corner that showed them; all come from schematic simulations (no layout is drawn
   reltol 1e-4 a 138 us chan_conv had not finished in 30 minutes.
 - **Coarser steps made the synthesised flip-flops fail in simulation.** With a 200 ns largest step and the
   default tolerances, the controller alone (ngspice, kit cells as transistors) never raised DONE, or raised it
-  cycles early: the toggling flip-flop of the slot counter stopped toggling. The cause is ngspice's local
-  truncation error check: its charge floor chgtol (default 1e-14 C) is larger than the charge on a flip-flop's
-  inner nodes, so the step after a clock edge was not cut and the master latch raced through. The
-  trapezoidal rule failed the same way (DONE at 30.75 us, or never, for 26.75 us). Fix: gear integration with
-  chgtol = 1e-15 C in the whole-channel decks (DONE at 26.75 us as in the RTL, about 9 s a simulated us for
-  the controller alone); gain.py refuses frames that are not 10 us long, and chan_cal prints cal_cycles, so a
-  misbehaving controller shows.
+  cycles early: the toggling flip-flop of the slot counter stopped toggling, its master latch racing through
+  in the simulation. The trapezoidal rule failed the same way (DONE at 30.75 us, or never, where the RTL gives
+  26.75 us). Gear with chgtol = 1e-15 C kept the controller alone right, but not the whole channel
+  (chan_conv at tt: frames of 1 to 15 us, DRDY in the first frame). Fix: the whole-channel decks run gear
+  with reltol 1e-4 and a 20 ns largest step, the setting with which chan_cal counted 52 cycles to DONE as the
+  RTL does; gain.py refuses frames that are not 10 us long and chan_cal prints cal_cycles, so a misbehaving
+  controller shows. Cost: about 20 s of CPU a simulated microsecond; chan_conv is the longest run.
 - **CLK and the reset synchroniser drove 36 flip-flops each from one pin or a _1 flip-flop.** Without a clock
   tree the flip-flops saw the bench's 2 ns edge. Fix: flow/synth.tcl inserts one clkbuf_8 on CLK (what a
   clock tree of this size gives) and makes the reset synchroniser's last stage a dfrtp_4.
