@@ -91,3 +91,10 @@ def test_frames_of_the_wrong_length_fail():
     code, fig, err = run("conv_long_frames.raw")
     assert code != 0 and not fig
     assert "controller" in err
+
+
+def test_a_step_that_never_recovers_is_not_settled():
+    # first and third 3 % frames agree (both read 0 %), but the third lies 3 % FS off the channel's own line
+    code, fig, _ = run("conv_no_recovery.raw")
+    assert code == 0
+    assert fig["step3_pct_fs"] == pytest.approx(3.0, abs=0.01)

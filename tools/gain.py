@@ -14,7 +14,8 @@ Printed, as `name = number`:
   gain_err_pct    full-scale gain against ideal, from the last 0 % frame and the last settled 100 % frame
   err_pct_fs      largest |held - ideal| over the frames with DRDY, % of full scale (FS = Vref)
   settle_pct_fs   first 100 % frame after the 1 % frame against the frame two cycles later, % FS
-  step3_pct_fs    first 3 % frame after a 0 % frame against the frame two cycles later, % FS (if present)
+  step3_pct_fs    first 3 % frame after a 0 % frame against the frame two cycles later, and that frame against
+                  the channel's own line through its 0 % and 100 % frames, the larger, % FS (if present)
   droop_pct_fs    largest change of the held output from the end of one HS to the start of the next, % FS
   idd_ua          mean channel supply current over a 50 % frame and a 100 % frame, the larger (R3)
   vsum_min_v      lowest summing-node voltage of the three integrators while HS is high (R8)
@@ -142,7 +143,7 @@ def extract(data, levels):
     out["err_pct_fs"] = 100 * max(abs(f["held"] - f["ideal"]) for f in valid) / fs
     out["settle_pct_fs"] = step_figure(frames, 1, 100, fs)
     if any(f["level"] == 3 for f in valid):
-        out["step3_pct_fs"] = step_figure(frames, 0, 3, fs)
+        out["step3_pct_fs"] = step_figure(frames, 0, 3, fs, line=(zero["held"], full["held"]))
     # Droop: from the end of one HS to the start of the next, where both frames had a transfer.
     droops = []
     for a, b in zip(frames, frames[1:]):
@@ -173,14 +174,21 @@ def extract(data, levels):
     return out, frames
 
 
-def step_figure(frames, before, after, fs):
+def step_figure(frames, before, after, fs, line=None):
     """The first frame at level `after` that follows a frame at `before` (the invalid first frame counts as the
-    one before, since its sense current sets the loop's state), against the frame two later."""
+    one before, since its sense current sets the loop's state), against the frame two later; and, where `line`
+    (held output at 0 % and at 100 %, from the channel's own frames) is given, the frame two later against that
+    line at `after` %, so that a loop that has not recovered in all three frames reads as unsettled too (the
+    sense charge can't show it: with the loop off, no current flows through the sense drain either)."""
     for i in range(1, len(frames) - 2):
         if frames[i - 1]["level"] == before and frames[i]["level"] == after:
             if not (frames[i + 1]["level"] == after and frames[i + 2]["level"] == after):
                 raise GainError(f"the step to {after} % is not held for three frames")
-            return 100 * abs(frames[i]["held"] - frames[i + 2]["held"]) / fs
+            worst = abs(frames[i]["held"] - frames[i + 2]["held"])
+            if line is not None:
+                expected = line[0] + (line[1] - line[0]) * after / 100
+                worst = max(worst, abs(frames[i + 2]["held"] - expected))
+            return 100 * worst / fs
     raise GainError(f"no step from {before} % to {after} %")
 
 

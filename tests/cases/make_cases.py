@@ -129,6 +129,10 @@ def main():
     names, cols = channel(gain_err=0.0, frame_err=errs)
     write_raw(HERE / "conv_settle.raw", names, cols, "settle 0.2 % FS after the 1 % to 100 % step, 0.3 % FS after 0 % to 3 %")
     errs = [0.0] * len(LEVELS)
+    errs[1] = errs[2] = errs[3] = -0.024  # the three 3 % frames all read 0 %: the loop never recovered
+    names, cols = channel(gain_err=0.0, frame_err=errs)
+    write_raw(HERE / "conv_no_recovery.raw", names, cols, "three 3 % frames all at the 0 % level: 3.0 % FS off the line")
+    errs = [0.0] * len(LEVELS)
     errs[0] = 0.3  # the invalid frame after DONE holds 300 mV of error (loop just closed from its rail)
     names, cols = channel(frame_err=errs)
     write_raw(HERE / "conv_disturbed_first.raw", names, cols, "invalid first frame off by 300 mV; otherwise as conv_gain_plus1pct")

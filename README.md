@@ -59,5 +59,22 @@ tests/ pytest, synthetic cases, logic benches and planted faults · docs/ design
 Every device is sized from the project's own gm/ID tables (`make gmid` writes build/gmid/, made by
 tools/gmid.py with ngspice at tt, 27 C); the reason is in the comment beside it.
 
-RESULTS_TABLE
+## Results
+All figures come from transistor schematics simulated in ngspice with the kit's models (no layout is drawn yet),
+through `signoff sim` or `signoff run` on signoff/meisense.toml, 2026-12-22. "CI" means the `signoff run` of
+.ci/run on a fresh clone; the other runs are `signoff sim BENCH --corner ...` of the same commit.
+
+| row (limit) | figure | where | run |
+|---|---|---|---|
+ROWS_HERE
+
+Not met and listed in signoff/pending with their figures: PENDING_HERE. Not built yet (also in
+signoff/pending): the real-number model and its rows inl and model_agree, the layout of vgamp and trimdac, the
+circuit fault that must move a model figure, and the layout fault. The datasheet closes later work.
+
+Not run: the crossings outside CI (slow and cold; fast and hot at low supply; passives against transistors),
+`make spread` (design review R11: the gain's spread over three mismatch samples, three whole-channel runs),
+and an extracted layout (none is drawn).
+
+CI_TIME_HERE
 

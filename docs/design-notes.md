@@ -116,6 +116,14 @@ corner that showed them; all come from schematic simulations (no layout is drawn
   clock tree of this size gives) and makes the reset synchroniser's last stage a dfrtp_4.
 
 ## Benches
+- **The zero-step figure could pass a loop that never recovered.** After zero current the loop, with no clamp,
+  had not recovered 8 us after a step to 3 % FS at tt (vgamp_dc: zero_step_ifin_ua -2e-5, zero_step_i90_us 8);
+  the first and third 3 % frames of chan_conv would then agree (both at the 0 % level), and the sense charge is
+  zero too, since no current flows with the loop off. Fix: step3_pct_fs in tools/gain.py also holds the third
+  frame to the channel's own line through its 0 % and 100 % frames (test: conv_no_recovery).
+- **Open: vgamp_dc prints zero_step_us = 0 when the error never leaves its 0.5 mV window** (tt, ff_hot), even
+  though the current has not recovered; zero_step_i90_us and zero_step_ifin_ua are the figures to read. No row
+  uses it; the bench's measure is to be mended.
 - **VIN search through the whole channel was too slow.** A .dc sweep of a replica of the sense device inside
   the whole-channel deck solved the whole channel (about 2,000 transistors) at every point and had not
   finished after 4 minutes. Fix: the bench programs VIN with a replica of the sense device forced to the
