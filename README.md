@@ -66,7 +66,29 @@ through `signoff sim` or `signoff run` on signoff/meisense.toml, 2026-12-22. "CI
 
 | row (limit) | figure | where | run |
 |---|---|---|---|
-ROWS_HERE
+| vg_error (+-2 mV, mean +- 3 sigma of 20 samples) | -0.94 to +0.79 mV | ff_hot, vd 1.5 V (tt 0.55, ss_cold 0.31) | vgerr in CI |
+| vg_error_fine, stretch (+-0.75 mV) | -0.94 mV, missed | ff_hot | vgerr in CI |
+| vg_offset_untrimmed, stretch | sigma 1.4 mV (tt), 1.8 mV (ff_hot) | 20 samples | vgerr in CI |
+| vg_error_cal (+-2 mV, every sample) | +0.70 mV worst (tt +0.44 to +0.62, ss_cold +0.69 to +0.70, ff_hot -0.41 to -0.43) | 8 of the 9 samples; ff_hot sample 3 not finished in-session | chan_cal in CI |
+| cal_time (64 cycles) | 52 cycles (53 in ff_hot sample 2) | the same 8 samples | chan_cal in CI |
+| main_tt, main_corners (2 % FS) | MAIN_ERR | MAIN_WHERE | chan_conv, sim |
+| conv_gain (+-2 %) | GAIN_ERR | GAIN_WHERE | chan_conv, sim |
+| hold_settle (0.1 % FS, ss_cold) | SETTLE | ss_cold | chan_conv, sim |
+| hold_droop (0.1 % FS, ff_hot) | DROOP | ff_hot | chan_conv, sim |
+| supply_current (200 uA, tt) | IDD | tt | chan_conv, sim |
+| vsum_min, project (0.15 V, ff_hot) | VSUM | ff_hot | chan_conv, sim |
+| zero_step, project (0.1 % FS) | STEP3 | STEP3_WHERE | chan_conv, sim |
+| badin_err, badin_hold, project | BADIN | BADIN_WHERE | badin, sim |
+| vg_pm (55 deg) | 80.6 deg (27 points, 80.6 to 93.6) | ss_cold, PWR 0.9 V, 100 % FS | vgloop, sim |
+| integrator_pm (55 deg) | 62.9 deg (tt), 68.1 (ss_cold), 65.3 (ff_hot) | | intloop, sim |
+| mirror_tau, project (1 us) | 0.35 to 0.55 us | worst ff_hot | mirror_dc, sim |
+| comp_delay, project (25 ns) | 16.5 to 19.5 ns | worst ff_hot | comp_td, sim |
+| trim_lsb, project (0.25 to 0.35 mV) | 0.300 (tt), 0.200 (ss_cold), 0.431 (ff_hot) mV, missed | | trimdac_dc, sim |
+| trim_range_pos/neg, project (+-7.9 mV) | +9.58/-9.33 (tt), +6.38/-6.21 (ss_cold), +13.7/-13.4 (ff_hot) mV, missed | | trimdac_dc, sim |
+| fb_off, project (10 nA) | 2,500 nA, missed | ff_hot at 1.62 V | vgamp_dc, sim |
+| noise, stretch (3 nA) | 40.6 nA, missed (an estimate from .noise) | tt | noise, sim |
+| ctrl_bench, ctrl_search_up/down, ctrl_reset | 0 failures, 34 up, 40 down, 0 unknown outputs | Icarus, synthesised netlist | ctrl_tb, ctrl_reset, sim |
+| flow_violations, flow slack (0) | 0 violations; setup 397.0/398.9 ns, hold 0.465/0.116 ns (slow/fast, 5 % derate) | stock OpenROAD flow, sky130hd | flow, sim |
 
 Not met and listed in signoff/pending with their figures: PENDING_HERE. Not built yet (also in
 signoff/pending): the real-number model and its rows inl and model_agree, the layout of vgamp and trimdac, the
