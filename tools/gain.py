@@ -111,12 +111,13 @@ def extract(data, levels):
         frame = {"level": level, "start": starts[k], "begin": begin, "stop": stop, "end": end_frame, "ratio": q_in / q_ref,
                  "ideal": v_ref * (q_in / q_ref - 0.5), "vref": v_ref, "held": None}
         if len(ready) > 0:
+            # The held output is read 0.2 us into the DRDY cycle (a cycle is 0.5 us).
             fall = drdy_fall[drdy_fall > ready[0]]
-            if len(fall) == 0:
-                raise GainError(f"frame {k}: DRDY never falls")
-            if fall[0] - ready[0] > 1e-6:
+            if len(fall) and fall[0] - ready[0] > 1e-6:
                 raise GainError(f"frame {k}: DRDY is high for {1e6 * (fall[0] - ready[0]):.3g} us, longer than a cycle (a swapped polarity?)")
-            frame["held"] = at(t, diff, 0.5 * (ready[0] + fall[0]))
+            if ready[0] + 0.2e-6 > t[-1]:
+                raise GainError(f"frame {k}: the run ends within its DRDY cycle")
+            frame["held"] = at(t, diff, ready[0] + 0.2e-6)
         elif k > 0:
             raise GainError(f"frame {k} ({level} %) has no DRDY")
         hs = hs_rise[(hs_rise > begin) & (hs_rise < end_frame)]

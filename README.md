@@ -78,7 +78,7 @@ through `signoff sim` or `signoff run` on signoff/meisense.toml, 2026-12-22. "CI
 | supply_current (200 uA, tt) | IDD | tt | chan_conv, sim |
 | vsum_min, project (0.15 V, ff_hot) | VSUM | ff_hot | chan_conv, sim |
 | zero_step, project (0.1 % FS) | STEP3 | STEP3_WHERE | chan_conv, sim |
-| badin_err, badin_hold, project | BADIN | BADIN_WHERE | badin, sim |
+| badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change 0.003 % (tt), 0.00005 % (ss_cold), 0.30 % FS (ff_hot, two cycles of droop) | tt, ss_cold, ff_hot | badin, sim |
 | vg_pm (55 deg) | 80.6 deg (27 points, 80.6 to 93.6) | ss_cold, PWR 0.9 V, 100 % FS | vgloop, sim |
 | integrator_pm (55 deg) | 62.9 deg (tt), 68.1 (ss_cold), 65.3 (ff_hot) | | intloop, sim |
 | mirror_tau, project (1 us) | 0.35 to 0.55 us | worst ff_hot | mirror_dc, sim |
