@@ -71,13 +71,13 @@ through `signoff sim` or `signoff run` on signoff/meisense.toml, 2026-12-22. "CI
 | vg_offset_untrimmed, stretch | sigma 1.4 mV (tt), 1.8 mV (ff_hot) | 20 samples | vgerr in CI |
 | vg_error_cal (+-2 mV, every sample) | +0.70 mV worst (tt +0.44 to +0.62, ss_cold +0.69 to +0.70, ff_hot -0.41 to -0.43) | 8 of the 9 samples; ff_hot sample 3 not finished in-session | chan_cal in CI |
 | cal_time (64 cycles) | 52 cycles (53 in ff_hot sample 2) | the same 8 samples | chan_cal in CI |
-| main_tt, main_corners (2 % FS) | MAIN_ERR | MAIN_WHERE | chan_conv, sim |
-| conv_gain (+-2 %) | GAIN_ERR | GAIN_WHERE | chan_conv, sim |
-| hold_settle (0.1 % FS, ss_cold) | SETTLE | ss_cold | chan_conv, sim |
-| hold_droop (0.1 % FS, ff_hot) | DROOP | ff_hot | chan_conv, sim |
-| supply_current (200 uA, tt) | IDD | tt | chan_conv, sim |
-| vsum_min, project (0.15 V, ff_hot) | VSUM | ff_hot | chan_conv, sim |
-| zero_step, project (0.1 % FS) | STEP3 | STEP3_WHERE | chan_conv, sim |
+| main_tt, main_corners (2 % FS) | 3.05 % FS at tt, missed (1.22 ss_cold, 0.30 ff_hot) | tt, the first 100 % frame after the loop sat at zero current | chan_conv, sim |
+| conv_gain (+-2 %) | -0.34 % (tt), -0.53 % (ss_cold), +0.03 % (ff_hot) | every corner | chan_conv, sim |
+| hold_settle (0.1 % FS, ss_cold) | 0.47 % FS, missed | ss_cold | chan_conv, sim |
+| hold_droop (0.1 % FS, ff_hot) | 0.0011 % FS | ff_hot | chan_conv, sim |
+| supply_current (200 uA, tt) | 127 uA | tt | chan_conv, sim |
+| vsum_min, project (0.15 V, ff_hot) | 0.145 V, missed | ff_hot | chan_conv, sim |
+| zero_step, project (0.1 % FS) | 5.8 % FS (tt), 4.8 (ss_cold), 5.0 (ff_hot), missed | every corner | chan_conv, sim |
 | badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change 0.003 % (tt), 0.00005 % (ss_cold), 0.30 % FS (ff_hot, two cycles of droop) | tt, ss_cold, ff_hot | badin, sim |
 | vg_pm (55 deg) | 80.6 deg (27 points, 80.6 to 93.6) | ss_cold, PWR 0.9 V, 100 % FS | vgloop, sim |
 | integrator_pm (55 deg) | 62.9 deg (tt), 68.1 (ss_cold), 65.3 (ff_hot) | | intloop, sim |
@@ -90,7 +90,7 @@ through `signoff sim` or `signoff run` on signoff/meisense.toml, 2026-12-22. "CI
 | ctrl_bench, ctrl_search_up/down, ctrl_reset | 0 failures, 34 up, 40 down, 0 unknown outputs | Icarus, synthesised netlist | ctrl_tb, ctrl_reset, sim |
 | flow_violations, flow slack (0) | 0 violations; setup 397.0/398.9 ns, hold 0.465/0.116 ns (slow/fast, 5 % derate) | stock OpenROAD flow, sky130hd | flow, sim |
 
-Not met and listed in signoff/pending with their figures: PENDING_HERE. Not built yet (also in
+Not met and listed in signoff/pending with their figures: main_tt and main_corners (the frame after zero current), zero_step, hold_settle, vsum_min, fb_off, trim_lsb, trim_range_pos and trim_range_neg. At ff_hot the 0 % frames also read 12.8 % of full scale in charge (Qin/Qref 0.128): the feedback device stays on (design review R5), which the charge-based rows do not show. Not built yet (also in
 signoff/pending): the real-number model and its rows inl and model_agree, the layout of vgamp and trimdac, the
 circuit fault that must move a model figure, and the layout fault. The datasheet closes later work.
 
@@ -98,5 +98,11 @@ Not run: the crossings outside CI (slow and cold; fast and hot at low supply; pa
 `make spread` (design review R11: the gain's spread over three mismatch samples, three whole-channel runs),
 and an extracted layout (none is drawn).
 
-CI_TIME_HERE
+CI's time: the whole-channel runs are about 50 minutes of CPU (chan_conv, 128 us simulated) and 25 minutes
+(chan_cal, badin) each; a whole `signoff run` is estimated at 100 minutes on 8 cores (vgerr about 15, the eight
+chan_cal samples about 25, then chan_conv about 50). The in-session run of .ci/run on a fresh clone (started
+2026-12-22 23:10) was stopped after its chan_cal runs, for lack of session time; the chan_conv and badin figures
+above come from `signoff sim` runs of the same commit at the three corners. A whole-channel run costs about
+20 s of CPU a simulated microsecond: the synthesised controller's flip-flops need gear integration, reltol 1e-4
+and a 20 ns largest step to count right (docs/design-notes.md).
 
