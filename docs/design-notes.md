@@ -28,6 +28,18 @@ corner that showed them; all come from schematic simulations (no layout is drawn
   0.01 % item for the OTA; the row's 0.1 % budget is met. A smaller resistor breaks the 0.15 V summing-node
   limit at ff_hot.
 
+## The whole channel (chan_conv, sim, 2026-12-22)
+- **Open: after zero sense current the channel under-reads.** At tt the loop, resting at its rail, carried no
+  current through the 3 % and 1 % frames at all (Qin/Qref 0.00002), and the first 100 % frame read 3.05 % FS
+  low against its own charge: the mirror's input node (23 units of 36 um2) charges while the loop recovers,
+  so charge through the sense drain does not reach the integrator in that frame. This misses main_tt. Next:
+  keep the loop alive at zero current (a small keep-alive current through the feedback device, subtracted
+  at the mirror, or a clamp referenced to a replica that follows the device at ff, 125 C).
+- **Open: a current floor at ff_hot.** The 0 % frames carry 12.8 % of full scale through the sense drain
+  (Qin/Qref 0.128): the low-VT feedback device stays on (design review R5) and pulls IN under PWR. The
+  charge-based rows can't show it; fb_off shows the device's leakage.
+- **Open: vsum_min 0.145 V at ff_hot** in the whole channel (integ_tran alone: 0.18 V).
+
 ## vgamp and trimdac
 - **Slow decision in CAL.** The open Miller capacitor's free plate was pumped to VDD + 0.3 V and forward
   biased its switch's junction; the output crept at 2.8 mV/us. Fix: tie that plate to VDD in CAL.
