@@ -43,7 +43,9 @@ pending list, signoff/pending.
 The two set-up commands, each doing everything on a fresh machine:
 
     make conv     # the main job: build, then one conversion run of the whole channel at the typical corner,
-                  # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2)
+                  # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2); it simulates
+                  # 128 us of about 2,000 transistors and takes about 50 minutes
+
     make test     # the tests of the project's own tools (pytest)
 
 `make check` runs `signoff run` on every configuration in signoff/ (CI does the same in .ci/run).
