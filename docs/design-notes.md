@@ -133,6 +133,10 @@ corner that showed them; all come from schematic simulations (no layout is drawn
   the first and third 3 % frames of chan_conv would then agree (both at the 0 % level), and the sense charge is
   zero too, since no current flows with the loop off. Fix: step3_pct_fs in tools/gain.py also holds the third
   frame to the channel's own line through its 0 % and 100 % frames (test: conv_no_recovery).
+- **Open: the three whole-channel decks (chan_conv, chan_cal, badin) repeat the same bench set-up** (supplies,
+  IREF, VREF, VCM, CLK, EN, the channel and its loads). It is to move into one included file; it was left as it
+  is here because the decks' figures behind signoff/pending come from these exact decks and no run was left to
+  check a rewrite.
 - **Open: vgamp_dc prints zero_step_us = 0 when the error never leaves its 0.5 mV window** (tt, ff_hot), even
   though the current has not recovered; zero_step_i90_us and zero_step_ifin_ua are the figures to read. No row
   uses it; the bench's measure is to be mended.
