@@ -6,7 +6,7 @@ PYTHON ?= python3
 PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
 SIMDIR := build/signoff/meisense.sim.chan_conv/spec/chan_conv/tt
 
-.PHONY: all setup build gmid ctrl test conv spread check clean
+.PHONY: all setup build gmid ctrl test conv spread chan-cal-transistor crossings check clean
 all: build
 
 setup: build/.setup
@@ -21,12 +21,22 @@ gmid: build/gmid/summary.md
 build/gmid/summary.md: tools/gmid.py tools/rawfile.py | build/.setup
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-ctrl: build/ctrl/meisense_ctrl.spice
+KITV   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+# The controller as kit-cell transistors (meisense_ctrl.spice) and in d_cosim (meisense_ctrl_cosim.spice runs
+# meisense_ctrl.vvp, the same netlist compiled by Icarus with the kit's functional models and unit delays).
+ctrl: build/ctrl/meisense_ctrl.spice build/ctrl/meisense_ctrl_cosim.spice build/ctrl/meisense_ctrl.vvp
 build/ctrl/meisense_ctrl.v: rtl/meisense_ctrl.sv flow/synth.tcl
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
 build/ctrl/meisense_ctrl.spice: build/ctrl/meisense_ctrl.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< --top meisense_ctrl --ports "$(PORTS)" -o $@
+build/ctrl/meisense_ctrl_cosim.spice: build/ctrl/meisense_ctrl.v tools/v2spice.py
+	$(PYTHON) tools/v2spice.py $< --top meisense_ctrl --ports "$(PORTS)" -o $@ \
+	  --cosim build/ctrl/meisense_ctrl.vvp --inputs "CLK EN STOP DEC"
+build/ctrl/meisense_ctrl.vvp: build/ctrl/meisense_ctrl.v benches/ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s ctrl_cosim -o $@ benches/ctrl_cosim.v $< \
+	  $(KITV)/primitives.v $(KITV)/sky130_fd_sc_hd.v
 
 test: build/.setup
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +49,36 @@ conv: build
 # runs of about 50 minutes each: too long for CI; the result is recorded in docs/design-notes.md when run).
 spread: build
 	signoff sim signoff/meisense.toml chan_conv --corner tt --samples 3 -j 3
+
+# The calibration with the controller as kit-cell transistors against the same netlist in d_cosim, at the three
+# corners, nominal sample (outside CI: the transistor controller is about 15 minutes of CPU a corner). cal_cycles
+# and code must be equal; the result is recorded in docs/design-notes.md with its date.
+CORNERS := tt ss_cold ff_hot
+chan-cal-transistor: build
+	@status=0; for c in $(CORNERS); do \
+	  signoff sim signoff/meisense.toml chan_cal --corner $$c --samples 0 --out build/calcmp/cosim_$$c > build/calcmp_cosim_$$c.log 2>&1 & \
+	  signoff sim signoff/meisense.toml chan_cal_tr --corner $$c --samples 0 --out build/calcmp/tr_$$c > build/calcmp_tr_$$c.log 2>&1 & \
+	done; wait; \
+	for c in $(CORNERS); do \
+	  a=$$(grep -o 'cal_cycles=[0-9.]*, code=[0-9.]*' build/calcmp_cosim_$$c.log | head -1); \
+	  b=$$(grep -o 'cal_cycles=[0-9.]*, code=[0-9.]*' build/calcmp_tr_$$c.log | head -1); \
+	  echo "$$c: d_cosim [$$a] transistors [$$b]"; \
+	  if [ -z "$$a" ] || [ "$$a" != "$$b" ]; then echo "$$c: MISMATCH or missing figure"; status=1; fi; \
+	done; exit $$status
+
+# Each block's shortest bench once at the crossings that the three corners leave out (benches/crossings.toml),
+# nominal sample, outside CI; the rows' verdicts at each crossing are collected in build/crossings/table.txt and
+# written into docs/design-notes.md with the date of the run.
+XCORNERS := ss_m40_1v98 ss_125_1v62 ff_m40_1v98 ff_125_1v62 ss_cold_plow ff_hot_phigh
+XBENCHES := vgerr vgamp_dc trimdac_dc mirror_dc integ_tran intloop comp_td bias_op
+crossings: build
+	@mkdir -p build/crossings; for c in $(XCORNERS); do for b in $(XBENCHES); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 -j 1 --out build/crossings/$$c.$$b \
+	    > build/crossings/$$c.$$b.log 2>&1 & \
+	done; wait; done; \
+	for c in $(XCORNERS); do for b in $(XBENCHES); do \
+	  echo "== $$c $$b"; grep -E '^(row|$$b) ' build/crossings/$$c.$$b.log || echo "no result (see build/crossings/$$c.$$b.log)"; \
+	done; done | tee build/crossings/table.txt
 
 check: build
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \

@@ -5,55 +5,22 @@
 * at the end of each bad frame) and hold_change_pct_fs (change of HOLDP - HOLDN from the valid frame's DRDY
 * to the end of the second bad frame, in % of the 0.8 V full scale).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/vgamp.spice
-.include ../cells/trimdac.spice
-.include ../cells/mirror.spice
-.include ../cells/integ_ota.spice
-.include ../cells/comparator.spice
-.include ../cells/bias.spice
-.include ../top/integrator.spice
-.include ../build/ctrl/meisense_ctrl.spice
-.include ../top/meisense.spice
-.include pmic_stage.spice
+.include ../build/ctrl/meisense_ctrl_cosim.spice
+.include chan_setup.spice
 
 .param vdd=1.8 tr=2n
 * frame k starts at tf0 + k * tfr (see chan_conv); frame 1 is valid, frames 2 and 3 are bad
 .param tf0=28.25u tfr=10u
 
-vddch vdd 0 pwl(0 0 1u {vdd})
 vpwr pwr 0 pwl(0 0 1u 1.2)
 * 50 % of full scale from the start
 vtgt tgt 0 pwl(0 0 1u 0 2u 5)
-xvp tgt pwr vin vin_program
-xpmic vin pwr in_s pmic_stage
-vsense in_s in 0
 
-vbench vb 0 3.3
 * IREF: 10 uA, removed 0.25 us into frame 2 (inside RST), restored 0.25 us into frame 3
 iiref vb iref_s pwl(0 0 1u 10u {tf0+2*tfr+0.25u} 10u {tf0+2*tfr+0.25u+tr} 0 {tf0+3*tfr+0.25u} 0 {tf0+3*tfr+0.25u+tr} 10u)
-riref iref_s 0 20meg
-viref iref_s iref 0
 * VREF: 1.2 V, then VDD - 0.1 V from 0.25 us into frame 3
 vvref vref_s 0 pwl(0 0 1u 1.2 {tf0+3*tfr+0.25u} 1.2 {tf0+3*tfr+0.25u+tr} {vdd-0.1})
-rvref vref_s vref 1k
-vvcm vcm_s 0 pwl(0 0 1u 0.4)
-rvcm vcm_s vcm 100
-vclk clk_s 0 pulse(0 {vdd} 0.25u {tr} {tr} {0.25u-tr} 0.5u)
-rclk clk_s clk 100
-ven en_s 0 pwl(0 0 2u 0 {2u+tr} {vdd})
-ren en_s en 1k
 
-xch vdd 0 in pwr iref vref vcm clk en holdp holdn done drdy err meisense
-xlp 0 holdp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln 0 holdn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-clp holdp 0 50f
-cln holdn 0 50f
-xod done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
-xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
-xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
-
-
-.option method=gear reltol=1e-4
 .save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
 
 .control

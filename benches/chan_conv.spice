@@ -1,16 +1,8 @@
 * chan_conv: the whole meisense channel on transistors with its controller: power-up, EN, calibration, the
 * invalid frame, then a staircase of sense currents; tools/gain.py reads the raw file and prints the figures.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/vgamp.spice
-.include ../cells/trimdac.spice
-.include ../cells/mirror.spice
-.include ../cells/integ_ota.spice
-.include ../cells/comparator.spice
-.include ../cells/bias.spice
-.include ../top/integrator.spice
-.include ../build/ctrl/meisense_ctrl.spice
-.include ../top/meisense.spice
-.include pmic_stage.spice
+.include ../build/ctrl/meisense_ctrl_cosim.spice
+.include chan_setup.spice
 
 .param vdd=1.8
 * PWR at mid-span; the span itself is chan_cal's and vgerr's
@@ -22,8 +14,6 @@
 * target sense current of each level, in uA (vin_program turns it into VIN at this corner)
 .param v0=0 v1=0.1 v3=0.3 v50=5 v100=10
 
-* ---- supplies: the channel's VDD alone is measured (bench sources are separate) ----
-vddch vdd 0 pwl(0 0 1u {vdd})
 * PWR driven stiffly by the bench (vd = V(PWR)), ramped with the supply
 vpwr pwr 0 pwl(0 0 1u {pwrv})
 * sense stage: VIN steps only inside RST; levels 0,3,3,3,1,100,100,100,50,0 % of 10 uA in frames 0..9
@@ -34,42 +24,10 @@ vtgt tgt 0 pwl(0 0 1u {v0}
 + {tf0+5*tfr+tstep} {v1}   {tf0+5*tfr+tstep+tr} {v100}
 + {tf0+8*tfr+tstep} {v100} {tf0+8*tfr+tstep+tr} {v50}
 + {tf0+9*tfr+tstep} {v50}  {tf0+9*tfr+tstep+tr} {v0})
-xvp tgt pwr vin vin_program
-xpmic vin pwr in_s pmic_stage
-* zero-volt source: the sense current's charge is measured here
-vsense in_s in 0
-
-* ---- bench reference sources through real source impedances ----
-* IREF: 10 uA from a current source on a 3.3 V bench rail, with 20 Mohm of output resistance
-vbench vb 0 3.3
+* IREF: 10 uA from a current source on the 3.3 V bench rail (20 Mohm of output resistance in chan_setup)
 iiref vb iref_s pwl(0 0 1u 10u)
-riref iref_s 0 20meg
-viref iref_s iref 0
 vvref vref_s 0 pwl(0 0 1u 1.2)
-rvref vref_s vref 1k
-vvcm vcm_s 0 pwl(0 0 1u 0.4)
-rvcm vcm_s vcm 100
 
-* ---- clock and enable with real edges, through 100 ohm ----
-vclk clk_s 0 pulse(0 {vdd} 0.25u {tr} {tr} {0.25u-tr} 0.5u)
-rclk clk_s clk 100
-ven en_s 0 pwl(0 0 2u 0 {2u+tr} {vdd})
-ren en_s en 1k
-
-* ---- the channel ----
-xch vdd 0 in pwr iref vref vcm clk en holdp holdn done drdy err meisense
-* next stage on each held output: an nfet gate (4 um / 1 um) and 50 fF
-xlp 0 holdp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln 0 holdn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-clp holdp 0 50f
-cln holdn 0 50f
-* logic outputs: each drives a kit inverter input
-xod done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
-xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
-xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
-
-
-.option method=gear reltol=1e-4
 .save v(vdd) v(done) v(drdy) v(holdp) v(holdn) v(vref) v(vcm) i(vsense) i(viref) i(vddch) v(in) v(pwr)
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum) v(xch.vor)
 

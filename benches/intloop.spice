@@ -5,6 +5,11 @@
 * STOP high (the input mirror steered to VDD), HS high (hold capacitor 2 pF, the next stage's nfet gate
 * W 4 um L 1 um and 50 fF load VO through the hold switch). VO also carries the reference comparator's
 * input, estimated as an nfet gate W 4 um L 1 um and 20 fF.
+* IIN as in the channel and in integ_tran: the OA output (2 units) of a data mirror cells/mirror.spice
+* carrying 10 uA in (1 uA out, steered to VDD here) and 10 fF of wire; the mirrors' VCN and each OTA's
+* 2 uA into IB come from the channel's bias block, fed by a reference mirror at IREF = 10 uA.
+* The operating point is checked first (an `Error:` line and no figures if it fails): each OTA's IB
+* carries 1.6 to 2.4 uA and each copy steers 0.9 to 1.1 uA from IIN to VDD.
 * Probe: two copies of the configured integrator (bench subcircuit loopcopy) in one .ac run, one with
 * a series voltage injection (vinj), one with a shunt current injection (iinj);
 * Tv = -v(sum)/v(suma), Ti = iy/ix, T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection).
@@ -14,6 +19,8 @@
 * The loop is measured at VO = 0.4, 0.8 and 1.2 V; pm_deg is the least, ugf_hz its crossover.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/integ_ota.spice
+.include ../cells/mirror.spice
+.include ../cells/bias.spice
 .include ../top/integrator.spice
 .param vdd=1.8
 
@@ -21,22 +28,34 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbr vbr 0 {vdd}
 
+* ---- reference mirror and bias block, as in the channel: VCN and the OTAs' IB ----
+irf vbr gref 10u
+rrf vbr gref 10meg
+xmref gref roa rob vcn 0 mirror
+vroa roa 0 0.4
+vrob rob 0 0.4
+xbias gref vcn b1 b2 ibs1 ibs2 b5 b6 vbr 0 bias
+xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* each OTA's bias current is read here
+vmib1 ibs1 ib1 0
+vmib2 ibs2 ib2 0
+
 * one copy of the integrator in the hold-transfer configuration, opened between SUM and SUMA
-.subckt loopcopy SUM SUMA VDD VDRV VBR
-* bias: 2 uA into IB, 10 Mohm in parallel
-iib VBR ib 2u
-rib VBR ib 10meg
+.subckt loopcopy SUM SUMA VDD VDRV VBR VCN IB
 * VCM 0.4 V through 1 kohm
 vcms vcms 0 0.4
 rcm vcms vcm 1k
-* input: bench cascoded nfet mirror carrying 1 uA (steered to VDD in this phase)
-iref VBR nr 1u
-xmr nr nr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmo nc nr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc iin vcas nc 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vcas vcass 0 0.9
-rcas vcass vcas 10k
-cw_iin iin 0 50f
+* input: data mirror, 10 uA in (50 fF on its input), 1 uA out of OA (steered to VDD in this phase)
+iind VBR min 10u
+cmin min 0 50f
+xmin min moa mob VCN 0 mirror
+vmob VBR mob 0
+* the current from IIN into the mirror is read here; 10 fF of wire as in the channel
+vmiin iin moa 0
+cw_iin iin 0 10f
 * logic levels through kit buffers: RST low, STOP high, HS high
 vrst rsts 0 0
 rrst rsts rsti 1k
@@ -48,7 +67,7 @@ vhs hss 0 {vdd}
 rhs hss hsi 1k
 xbhs hsi 0 0 VDRV VDRV hs sky130_fd_sc_hd__buf_1
 * the integrator's two parts
-xota vcm SUMA oout ib VDD 0 integ_ota
+xota vcm SUMA oout IB VDD 0 integ_ota
 xsw iin vcm rst stop hs vo vh VDD 0 SUM oout integrator_sw
 * DC only: VO = V(SUM) + vdc through 10 Gohm, so VO = VCM + vdc (altered by the control block)
 vdc vo vdcm dc 0.8
@@ -61,15 +80,36 @@ clvo vo 0 20f
 .ends loopcopy
 
 * copy 1: voltage injection between SUM and SUMA
-x1 sum1 suma1 vdd vdrv vbr loopcopy
+x1 sum1 suma1 vdd vdrv vbr vcn ib1 loopcopy
 vinj suma1 sum1 dc 0 ac 1
 * copy 2: current injection into SUM, SUMA joined through a 0 V source that measures the split
-x2 sum2 suma2 vdd vdrv vbr loopcopy
+x2 sum2 suma2 vdd vdrv vbr vcn ib2 loopcopy
 vmeas suma2 sum2 dc 0
 iinj 0 sum2 dc 0 ac 1
 
 .control
 set num_threads=1
+* ---- operating-point check ----
+op
+let ib1_ua = i(vmib1) * 1e6
+let ib2_ua = i(vmib2) * 1e6
+let is1_ua = i(v.x1.vmiin) * 1e6
+let is2_ua = i(v.x2.vmiin) * 1e6
+echo "op ib1_ua $&ib1_ua ib2_ua $&ib2_ua isteer1_ua $&is1_ua isteer2_ua $&is2_ua"
+let fail = 0
+if ib1_ua < 1.6 or ib1_ua > 2.4 or ib2_ua < 1.6 or ib2_ua > 2.4
+  echo "Error: an OTA's bias current is $&ib1_ua / $&ib2_ua uA, not 2 uA"
+  let fail = 1
+end
+if is1_ua < 0.9 or is1_ua > 1.1 or is2_ua < 0.9 or is2_ua > 1.1
+  echo "Error: the steered input current is $&is1_ua / $&is2_ua uA, not 1 uA"
+  let fail = 1
+end
+if fail = 1
+  quit 1
+end
+* the loop's vectors live in the constants plot, seen from every .ac plot below
+setplot const
 let pm_min = 1000
 let ugf_at_min = 0
 let levels = vector(3)

@@ -1,5 +1,10 @@
 * trimdac_dc: input-referred trim LSB, range and monotonicity: trimdac on vgamp's folding nodes, the
-* loop closed through the bench PMIC stage (PWR 1.2 V, VIN - PWR 20 mV: above the trim range, so IN stays under VIN at code 0), V(SNS) - V(PWR) at all 64 codes
+* loop closed through the bench PMIC stage (PWR 1.2 V, VIN - PWR 20 mV: above the trim range, so IN stays under VIN at code 0), V(SNS) - V(PWR) at all 64 codes.
+* The bench checks the operating point it means and prints an Error line (which voids the run) when it is not there:
+* at code 32, the replica pair's VDS (both sides >= 0.25 V) and its tail's (>= 0.2 V), the replica gate step
+* (35 to 50 mV) and the unit current read at the DAC's pins (20 to 45 nA); at every code, the units on TRP equal the
+* code (within half a unit: the code is set) and the loop is closed (feedback current over 0.5 uA, error inside
+* +-(VIN - PWR - 2 mV)), so no error figure is taken from a railed loop.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
@@ -31,7 +36,10 @@ rd4 d4s d4 1k
 rd5 d5s d5 1k
 * the amplifier: SNS and FB both on IN (the sense drain), PWR the power drain's Kelvin
 xvg in in pwr out cal dec trp trn ib1 vdd 0 vgamp
-xtr d0 d1 d2 d3 d4 d5 trp trn ib2 vdd 0 trimdac
+* zero-volt ammeters on the DAC's pins: the current each side takes (units on TRP = the code)
+vitp trp trpd 0
+vitn trn trnd 0
+xtr d0 d1 d2 d3 d4 d5 cal trpd trnd ib2 vdd 0 trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the
@@ -61,12 +69,30 @@ set eprev = 0
 set nonmono = 0
 set dmin = 100
 set dmax = -100
+set bad = 0
 foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   alterparam code = $cc
   reset
   op
   let e = (v(in) - v(pwr))*1e3
-  echo code $cc err_mv $&e
+  let itp = i(vitp)*1e9
+  let itn = i(vitn)*1e9
+  let ifb = i(vmeas)*1e6
+  let nu = 64*itp/(itp + itn)
+  echo code $cc err_mv $&e trp_na $&itp trn_na $&itn units_trp $&nu ifb_ua $&ifb
+  if abs(nu - $cc) gt 0.5
+    echo Error: code $cc sets $&nu units on TRP
+    set bad = 1
+  end
+  if ifb lt 0.5
+    echo Error: code $cc leaves the loop open, feedback current $&ifb uA
+    set bad = 1
+  end
+  let vinr = (v(vin) - v(pwr))*1e3 - 2
+  if abs(e) gt vinr
+    echo Error: code $cc error $&e mV at the edge of VIN - PWR, the loop may be railed
+    set bad = 1
+  end
   if $cc eq 0
     set e0 = "$&e"
   else
@@ -82,6 +108,32 @@ foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   end
   if $cc eq 32
     set e32 = "$&e"
+    let iu = (itp + itn)/64
+    let vdsr1 = v(xtr.da) - v(xtr.rt)
+    let vdsr2 = v(xtr.db) - v(xtr.rt)
+    let vrt = v(xtr.rt)
+    let dvr = (v(xtr.g2) - v(xtr.g1))*1e3
+    echo op_iu_na = $&iu
+    echo op_vds_rep1_v = $&vdsr1
+    echo op_vds_rep2_v = $&vdsr2
+    echo op_vds_reptail_v = $&vrt
+    echo op_dv_rep_mv = $&dvr
+    if (iu lt 20) or (iu gt 45)
+      echo Error: unit current $&iu nA, outside 20 to 45 nA
+      set bad = 1
+    end
+    if (vdsr1 lt 0.25) or (vdsr2 lt 0.25)
+      echo Error: replica VDS $&vdsr1 V and $&vdsr2 V, under 0.25 V
+      set bad = 1
+    end
+    if vrt lt 0.2
+      echo Error: replica tail VDS $&vrt V, under 0.2 V
+      set bad = 1
+    end
+    if (dvr lt 35) or (dvr gt 50)
+      echo Error: replica gate step $&dvr mV, outside 35 to 50 mV
+      set bad = 1
+    end
   end
   if $cc eq 63
     set e63 = "$&e"
@@ -99,5 +151,6 @@ echo range_neg_mv = $&rn
 echo nonmono_steps = $nonmono
 echo dnl_min_lsb = $&dnlmin
 echo dnl_max_lsb = $&dnlmax
+echo op_check_failed = $bad
 .endc
 .end

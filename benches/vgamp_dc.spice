@@ -46,7 +46,7 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 xvg sns fb pwr out cal dec trp trn ib1 vddg 0 vgamp
-xtr d0 d1 d2 d3 d4 d5 trp trn ib2 vdd 0 trimdac
+xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the

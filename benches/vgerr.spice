@@ -1,25 +1,29 @@
 * vgerr: trim search of vgamp + trimdac with inputs shorted at PWR = vd (CAL high), then the
-* virtual-ground error V(SNS) - V(PWR) at PWR 0.9 / 1.2 / 1.5 V and 1 / 10 / 100 % of 10 uA (CAL low)
+* virtual-ground error V(SNS) - V(PWR) at PWR 0.9 / 1.2 / 1.5 V and 1 / 10 / 100 % of 10 uA (CAL low).
+* VIN is set for the target sense current (IN = PWR) and not moved, so an error shows as it would in use: as the
+* copy error (Isense - Itarget) / 10 uA, printed at every point. A point where the loop rests on a rail (the
+* feedback gate within 50 mV of a rail, or less than half the 0.5 uA keep-alive through the feedback device) is an
+* error, and voids the run. Prints err_mv (signed, largest magnitude), os_mv (code 32, 10 % FS, CAL low, before
+* trim), code, copy_pct_fs (signed, largest magnitude).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
 .include ../cells/mirror.spice
 .include ../cells/bias.spice
+.include ../cells/keepalive.spice
 .include pmic_stage.spice
 .param vdd=1.8 vd=1.2 code=32
-* pwp: PWR during the run; itg: the sense current in uA; dvp: VIN's shift by the error; calp: CAL level
-.param pwp={vd} itg=0 dvp=0 calp=1
+* pwp: PWR during the run; itg: the target sense current in uA; calp: CAL level
+.param pwp={vd} itg=0 calp=1
 vdd vdd 0 {vdd}
 * bench PMIC stage: PWR driven stiffly. VIN from vin_program (a replica of the sense device carrying itg uA
-* from VINP to PWR), shifted by dvp = V(IN) - V(PWR) found in six passes (1 mV more while the sense current
-* is under half the target: the loop then rests on a rail), so that the sense device's drop VIN - IN equals
-* the replica's: the sense current is itg uA whatever the error, at every corner
+* from VIN to PWR); the sense current is measured through vsense
 vpwr pwr 0 {pwp}
 vtgt tgt 0 {itg}
-xvp tgt pwr vinp vin_program
-vadj vin vinp {dvp}
-xp vin pwr in pmic_stage
-* CAL and the code through 1 kohm source impedances (static levels in this DC bench)
+xvp tgt pwr vin vin_program
+xp vin pwr ins pmic_stage
+vsense ins in 0
+* CAL and the code through 1 kohm source impedances (static levels in this DC bench; the search alters them)
 vcal cals 0 {vdd*calp}
 rcal cals cal 1k
 vd0 d0s 0 {vdd*(code-2*floor(code/2))}
@@ -36,7 +40,7 @@ rd4 d4s d4 1k
 rd5 d5s d5 1k
 * the amplifier: SNS and FB both on IN (the sense drain), PWR the power drain's Kelvin
 xvg in in pwr out cal dec trp trn ib1 vdd 0 vgamp
-xtr d0 d1 d2 d3 d4 d5 trp trn ib2 vdd 0 trimdac
+xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the
@@ -53,80 +57,59 @@ xref gref roa rob vcn 0 mirror
 vroa roa 0 0.4
 vrob rob 0 0.4
 xbias gref vcn ib1 ib2 b3 b4 b5 b6 vdd 0 bias
+* keep-alive: 0.5 uA into IN, its 1/10 copy into the data mirror's output node (as in the channel)
+xka gref vcn in moa vdd 0 keepalive
 xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.csparam vddc = {vdd}
 .control
 set num_threads=1
-* state is kept in control variables: each op opens a new plot, so vectors do not persist
+* Sources are altered between operating points (no reset, so the circuit is not read again); state is kept in
+* control variables, since each op opens a new plot.
 * ---- untrimmed offset: code 32, CAL low, 10 % FS at PWR = vd ----
-alterparam calp = 0
-alterparam itg = 1
-alterparam dvp = 0
-reset
+let vddv = vddc
+set vddl = "$&vddv"
+alter vcal dc = 0
+alter vtgt dc = 1
 op
-set dvs = 0
-foreach pass 1 2 3 4 5 6
-  let dv = v(in) - v(pwr)
-  if i(vmeas) lt 0.5e-6
-    let dv = $dvs + 1e-3
-  end
-  set dvs = "$&dv"
-  alterparam dvp = $dvs
-  reset
-  op
-end
 let os = (v(in) - v(pwr))*1e3
 set os_mv = "$&os"
-* ---- SAR with inputs shorted at PWR = vd (CAL high, no sense current); keep the trial bit when DEC = 1 ----
-alterparam calp = 1
-alterparam itg = 0
-alterparam dvp = 0
-set c = 0
-foreach b 32 16 8 4 2 1
-  let trial = $c + $b
-  set cs = "$&trial"
-  alterparam code = $cs
-  reset
-  op
-  echo sar bit $b trial $cs dec $&v(dec) ao $&v(xvg.ao)
-  if v(dec) gt v(vdd)/2
-    set c = $cs
-  end
-end
-alterparam code = $c
-alterparam calp = 0
+* ---- the trim search (benches/sar_search.spice) ----
+.include sar_search.spice
 * ---- error over the span: PWR 0.9 / 1.2 / 1.5 V, 1 / 10 / 100 % of 10 uA ----
 set errs = 0
+set copys = 0
 foreach pw 0.9 1.2 1.5
-  alterparam pwp = $pw
+  alter vpwr dc = $pw
   foreach it 0.1 1 10
-    alterparam itg = $it
-    alterparam dvp = 0
-    reset
+    alter vtgt dc = $it
     op
-    set dvs = 0
-    foreach pass 1 2 3 4 5 6
-      let dv = v(in) - v(pwr)
-      if i(vmeas) lt 0.5e-6*$it
-        let dv = $dvs + 1e-3
-      end
-      set dvs = "$&dv"
-      alterparam dvp = $dvs
-      reset
-      op
+    let codenow = (v(d0) gt $vddl/2) + 2*(v(d1) gt $vddl/2) + 4*(v(d2) gt $vddl/2) + 8*(v(d3) gt $vddl/2) + 16*(v(d4) gt $vddl/2) + 32*(v(d5) gt $vddl/2)
+    if codenow ne $c or v(cal) gt $vddl/2
+      echo Error: the span is measured at code $&codenow with CAL at $&v(cal) V, not at code $c with CAL low
     end
     let e = (v(in) - v(pwr))*1e3
     let ifbu = i(vmeas)*1e6
-    echo point pwr $pw isense_ua $it err_mv $&e ifb_ua $&ifbu vg $&v(xvg.vg)
+    let isu = i(vsense)*1e6
+    let cp = (isu - $it) * 10
+    echo point pwr $pw itarget_ua $it isense_ua $&isu copy_pct_fs $&cp err_mv $&e ifb_ua $&ifbu vg $&v(xvg.vg)
+    if v(xvg.vg) lt 0.05 or v(xvg.vg) gt v(vdd) - 0.05 or i(vmeas) lt 0.25e-6
+      echo Error: the loop rests on a rail at PWR $pw V, target $it uA: feedback gate $&v(xvg.vg) V, feedback current $&ifbu uA
+    end
     if abs(e) gt abs($errs)
       set errs = "$&e"
+    end
+    if abs(cp) gt abs($copys)
+      set copys = "$&cp"
     end
   end
 end
 echo err_mv = $errs
 echo os_mv = $os_mv
 echo code = $c
+echo vdd_v = $vddl
+echo copy_pct_fs = $copys
 .endc
 .end

@@ -1,49 +1,90 @@
 * trimdac: 6-bit offset-binary trim current DAC of meisense.
-* 64 unit sinks on vgamp's folding nodes: code units to TRP (SNS side), 64 - code units to TRN (one
-* unit always on TRN), so code 32 is zero trim and each code step moves two units; a higher code makes the
+* 64 unit sinks on vgamp's folding nodes: code units to TRP (SNS side), 64 - code units to TRN (one unit always
+* on TRN), so code 32 is zero trim and each code step moves one unit from TRN to TRP; a higher code makes the
 * settled virtual-ground error more negative. D5 is the MSB.
-* The unit current follows the input pair's gm: a replica pair (1/16 of a pair side, same current
-* density: 0.25 uA/um, L 1) sees a fixed input step dV = IR*R (0.5 uA x 40 kohm = 20 mV); its output
-* difference gm_rep*dV sets the unit (difference / 5), so the input-referred LSB = 2*dV/(16*5) = 0.25 mV by
-* the ratios; simulated 0.30 mV (the pair runs deeper in weak inversion than its replica: 18 uA tail)
-* holds over corners as a voltage (the poly resistor is the only corner term, about +-10 %).
-* Sizes from build/gmid (tt, 27 C, |VDS| 0.9 V); currents are typical (IB = 2 uA).
-.subckt trimdac D0 D1 D2 D3 D4 D5 TRP TRN IB VDD VSS
-* ---- bias ----
-* IB reference diode, 2 uA at 1 uA/um (L 2: gm/ID 14)
-xmb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5 uA sink into the PMOS bias diode
-xmb1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* PMOS bias diode, 0.5 uA at 0.25 uA/um (L 4: gm/ID 11)
-xmb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- input step dV = IR * R on the replica gates ----
-* IR = 0.5 uA source
-xmr0 G2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 40 kohm of res_high_po (325 ohm/sq, 120 squares): dV = 0.5 uA x 40 kohm = 20 mV, small against 2nUT so the replica stays linear
-xr1 G2 G1 VSS sky130_fd_pr__res_high_po w=1 l=120
-* sets the replica common mode near 0.85 V (1.2 uA/um at L 8, gm/ID 6)
-xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- replica of the input pair (1/16 of a side) ----
-* replica tail, 1 uA (1/16 of the 16 uA pair tail)
-xmt RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* replica, 0.5 uA at 0.25 uA/um (L 1: gm/ID 21), as the pair
-xmq1 DA G1 RT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* replica, gate dV higher: carries gm_rep*dV more
-xmq2 DD G2 RT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS mirror of the replica's first side, 0.5 uA (L 8, 32 um2 for matching)
-xmp1 DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* copy into the second side
-xmp2 DD DA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* takes the difference gm_rep*dV = 0.21 uA at the mirror's density (same VSD as xmp1)
-xmpd DD DD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=8 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* copies the difference
-xmpc NDG DD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=8 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* unit reference diode: 5 units, so a unit = difference / 5 = 42 nA (weak inversion, gm/ID 25)
-xmnd NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* How the LSB follows the pair's gm: a code step changes I(TRP) - I(TRN) by 2 Iu, which the input pair cancels
+* with LSB = 2 Iu / gm_side (gm_side: one side of vgamp's pair, two W 16 L 1 low-VT devices at 4 uA). The unit
+* is Iu = (I2 - I1)/16, the output of a replica pair (low VT, W 16 L 8, 0.5 uA a side: the pair's width and I*L/W,
+* so the same gm/ID, and gm_rep = gm_side/16) whose gates differ by dV = IR * R = 1 uA x 40 kohm = 40 mV:
+* I2 - I1 = gm_rep * dV * c, with c = tanh(x)/x, x = dV/(2 n UT), the replica's compression (0.92 ss_cold,
+* 0.94 tt, 0.96 ff_hot). So LSB = 2 dV c / (16 x 16) = dV c / 128, about 0.3 mV: gm cancels, and the LSB is set by
+* dV (an IB copy times a poly resistor; the resistor's corners, +10 % ss_cold and -9 % ff_hot, are partly offset by
+* c) and by device ratios. Left uncancelled: vgamp's tail is 8.7 / 9.4 / 8.0 x IB at tt / ss_cold / ff_hot (its W 2
+* reference against its W 16 tail), which the replica's IB/2 tail does not follow.
+* Simulated (trimdac_dc): LSB 0.293 / 0.272 / 0.320 mV at tt / ss_cold / ff_hot, range +9.3 -9.1 mV at tt, +8.7 -8.5 mV at
+* ss_cold; monotonic; 5 mismatch samples at tt: LSB 0.276 to 0.314 mV (sigma 0.014 mV).
+* The residual of the SAR (keep the trial bit when DEC = 1) lies in 0 to +1 LSB whatever fixed offset this DAC adds:
+* the final code is the last kept trial, whose error was positive. So one more unit sinks from TRN in CAL only (a
+* half LSB: a code step moves a unit from TRN to TRP, two units of difference), and is dumped to VDD in conversion:
+* the search then ends with the conversion's error within -0.5 to +0.5 LSB (design review F1: residual centred).
+* Current from VDD 4 uA (bias diode 1, IR 1, replica 1, the two copies 1); IB's 2 uA is the bias block's, and the
+* units (about 1.9 uA tt) come out of vgamp's folding sources.
+* Sizes from build/gmid (tt, 27 C, |VDS| 0.9 V; L 16 read from the L 8 column at equal I*L/W); IB = 2 uA typical.
+.subckt trimdac D0 D1 D2 D3 D4 D5 CAL TRP TRN IB VDD VSS
+* ---- bias: IB reference and its 1 uA copies (NMOS unit W 1.5 L 6: 1 uA is 0.67 uA/um, gm/ID 11 from the L 8
+* column at equal I*L/W, VGS about 0.71 V; L 6, not 3: at L 3 IR rose 7 % at ff_hot from the copies' VDS) ----
+* IB reference diode, half A: 1 uA (two unit instances carry IB = 2 uA)
+xmb0a IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* IB reference diode, half B
+xmb0b IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 1 uA sink into the PMOS bias diode
+xmb1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* PMOS bias diode, 1 uA at 0.17 uA/um (low VT, L 8: gm/ID 8, VSG 0.71 V tt): low VT leaves the sink xmb1 about 0.8 V at 1.62 V, -40 C
+xmb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- replica step dV = IR * R on the replica gates ----
+* IR = 1 uA source, a copy of xmb2 (same size and about the same VSD)
+xmr0 G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 40 kohm of res_high_po (325 ohm/sq, 122 squares and the head): dV = 1 uA x 40 kohm = 40 mV; the replica's
+* tanh compression at 40 mV (8 % at ss_cold, 4 % at ff_hot) works against the resistor's corners (+10 %, -9 %)
+xr1 G2 G1 VSS sky130_fd_pr__res_high_po w=1 l=122
+* common mode of the replica gates: 1 uA at 2.4 uA/um (L 4: gm/ID 7, VGS 0.82 V tt), so G1 follows the NMOS VT and
+* leaves the replica tail 0.3 V or more at every corner
+xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- replica of the input pair: one side of it is 1/16 of a pair side at the pair's I*L/W ----
+* replica tail, 1 uA = IB/2 (one IB unit), as the pair's tail is 8 x IB
+xmt RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* replica side 1: 0.5 uA in W 16 L 8 = 0.25 uA x L/W as the pair's 4 uA in W 16 L 1 (gm/ID 22 for both, tt; the
+* two agree within 1 % at every corner); the pair's width bin; 128 um2 a side: sigma(Vos) 0.7 mV against 40 mV
+xmq1 DA G1 RT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* replica side 2, gate dV higher: carries gm_rep*dV (times the tanh compression) more than side 1
+xmq2 DB G2 RT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- difference I2 - I1 into the unit reference; both replica drains on a PMOS diode, so their VDS match ----
+* load diode of side 1, low VT (VSG 0.62 V tt, 0.75 V ss_cold: the replica keeps 0.36 V or more of VDS at 1.62 V, -40 C);
+* 0.3 uA at W 8 L 16 (gm/ID 10 from the L8 column at equal I*L/W); 128 um2 for matching
+xmla DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* load diode of side 2 (0.7 uA: gm/ID 8)
+xmlb DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of I1 into the NMOS diode xmna (its drain sits low like xmcb's, so both copies err alike and the difference keeps)
+xmca NA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy of I2 into the unit reference node
+xmcb NDG DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS diode of I1, 0.3 uA at W 1.5 L 16 (gm/ID 12 from the L8 column at equal I*L/W), 24 um2
+xmna NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* takes I1 out of the unit reference node, leaving it I2 - I1
+xmnc NDG NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* unit reference diode: 16 unit instances take I2 - I1, so a unit = (I2 - I1)/16, about 30 nA tt (0.03 uA/um,
+* L 8: gm/ID 22, VGS 0.54 V)
+xmnd_0 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_1 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_2 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_3 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_4 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_5 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_6 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_7 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_8 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_9 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_10 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_11 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_12 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_13 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_14 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd_15 NDG NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 0: 1 unit sink on node U0, steered by D0
-* unit sink, 42 nA at 0.042 uA/um (L 8: gm/ID 25); 8 um2 keeps sigma(unit) near 4 % for monotonicity
+* unit sink, about 30 nA tt at 0.03 uA/um (L 8: gm/ID 22); 8 um2 keeps sigma(unit) near 2.5 %, so the
+* MSB step's sigma is about 0.2 LSB (monotonic)
 xu0_0 U0 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steer to TRP when D0 = 1 (also cascodes the units)
+* steer to TRP when D0 = 1 (also cascodes the units); weak inversion at 1 units (W 0.5 L 0.15)
 xsp0 TRP D0 U0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * steer to TRN when D0 = 0
 xsn0 TRN DB0 U0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,7 +94,7 @@ xip0 DB0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * bit 1: 2 unit sinks on node U1, steered by D1
 xu1_0 U1 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu1_1 U1 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steer to TRP when D1 = 1 (also cascodes the units)
+* steer to TRP when D1 = 1 (also cascodes the units); weak inversion at 2 units (W 0.5 L 0.15)
 xsp1 TRP D1 U1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * steer to TRN when D1 = 0
 xsn1 TRN DB1 U1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -65,7 +106,7 @@ xu2_0 U2 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 xu2_1 U2 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu2_2 U2 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu2_3 U2 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steer to TRP when D2 = 1 (also cascodes the units)
+* steer to TRP when D2 = 1 (also cascodes the units); weak inversion at 4 units (W 0.5 L 0.15)
 xsp2 TRP D2 U2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * steer to TRN when D2 = 0
 xsn2 TRN DB2 U2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -81,7 +122,7 @@ xu3_4 U3 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 xu3_5 U3 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu3_6 U3 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu3_7 U3 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steer to TRP when D3 = 1 (also cascodes the units)
+* steer to TRP when D3 = 1 (also cascodes the units); weak inversion at 8 units (W 0.5 L 0.15)
 xsp3 TRP D3 U3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * steer to TRN when D3 = 0
 xsn3 TRN DB3 U3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -105,7 +146,7 @@ xu4_12 U4 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 xu4_13 U4 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu4_14 U4 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu4_15 U4 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steer to TRP when D4 = 1 (also cascodes the units)
+* steer to TRP when D4 = 1 (also cascodes the units); weak inversion at 16 units (W 0.5 L 0.15)
 xsp4 TRP D4 U4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * steer to TRN when D4 = 0
 xsn4 TRN DB4 U4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -145,7 +186,7 @@ xu5_28 U5 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 xu5_29 U5 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_30 U5 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31 U5 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steer to TRP when D5 = 1 (also cascodes the units)
+* steer to TRP when D5 = 1 (also cascodes the units); weak inversion at 32 units (W 0.5 L 0.15)
 xsp5 TRP D5 U5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * steer to TRN when D5 = 0
 xsn5 TRN DB5 U5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -156,7 +197,18 @@ xip5 DB5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xu6_0 U6 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode of the always-on unit
 xsn6 TRN VDD U6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* centring unit: one more unit, on TRN in CAL only (a half LSB more positive error while the search decides)
+xu7_0 U7 NDG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steer to TRN while CAL is high (the steering switches' size)
+xsc7 TRN CAL U7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dump to VDD while CAL is low, so the unit's own current stays the same in both modes
+xsd7 VDD CALB U7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* CAL inverter (kit-cell size)
+xinc CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xipc CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- estimated wire loads ----
-cw_ndg NDG VSS 5f
-cw_dd DD VSS 2f
+cw_ndg NDG VSS 8f
+cw_da DA VSS 2f
+cw_db DB VSS 2f
+cw_g2 G2 VSS 2f
 .ends trimdac

@@ -98,3 +98,17 @@ def test_a_step_that_never_recovers_is_not_settled():
     code, fig, _ = run("conv_no_recovery.raw")
     assert code == 0
     assert fig["step3_pct_fs"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_chosen_figures_on_a_shorter_staircase():
+    # The 1 % frame relabelled 3 %: no 1 % -> 100 % step, so settling can't be had, but the chosen figures can.
+    levels = "--levels=0,3,3,3,3,100,100,100,50,0"
+    code, fig, _ = run("conv_gain_plus1pct.raw", levels, "--figures=err_pct_fs,gain_err_pct")
+    assert code == 0
+    assert set(fig) == {"err_pct_fs", "gain_err_pct"}
+    assert fig["gain_err_pct"] == pytest.approx(1.0, abs=0.01)
+    assert fig["err_pct_fs"] == pytest.approx(0.5, abs=0.01)
+    code, fig, err = run("conv_gain_plus1pct.raw", levels, "--figures=settle_pct_fs")
+    assert code == 1 and not fig and "no step from 1" in err
+    code, fig, err = run("conv_gain_plus1pct.raw", "--figures=gain_err,err_pct_fs")
+    assert code == 1 and not fig and "no figure named gain_err" in err

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Gain extractor of the chan_conv bench: reads its raw file and prints the conversion figures.
 
-    python3 tools/gain.py --raw chan_conv.raw [--levels 0,3,3,3,1,100,100,100,50,0]
+    python3 tools/gain.py --raw chan_conv.raw [--levels 0,3,3,3,1,100,100,100,50,0] [--figures a,b]
 
 The bench runs the whole channel: power-up, EN, calibration, then conversion frames. --levels names the sense
 current of each frame after DONE in % of full scale, the first being the invalid frame that has no DRDY. For
@@ -19,7 +19,8 @@ Printed, as `name = number`:
   droop_pct_fs    largest change of the held output from the end of one HS to the start of the next, % FS
   idd_ua          mean channel supply current over a 50 % frame and a 100 % frame, the larger (R3)
   vsum_min_v      lowest summing-node voltage of the three integrators while HS is high (R8)
-Anything missing or unreadable is an error (exit 1); no figure is guessed.
+With --figures only the named figures are computed and printed (a shorter staircase needs fewer frames); a named
+figure that the run can't give is an error. Anything missing or unreadable is an error (exit 1); no figure is guessed.
 """
 
 import argparse
@@ -65,7 +66,7 @@ def at(t, y, time):
     return float(np.interp(time, t, y))
 
 
-def extract(data, levels):
+def extract(data, levels, figures=None):
     t = data["time"]
     if np.any(np.diff(t) < 0):
         raise GainError("time does not rise")
@@ -128,7 +129,6 @@ def extract(data, levels):
         raise GainError("the first frame after DONE has a DRDY (it must not)")
     valid = frames[1:]
     fs = float(np.mean([f["vref"] for f in valid]))
-    out = {}
     zeros = [f for f in valid if f["level"] == 0]
     fulls = [i for i, f in enumerate(valid) if f["level"] == 100]
     if not zeros or not fulls:
@@ -136,42 +136,64 @@ def extract(data, levels):
     zero = zeros[-1]
     # The settled full-scale frame: the last of a run of 100 % frames.
     full = valid[fulls[-1]]
-    measured = full["held"] - zero["held"]
-    ideal = full["ideal"] - zero["ideal"]
-    if abs(ideal) < 1e-6:
-        raise GainError("no input span between the 0 % and 100 % frames")
-    out["gain_err_pct"] = 100 * (measured / ideal - 1)
-    out["err_pct_fs"] = 100 * max(abs(f["held"] - f["ideal"]) for f in valid) / fs
-    out["settle_pct_fs"] = step_figure(frames, 1, 100, fs)
-    if any(f["level"] == 3 for f in valid):
-        out["step3_pct_fs"] = step_figure(frames, 0, 3, fs, line=(zero["held"], full["held"]))
-    # Droop: from the end of one HS to the start of the next, where both frames had a transfer.
-    droops = []
-    for a, b in zip(frames, frames[1:]):
-        if a["hs"] and b["hs"]:
-            droops.append(abs(at(t, diff, b["hs"][0] - 100e-9) - at(t, diff, a["hs"][1] + 100e-9)))
-    if not droops:
-        raise GainError("no two consecutive hold transfers to measure droop")
-    out["droop_pct_fs"] = 100 * max(droops) / fs
-    idd = []
-    for level in (50, 100):
-        chosen = [f for f in valid if f["level"] == level]
-        if not chosen:
-            raise GainError(f"no {level} % frame for the supply current")
-        f = chosen[-1]
-        t0, t1 = f["start"], f["end"]
-        # ngspice gives a source's current into its + terminal: the supply's own current is its negative.
-        idd.append(-integral(t, data["i(vddch)"], t0, t1) / (t1 - t0))
-    if max(idd) <= 0:
-        raise GainError(f"supply current {max(idd):.3g} A is not positive (sign of i(vddch)?)")
-    out["idd_ua"] = 1e6 * max(idd)
-    lows = []
-    for f in frames:
-        if f["hs"]:
-            window = (t >= f["hs"][0]) & (t <= f["hs"][1])
-            for node in ("v(sumd)", "v(sumr)", "v(sumz)"):
-                lows.append(float(np.min(data[node][window])))
-    out["vsum_min_v"] = min(lows)
+
+    def gain_err_pct():
+        measured = full["held"] - zero["held"]
+        ideal = full["ideal"] - zero["ideal"]
+        if abs(ideal) < 1e-6:
+            raise GainError("no input span between the 0 % and 100 % frames")
+        return 100 * (measured / ideal - 1)
+
+    def err_pct_fs():
+        return 100 * max(abs(f["held"] - f["ideal"]) for f in valid) / fs
+
+    def settle_pct_fs():
+        return step_figure(frames, 1, 100, fs)
+
+    def step3_pct_fs():
+        return step_figure(frames, 0, 3, fs, line=(zero["held"], full["held"]))
+
+    def droop_pct_fs():
+        # From the end of one HS to the start of the next, where both frames had a transfer.
+        droops = [abs(at(t, diff, b["hs"][0] - 100e-9) - at(t, diff, a["hs"][1] + 100e-9))
+                  for a, b in zip(frames, frames[1:]) if a["hs"] and b["hs"]]
+        if not droops:
+            raise GainError("no two consecutive hold transfers to measure droop")
+        return 100 * max(droops) / fs
+
+    def idd_ua():
+        idd = []
+        for level in (50, 100):
+            chosen = [f for f in valid if f["level"] == level]
+            if not chosen:
+                raise GainError(f"no {level} % frame for the supply current")
+            f = chosen[-1]
+            t0, t1 = f["start"], f["end"]
+            # ngspice gives a source's current into its + terminal: the supply's own current is its negative.
+            idd.append(-integral(t, data["i(vddch)"], t0, t1) / (t1 - t0))
+        if max(idd) <= 0:
+            raise GainError(f"supply current {max(idd):.3g} A is not positive (sign of i(vddch)?)")
+        return 1e6 * max(idd)
+
+    def vsum_min_v():
+        lows = []
+        for f in frames:
+            if f["hs"]:
+                window = (t >= f["hs"][0]) & (t <= f["hs"][1])
+                for node in ("v(sumd)", "v(sumr)", "v(sumz)"):
+                    lows.append(float(np.min(data[node][window])))
+        if not lows:
+            raise GainError("no hold transfer to watch the summing nodes in")
+        return min(lows)
+
+    every = {"gain_err_pct": gain_err_pct, "err_pct_fs": err_pct_fs, "settle_pct_fs": settle_pct_fs,
+             "step3_pct_fs": step3_pct_fs, "droop_pct_fs": droop_pct_fs, "idd_ua": idd_ua, "vsum_min_v": vsum_min_v}
+    if figures is None:
+        figures = [name for name in every if name != "step3_pct_fs" or any(f["level"] == 3 for f in valid)]
+    unknown = [name for name in figures if name not in every]
+    if unknown:
+        raise GainError(f"no figure named {', '.join(unknown)}")
+    out = {name: every[name]() for name in figures}
     return out, frames
 
 
@@ -215,10 +237,12 @@ def main(argv=None):
     parser.add_argument("--raw", required=True)
     parser.add_argument("--levels", default=DEFAULT_LEVELS)
     parser.add_argument("--frames", action="store_true", help="also print each frame")
+    parser.add_argument("--figures", help="print only these figures (comma-separated); each must be computable")
     args = parser.parse_args(argv)
     try:
         levels = [float(x) for x in args.levels.split(",")]
-        out, frames = extract(load(args.raw), levels)
+        figures = args.figures.split(",") if args.figures else None
+        out, frames = extract(load(args.raw), levels, figures)
     except (GainError, rawfile.RawError, ValueError) as error:
         print(f"gain.py: error: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,15 @@
 """Write a synthesised structural Verilog netlist of sky130_fd_sc_hd cells as a SPICE subcircuit.
 
     python3 tools/v2spice.py NETLIST.v --top meisense_ctrl --ports "CLK EN ..." -o OUT.spice
+    python3 tools/v2spice.py NETLIST.v --top meisense_ctrl --ports "CLK EN ..." -o OUT.spice \
+        --cosim build/ctrl/meisense_ctrl.vvp
+
+With --cosim it writes instead a subcircuit of the same ports in which the logic runs in ngspice's d_cosim
+(Icarus, the compiled netlist VVP) and only the cells at the analog boundary are transistors: each output port is
+driven by a kit buffer of the drive of the cell that drives it in the netlist (dfrtp_4 -> buf_4), fed through a
+dac_bridge; each input port loads the kit cell that it feeds in the netlist where that is a buffer or inverter
+(the clock buffer), else a kit buf_1 for each cell pin it feeds, and the first of those cells' output reaches the
+logic through an adc_bridge. The logic inside draws no supply current (only the boundary cells do).
 
 Each cell instance becomes an X line whose nodes follow the port order of the kit cell's .subckt line in
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (A VGND VNB VPB VPWR Y, not Liberty's),
@@ -115,15 +124,84 @@ def convert(text, top, order, kit):
     return "\n".join(lines) + "\n"
 
 
+OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "HI", "LO"}
+RECEIVERS = re.compile(r"sky130_fd_sc_hd__(clk)?(buf|inv)_\d+$")
+DRIVES = (1, 2, 4, 6, 8, 12, 16)
+
+
+def cosim(text, top, order, kit, vvp, inputs):
+    """The d_cosim form of the netlist: the same ports, logic in Icarus, kit cells as transistors at the boundary."""
+    ports, assigns, instances = parse(text, top)
+    if sorted(order) != sorted(ports):
+        raise NetlistError(f"--ports {order} do not match the module's ports {ports}")
+    if not set(inputs) <= set(ports):
+        raise NetlistError(f"inputs {inputs} are not all ports of {top}")
+    alias = {}
+    for left, right in assigns:
+        alias[left] = right
+    outputs = [port for port in order if port not in inputs]
+
+    def find(net):
+        while net in alias:
+            net = alias[net]
+        return net
+
+    lines = [f"* {top} in d_cosim: written by tools/v2spice.py --cosim from the Yosys netlist (generated; do not edit)",
+             f"* The logic runs in Icarus ({Path(vvp).name}); only the boundary cells below are transistors.",
+             f".subckt {top} {' '.join(order)} VDD VSS",
+             f'.model {top}_logic d_cosim simulation="ivlng" sim_args=["$ROOT/{vvp}"]',
+             ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-11 fall_delay=1e-11",
+             ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2e-10 t_fall=2e-10"]
+    for port in inputs:
+        loads = [(cell, name, pin) for cell, name, pins in instances for pin, net in pins.items()
+                 if pin not in OUTPUT_PINS and net and find(net) == find(port)]
+        if not loads:
+            raise NetlistError(f"input {port} feeds no cell")
+        if len(loads) == 1 and RECEIVERS.match(loads[0][0]):
+            cells = [loads[0][0]]
+        else:
+            cells = ["sky130_fd_sc_hd__buf_1"] * len(loads)
+        for k, cell in enumerate(cells):
+            if cell not in kit:
+                raise NetlistError(f"cell {cell} is not in the kit's SPICE")
+            out = f"{port}_rx" if k == 0 else f"nc_{port}_rx{k}"
+            nodes = [port if p in ("A", "A_N") else SUPPLY.get(p, out) for p in kit[cell]]
+            lines.append(f"xrx_{port}_{k} {' '.join(nodes)} {cell}  ; receives {port} as {loads[min(k, len(loads) - 1)][1]}.{loads[min(k, len(loads) - 1)][2]} does")
+    for port in outputs:
+        drivers = [(cell, name) for cell, name, pins in instances for pin, net in pins.items()
+                   if pin in OUTPUT_PINS and net and find(net) == find(port)]
+        if len(drivers) != 1:
+            raise NetlistError(f"output {port} has {len(drivers)} drivers in the netlist")
+        cell, name = drivers[0]
+        match = re.search(r"_(\d+)$", cell)
+        drive = min((d for d in DRIVES if d >= int(match[1])), default=16) if match else 1
+        buf = f"sky130_fd_sc_hd__buf_{drive}"
+        if buf not in kit:
+            raise NetlistError(f"cell {buf} is not in the kit's SPICE")
+        nodes = [f"{port}_tx" if p == "A" else port if p == "X" else SUPPLY[p] for p in kit[buf]]
+        lines.append(f"xtx_{port} {' '.join(nodes)} {buf}  ; drives {port} as {name} ({cell}) does")
+    lines.append(f"abridge_in [{' '.join(f'{p}_rx' for p in inputs)}] [{' '.join(f'{p}_d' for p in inputs)}] to_logic")
+    lines.append(f"alogic [{' '.join(f'{p}_d' for p in inputs)}] [{' '.join(f'{p}_q' for p in outputs)}] {top}_logic")
+    lines.append(f"abridge_out [{' '.join(f'{p}_q' for p in outputs)}] [{' '.join(f'{p}_tx' for p in outputs)}] from_logic")
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("netlist")
     parser.add_argument("--top", required=True)
     parser.add_argument("--ports", required=True, help="the subcircuit's port order, VDD VSS added at the end")
     parser.add_argument("-o", "--out", required=True)
+    parser.add_argument("--cosim", metavar="VVP", help="write the d_cosim form, running this compiled netlist")
+    parser.add_argument("--inputs", default="", help="with --cosim: the input ports, in the order of the VVP's top module")
     args = parser.parse_args(argv)
     try:
-        text = convert(Path(args.netlist).read_text(), args.top, args.ports.split(), kit_ports())
+        if args.cosim:
+            text = cosim(Path(args.netlist).read_text(), args.top, args.ports.split(), kit_ports(), args.cosim,
+                         args.inputs.split())
+        else:
+            text = convert(Path(args.netlist).read_text(), args.top, args.ports.split(), kit_ports())
     except (NetlistError, OSError) as error:
         print(f"v2spice: {error}", file=sys.stderr)
         return 1

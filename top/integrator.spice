@@ -12,7 +12,9 @@
 * VO is the capacitor's plate, not the OTA output: the integrating current through S3's resistance does
 * not reach VO (a 1 uA x 1 kohm drop there would be a 0.1 % gain error on the reference's trip).
 * The switches at SUM (S1, steering NMOS) see VGS <= -0.4 V when off, since SUM sits at VCM = 0.4 V:
-* their leakage is negligible while SUM stays above 0.15 V (design review R8).
+* their leakage is negligible while SUM stays above 0.15 V (design review R8). A hold transfer must not
+* pull SUM: the hold switch turns on over tens of ns (see the hold-switch gates), so the OTA keeps up;
+* SUM stays above 0.31 V at ff_hot even for the first transfer onto an empty hold capacitor (integ_tran).
 *
 * integrator_sw holds everything but the OTA, so that the loop bench (benches/intloop.spice) can put its
 * probe between SUM and the OTA input with exactly these devices; `integrator` joins the two.
@@ -34,14 +36,35 @@ xirn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xirp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xisn stopb STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xisp stopb STOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* hold-switch gates: a minimum inverter, then two inverters of L 1 in a chain (hsn in phase with HS, hsb
-* its complement after it), which give the switch gates edges of a few ns: the channel charge at
-* turn-off then drains mostly to the low-impedance VO side instead of through the resistor onto VH
+* hold-switch gates: a minimum inverter, then two inverters in a chain (hsn in phase with HS, hsb its
+* complement after it). They turn the switch on slowly and off fast (design review R8):
+*  - on: hsn is pulled up by a weak PMOS into about 65 fF, so it rises over 55 / 65 / 95 ns (10-90 %,
+*    ff_hot / tt / ss_cold, integ_tran) and the NMOS switch, a source follower onto hm while VH is below
+*    VO, lets the transfer current grow over tens of ns instead of stepping within 1 ns; hsb then falls
+*    through a weak NMOS into about 45 fF in 22 ns, 35 / 41 / 62 ns after HS. The OTA, whose output
+*    gate slews at a few uA into ~70 fF, follows such a ramp; a current step of 30-50 uA (0.8 to 1.3 V
+*    over the resistor) before it answers pulled the summing node to 0.08 V at ff_hot (0 V to full scale)
+*  - off: the strong side of each inverter (xihn2, xihp3, L 1) gives edges of 2 to 5 ns, so the PMOS goes
+*    off within a few ns of the NMOS: the channel charge then drains mostly to VO before the channel is
+*    gone (with a slow turn-off VO, which has only ~0.15 pF, kicks and VH follows it through the resistor)
 xihn hsbf HS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xihp hsbf HS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hsn pull-down (turn-off): nfet L 1, 4.4 uA/um at VGS 0.77 and far more at 1.8 V (gmid tt): a few ns on 65 fF
 xihn2 hsn hsbf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xihp2 hsn hsbf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xihn3 hsb hsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hsn pull-up (turn-on, slow): pfet L 8 at VSG 1.8 V gives 2.3 uA/um (gmid tt, |VDS| 0.9 V), about 1 uA
+* from W 0.42: 65 fF x 1.8 V / 1 uA is about 120 ns; measured 10-90 % 65 ns at tt (more current at the
+* larger |VDS| early in the edge)
+xihp2 hsn hsbf VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hsn's timing capacitor: nfet gate 2 x 2 um (about 34 fF once hsn passes VT, 0.5 V); with xihn3's gate
+* (28 fF) and the rest, about 65 fF on hsn
+xcapn VSS hsn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hsb pull-down (turn-on of the PMOS switch): nfet L 8; it starts only as the slow hsn crosses the
+* inverter's threshold, and at 19 uA/um (VGS 1.8 V, gmid tt) takes 22 ns to discharge hsb's 45 fF
+xihn3 hsb hsn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hsb's timing capacitor: pfet gate 2 x 2 um to VDD (about 34 fF once hsb falls 1 V under VDD)
+xcapp VDD hsb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hsb pull-up (turn-off): pfet L 1, 1.2 uA/um already at VSG 1.17 V (gmid tt) and tens of uA at 1.8 V:
+* 3 to 5 ns on 45 fF
 xihp3 hsb hsn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- reset (offset storing) ----
@@ -52,7 +75,7 @@ xs1 OOUT RST SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 * slowly enough that the unity-gain OTA holds SUM
 xs2 VO RST VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * S3: OTA output to VO, 0.3 to 1.6 V: low-VT transmission gate, Ron about 1 kohm over the swing (in the
-* loop: its pole with the VO load stays far above the 3 MHz crossover)
+* loop: its pole with the VO load stays far above the 8 to 12 MHz crossover, intloop)
 xs3n OOUT rstb VO VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3p OOUT RST VO VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -66,22 +89,26 @@ xstp IIN stopb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 
 * ---- hold ----
 * low-VT transmission gate (normal-VT devices leave a dead zone near 1 V at 1.62 V, ss) in series with a
-* 35 kohm poly resistor on the VH side. The resistor limits the transfer current (0.8 V / 40-60 kohm), so
-* the OTA, answering within ~1/(2 pi UGF), keeps SUM above 0.15 V at ff_hot (R8); tau = 85 ns (tt) to
-* 130 ns (ss_cold). With the resistor between gate and VH, most of the gate's charge at turn-off goes to
-* the low-impedance VO side; the rest, landing on hm, is cancelled by the dummy xhpd.
+* 23 kohm poly resistor on the VH side. The slow turn-on above limits the transfer current's rise, so the
+* resistor no longer has to limit its peak: it is sized for settling. tau = (R + gate) x 2.1 pF: about 45
+* ns at ff_hot and 85 ns at ss_cold (res high, cold, VO 1.1 V at 1.62 V where only the PMOS conducts and the
+* gate adds about a third), so 0.9 us of conduction settles to 0.005 % at ss_cold (integ_tran). With the
+* resistor between gate and VH, most of the gate's charge at turn-off goes to VO; the rest, landing on hm,
+* is cancelled by the dummy xhpd.
 * NMOS minimum (conducts for VO near 0.4 V, VGS >= 1.2 V).
 xhn VO hsn hm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS 1.5/0.6: carries VO near 1.2 V at 1.62 V, ss_cold (VSG 1.2 V); L 0.6 rather than the minimum 0.35
 * cuts its off leakage at ff, 125 C, 1.62 V (VSG = VH - VDD = -0.4 V) from 0.7 nA to under 30 pA
 xhp VO hsb hm VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* dummy PMOS on hm, gate hsbb (falls just after hsb rises): takes back the main PMOS's share of channel
-* charge on hm (about half its channel: W*L 0.17 against 0.9/2 um2, trimmed by simulation at tt and ff_hot)
+* dummy PMOS on hm, gate hsbb (falls just after hsb rises): takes back the main PMOS's share of charge on
+* hm; W*L 0.25 um2 trimmed by simulation with the 23 kohm resistor and these edges (integ_tran hold_err_pct
+* at full scale: L 0.4 gave +0.032 % at ff_hot, L 0.7 -0.010 %; L 0.6 gives +0.009 % ff_hot, +0.002 % tt,
+* -0.003 % ss_cold)
 xihn4 hsbb hsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xihp4 hsbb hsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhpd hm hsbb hm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* res_high_po 0.35 x 37 um: 680 ohm heads + 325 ohm/sq x 37.25/0.35 = 35 kohm
-xrh hm VH VSS sky130_fd_pr__res_high_po w=0.35 l=37
+xhpd hm hsbb hm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* res_high_po 0.35 x 23.8 um: 680 ohm heads + 325 ohm/sq x 24.05/0.35 = 23 kohm
+xrh hm VH VSS sky130_fd_pr__res_high_po w=0.35 l=23.8
 
 * ---- estimated wire loads ----
 cw_sum SUM VSS 5f

@@ -1,0 +1,15 @@
+// ctrl_cosim: the top module that ngspice's d_cosim runs in Icarus for the whole-channel benches.
+// It wraps the synthesised netlist (build/ctrl/meisense_ctrl.v, sky130_fd_sc_hd cells through the kit's
+// functional Verilog models) so that the ports that d_cosim sees have a fixed order, whatever order Yosys
+// writes: inputs first, then outputs, as in the d_cosim instance of build/ctrl/meisense_ctrl_cosim.spice.
+`timescale 1ns / 1ps
+module ctrl_cosim (
+    input  wire CLK, EN, STOP, DEC,
+    output wire CAL, TRIM_0, TRIM_1, TRIM_2, TRIM_3, TRIM_4, TRIM_5, RST, CLR, FSTOP, HS, DONE, DRDY, ERR
+);
+    meisense_ctrl u_ctrl (
+        .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL),
+        .TRIM_0(TRIM_0), .TRIM_1(TRIM_1), .TRIM_2(TRIM_2), .TRIM_3(TRIM_3), .TRIM_4(TRIM_4), .TRIM_5(TRIM_5),
+        .RST(RST), .CLR(CLR), .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR)
+    );
+endmodule
