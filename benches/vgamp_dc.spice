@@ -1,5 +1,6 @@
 * vgamp_dc: vgamp open-loop gain, offset, output swing, feedback-device leakage, supply
-* current, DEC function and decision time (with trimdac on TRP/TRN), and recovery from zero current
+* current and the operating point of its branches, DEC function and decision time (with trimdac on TRP/TRN),
+* and recovery from zero current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
@@ -76,6 +77,55 @@ reset
 op
 let idd = -i(vddg)*1e6
 echo idd_ua = $&idd
+* operating point of vgamp's branches at the same point (the currents its comments state); a branch far from
+* its design value fails the run. Design: tail 16 uA, folding sources 22 uA, cascode branches 12 uA, class-AB
+* halves 6 uA each at balance, output quiescent 6 uA, folding sources' VSD 0.25 V.
+let op_itail_ua = @m.xvg.xmt1.msky130_fd_pr__nfet_01v8[id]*1e6
+let op_ifold1_ua = abs(@m.xvg.xmp1.msky130_fd_pr__pfet_01v8[id])*1e6
+let op_ifold2_ua = abs(@m.xvg.xmp2.msky130_fd_pr__pfet_01v8[id])*1e6
+let op_icasc1_ua = abs(@m.xvg.xmp3.msky130_fd_pr__pfet_01v8[id])*1e6
+let op_icasc2_ua = abs(@m.xvg.xmp4.msky130_fd_pr__pfet_01v8[id])*1e6
+let op_iload_ua = @m.xvg.xmn2.msky130_fd_pr__nfet_01v8[id]*1e6
+let op_iabp_ua = abs(@m.xvg.xmabp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let op_iabn_ua = @m.xvg.xmabn.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let op_iq_ua = abs(@m.xvg.xmop.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let op_vsd_fold1_v = v(vddg) - v(trp)
+let op_vsd_fold2_v = v(vddg) - v(trn)
+let op_vsd_casc2_v = v(trn) - v(xvg.a)
+let op_vds_load2_v = v(xvg.nr)
+let op_vds_ncasc2_v = v(xvg.b) - v(xvg.nr)
+echo op_itail_ua = $&op_itail_ua
+echo op_ifold1_ua = $&op_ifold1_ua
+echo op_ifold2_ua = $&op_ifold2_ua
+echo op_icasc1_ua = $&op_icasc1_ua
+echo op_icasc2_ua = $&op_icasc2_ua
+echo op_iload_ua = $&op_iload_ua
+echo op_iabp_ua = $&op_iabp_ua
+echo op_iabn_ua = $&op_iabn_ua
+echo op_iq_ua = $&op_iq_ua
+echo op_vsd_fold1_v = $&op_vsd_fold1_v
+echo op_vsd_fold2_v = $&op_vsd_fold2_v
+echo op_vsd_casc2_v = $&op_vsd_casc2_v
+echo op_vds_load2_v = $&op_vds_load2_v
+echo op_vds_ncasc2_v = $&op_vds_ncasc2_v
+if (op_itail_ua lt 12) or (op_itail_ua gt 20)
+  echo Error: tail current $&op_itail_ua uA, design 16 uA
+end
+if (op_ifold1_ua lt 17) or (op_ifold1_ua gt 27) or (op_ifold2_ua lt 17) or (op_ifold2_ua gt 27)
+  echo Error: folding source currents $&op_ifold1_ua and $&op_ifold2_ua uA, design 22 uA
+end
+if (op_icasc1_ua lt 7) or (op_icasc1_ua gt 17) or (op_icasc2_ua lt 7) or (op_icasc2_ua gt 17)
+  echo Error: cascode branch currents $&op_icasc1_ua and $&op_icasc2_ua uA, design 12 uA
+end
+if (op_iabp_ua lt 0.5) or (op_iabn_ua lt 0.5) or (op_iabp_ua gt 11) or (op_iabn_ua gt 11)
+  echo Error: class-AB halves $&op_iabp_ua and $&op_iabn_ua uA, design 6 uA each: one side is off
+end
+if (op_iq_ua lt 3) or (op_iq_ua gt 12)
+  echo Error: output quiescent current $&op_iq_ua uA, design 6 uA
+end
+if (op_vsd_fold1_v lt 0.15) or (op_vsd_fold2_v lt 0.15)
+  echo Error: folding sources VSD $&op_vsd_fold1_v and $&op_vsd_fold2_v V, design 0.25 V
+end
 * ---- 2. open loop at PWR 1.2 V: gain, offset, swing ----
 alterparam olp = 1
 alterparam itga = 0

@@ -10,38 +10,51 @@
 .subckt vgamp SNS FB PWR OUT CAL DEC TRP TRN IB VDD VSS
 
 * ---- bias: IB reference and its copies ----
+* Currents below are those the op check of benches/vgamp_dc.spice reads (closed loop, 1 uA, PWR 1.2 V):
+* tt / ss_cold / ff_hot, all at 1.62 V as signoff sim runs that bench (other bias figures: tt at 1.8 V). sky130's W bins make unlike widths copy with a few % to 20 %
+* of error, so ratios are set and checked by simulation.
 * IB reference diode, 2 uA at 1 uA/um (L 2: gm/ID 14, VGS 0.7); unit for all NMOS sinks
 xmb0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 uA sink feeding the VBP diode
 xmb1 VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VBP diode, 2 uA at 0.29 uA/um (L 4: gm/ID 10), same density as the folding sources
+* VBP diode, 2 uA at 0.29 uA/um (L 4: gm/ID 10), same density and W bin as the folding sources (W 3.5 here
+* copied 26 % low into W 76)
 xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 2 uA sink feeding the VCP diode
-xmb3 VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VCP diode, 2 uA at 0.5 uA/um (L 4: gm/ID 8, VSG 1.26): PMOS cascodes leave about 0.25 V on the folding sources
-xmb4 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 uA source feeding the VCN diode
-xmb5 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* VCN diode, 2 uA at 2 uA/um (L 4: gm/ID 7, VGS 0.8): NMOS cascodes leave about 0.15 V on the sinks
-xmb6 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 uA sink feeding the VCP stack (0.94 / 0.79 / 1.09 uA: at ss_cold VCP is 0.23 V and the sink is near triode)
+xmb3 VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VCP = VDD - I R - VSG(replica of the PMOS cascode): the folding sources keep I R, about 0.2 V, plus the
+* replica's extra VSG at its higher density (1 uA/um against 0.5): 0.22 / 0.19 / 0.25 V of VSD (a bare L 4
+* diode gave 0.16 V, 0.21 with L 5 and 0.1 V of spread over corners). res_high_po W 0.35 L 260: about 200 kohm
+xrcp VDD VCR VSS sky130_fd_pr__res_high_po w=0.35 l=260
+* replica of the PMOS cascode (L 0.5, 1 uA at 1 uA/um: gm/ID 11), body on VDD as the cascode's
+xmb4 VCP VCP VCR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 uA source feeding the VCN diode (1.2 uA: W bin)
+xmb5 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* VCN diode, 1.2 uA at 1.2 uA/um (L 8: gm/ID 7, VGS 0.85): NMOS cascodes leave 0.19 / 0.17 / 0.21 V on the
+* load (W 0.5 gave 0.26-0.32 V, and B, 0.38 V at ff_hot, left the output-branch cascode 0.07 V)
+xmb6 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- class-AB bias stacks (translinear with the output devices) ----
-* replica of the output PMOS at 1/8 of its W (same L): 1 uA, the output's density at 8 uA
+* Both loops are low VT: with regular-VT class-AB PMOS the PMOS stack needed 1.66 V and its sink sat at
+* 0.14 V at tt, 1.8 V. At ss_cold, 1.62 V the PMOS stack still leaves its sink 0.11 V (0.73 uA).
+* replica of the output PMOS at 1/8 of its W (same L): 1 uA, the output's density at 8 uA (0.9 uA/um, gm/ID 10)
 xmr1 NP1 NP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.125 l=1 ad=0.3262 as=0.3262 pd=2.83 ps=2.83
-* replica of the class-AB PMOS at 1/3 of its W (gm/ID 15)
-xmr2 VBPAB VBPAB NP1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 uA sink for the PMOS stack
+* replica of the class-AB PMOS at 1/6 of its W: 1 uA at 0.22 uA/um (L 0.5: gm/ID 15, VSG 0.4; L 0.5 for its low VT)
+xmr2 VBPAB VBPAB NP1 VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 1 uA sink for the PMOS stack (0.96 / 0.73 / 1.14 uA)
 xmr3 VBPAB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA source for the NMOS stack
-xmr4 VBNAB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* replica of the class-AB NMOS at 1/3 of its W (0.75 uA/um, gm/ID 19)
-xmr5 VBNAB VBNAB NN1 VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
-* replica of the output NMOS at 1/8 of its W: 1 uA at 0.33 uA/um (gm/ID 20)
-xmr6 NN1 NN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.7 uA source for the NMOS stack (0.68 / 0.66 / 0.66 uA): half the PMOS stack's current, which balances
+* the two loops against the W-bin gain of the wide NMOS devices (at 1.1 uA: 9.6 uA NMOS, 0.8 uA PMOS half)
+xmr4 VBNAB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* replica of the class-AB NMOS at 1/6 of its W (L 1: gm/ID 18 at 0.55 uA/um)
+xmr5 VBNAB VBNAB NN1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* replica of the output NMOS at 1/8 of its W (0.34 uA/um, gm/ID 20)
+xmr6 NN1 NN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- input stage: cascoded tail and the common-centroid quad ----
-* tail sink, 8 x IB = 16 uA (L 2, gm/ID 14)
-xmt1 TS0 IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail sink, 16 uA (L 2, gm/ID 14): W 14 against the W 2 reference copies about 8 x IB (15.9 / 17.0 /
+* 15.2 uA) by its W bin
+xmt1 TS0 IB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * tail cascode, 1 uA/um (L 0.5: gm/ID 18): holds the tail over the 0.9-1.5 V input range
 xmt2 TAIL VCN TS0 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * SNS side, quad A: 4 uA at 0.25 uA/um (L 1: gm/ID 21, VGS 0.48 V): low VT for the 0.9 V input floor
@@ -53,35 +66,40 @@ xm2b TRN PWR TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32
 * SNS side, quad D; 32 um2 a side keeps sigma(Vos) under 1 mV
 xm1b TRP INS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ---- folded cascode ----
-* SNS-side folding source, 22 uA at 0.29 uA/um (L 4: gm/ID 10); long for matching; 22 uA leaves about 12 uA in the cascode branch, so the cascode gm exceeds the pair gm and the cascoded-Miller feedforward (gain gm1/gm_casc above the Miller zero) stays under 1 (with 15 uA: loop PM 37 deg at ss_cold, PWR 0.9 V, 10 uA)
+* SNS-side folding source, 22 uA at 0.29 uA/um (L 4: gm/ID 10; 19.8 / 19.0 / 20.9 uA); long for matching; 22 uA leaves about 12 uA in the cascode branch, so the cascode gm exceeds the pair gm and the cascoded-Miller feedforward (gain gm1/gm_casc above the Miller zero) stays under 1 (with 15 uA: loop PM 37 deg at ss_cold, PWR 0.9 V, 10 uA)
 xmp1 TRP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
 * PWR-side folding source, same
 xmp2 TRN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
-* PMOS cascode, about 12 uA (22 uA folding less 8 uA pair and about 1.3 uA trim) at 1 uA/um (L 0.5)
-xmp3 AL VCP TRP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* PMOS cascode of the output branch
-xmp4 A VCP TRN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* floating current source of the left branch (PMOS half, 3 uA, gm/ID 15)
-xmfp BL VBPAB AL VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* floating current source of the left branch (NMOS half, 3 uA, gm/ID 19)
-xmfn AL VBNAB BL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* class-AB control, PMOS (3 uA, gm/ID 15)
-xmabp B VBPAB A VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* class-AB control, NMOS (3 uA, gm/ID 19)
-xmabn A VBNAB B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS cascode, about 12 uA at 2 uA/um (L 0.5)
-xmn3 BL VCN NL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PMOS cascode, 12 uA (22 uA folding less 8 uA pair and about 1.3 uA trim; 10.9 / 9.8 / 12.3 uA) at 0.5 uA/um
+* (L 0.5: gm/ID 15); W 24 so its VSG is small and VCP stays 0.23 V above VSS at ss_cold
+xmp3 AL VCP TRP VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* PMOS cascode of the output branch; its VSD is VSG(xmop) less the folding source's: 0.14 V at ff_hot
+xmp4 A VCP TRN VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* floating PMOS source of the left branch: carries the whole branch, 12 uA, at the class-AB PMOS's density
+* (W = 2 x xmabp: 0.22 uA/um, gm/ID 15), so AL sits at A. Its NMOS half is gone: with its gate on VBNAB it
+* carried 2 nA (BL is the mirror's gate, VGS(xmn1) = 0.74 V, not B); a gate of its own would need
+* BL + VGS = 1.66 V at ss_cold, 1.62 V.
+xmfp BL VBPAB AL VDD sky130_fd_pr__pfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
+* class-AB control, PMOS: 6 uA at 0.22 uA/um (L 0.5: gm/ID 15) at balance; 3.3 / 1.1 / 6.2 uA
+xmabp B VBPAB A VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
+* class-AB control, NMOS: 6 uA at 0.8 uA/um (L 1: gm/ID 18) at balance; 7.6 / 8.7 / 6.0 uA
+xmabn A VBNAB B VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* NMOS cascode, 12 uA at 0.5 uA/um (L 1: gm/ID 19); L 1, W 24 for its flicker noise (W 12 L 0.5: 17 % of
+* the input noise power at tt, because the load's low VDS lets the cascode's noise through)
+xmn3 BL VCN NL VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * NMOS cascode of the output branch
-xmn4 B VCN NR VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* NMOS mirror (wide-swing: gate on the cascode drain), about 12 uA at 1.5 uA/um (L 4)
-xmn1 NL BL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn4 B VCN NR VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* NMOS mirror (wide-swing: gate on the cascode drain), 12 uA at 0.75 uA/um (L 8: gm/ID 9, VGS 0.74):
+* L 8 for flicker noise (at fixed current its noise current goes as 1/L^2); W 8 L 4 was 85 % of the noise
+xmn1 NL BL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * NMOS mirror output
-xmn2 NR BL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2 NR BL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ---- class-AB output stage ----
-* output PMOS, 8 uA quiescent at 0.9 uA/um (L 1: VSG 0.47 ff_hot, 0.86 ss_cold at 13 uA): VSG must cover the folding source and the PMOS cascode (0.35 V) at ff, 125 C, where W36/L0.5 gave 0.15 V and the cascode sat in triode (A0 fell to 46 dB); low VT and the wide output NMOS leave the class-AB pair 0.2 V at 1.62 V, ss, -40 C
+* output PMOS, 6 uA quiescent (5.4 / 5.2 / 6.5 uA; 8 uA at a balanced pair) at 0.7-0.9 uA/um (L 1: VSG 0.39 ff_hot, 0.78 ss_cold): VSG must cover the folding source and the PMOS cascode at ff, 125 C, where W36/L0.5 gave 0.15 V and the cascode sat in triode (A0 fell to 46 dB); low VT leaves the class-AB pair 0.29 V at 1.62 V, ss, -40 C
 xmop AO A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* output NMOS, 8 uA quiescent at 0.33 uA/um (L 0.5: gm/ID 20, VGS 0.57 ss_cold): wide, so B sits low and the class-AB pair keeps its room at 1.62 V
-xmon AO B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* output NMOS, 6 uA quiescent at 0.37 uA/um (L 0.5: gm/ID 20, VGS 0.55 ss_cold, 0.39 ff_hot): W 16 (was 24) so B
+* sits above the output-branch cascode's source at ff_hot, and the class-AB pair keeps 0.29 V at ss_cold
+xmon AO B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascoded Miller capacitor from the output to the PWR-side folding node, opened in CAL; 2 pF (31 x 31 um MIM):
 * loop PM 80 deg at the worst point (ss_cold, PWR 0.9 V, 10 uA, where the sense conductance is lowest), 49 deg with 1 pF
 xcc AO CCB sky130_fd_pr__cap_mim_m3_1 w=31 l=31

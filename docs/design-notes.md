@@ -3,6 +3,75 @@
 Each design failure met while building the channel, with its cause and its fix. Figures name the bench and
 corner that showed them; all come from schematic simulations (no layout is drawn yet).
 
+## Second round: speed, light load, trim DAC, hold switch (2026-12-23)
+All figures in this section are schematic, from `signoff sim signoff/meisense.toml BENCH --corner C` runs of
+2026-12-23 unless a line names another run.
+
+### Speed (design review F7)
+- **The whole-channel runs were too slow for CI** (chan_conv about 50 minutes of CPU; the controller as kit-cell
+  transistors was two thirds of it). Fix: the decks run the synthesised netlist in ngspice's d_cosim (Icarus,
+  build/ctrl/meisense_ctrl.vvp, made by `make ctrl`), wrapped by benches/ctrl_cosim.v so that the ports keep their
+  order; tools/v2spice.py --cosim writes the SPICE side: each output through a kit buffer of its netlist driver's
+  strength, each input into the kit cell that it feeds (the clock into the clkbuf_8). KLU on the transients. The
+  logic inside draws no supply current: supply_current now counts the boundary cells only (the logic's share in the
+  plan is 5 uA of the 150 uA budget). One included file, benches/chan_setup.spice, holds the set-up of chan_conv,
+  chan_cal, chan_mm and badin.
+- **The default tolerance misread the gain by 0.3 %.** chan_conv at tt with the controller in d_cosim:
+  gain_err_pct 0.278 (trapezoidal, reltol 1e-3, 20 ns largest step), 0.455 (10 ns), 0.537 (5 ns), 0.473 (gear,
+  1e-3), 0.503 (trapezoidal, 3e-4), 0.573 (trapezoidal, 1e-4) and 0.573 (gear, 1e-4); trtol 1 changed nothing.
+  Fix: reltol 1e-4 with the trapezoidal rule, where the two methods agree. Cost: about 11.5 minutes of CPU for
+  chan_conv (128 us) on a loaded machine, against 5.5 at 1e-3.
+- **vgerr took 67 s.** Each operating point was preceded by `alterparam` and `reset`, which reads the circuit
+  again, and the old bench searched VIN in six passes a point. Fix: VIN is set for the target and not moved (see
+  light load), and the bench alters its sources between operating points; 16 points in about 15 s at tt. A DC
+  sweep over the nine points in place of nine operating points was tried and was slower (41 s for the sweep alone).
+
+### Light load (design review F1)
+- **Bench sense stage.** The first cut's sense device (W 16, 4.3 mV at 10 uA) is kept as pmic_stiff, the stiff
+  extreme of vgloop; benches now use a W 2 sense device (34 mV at 10 uA, tt, PWR 1.2 V; benches/pmic_stage.spice
+  says which switch it stands for). A virtual-ground error now shows as a copy error, printed by vgerr and chan_cal.
+- **Keep-alive, first cut: 1 uA from units of L 4.** The current source into IN keeps only VDD - PWR of VSD
+  (0.12 V at 1.62 V, PWR 1.5 V). vgerr at ss_cold: the keep-alive was 1.04 uA at PWR 0.9 V and 0.90 uA at 1.5 V,
+  while its 1/10 copy into the data integrator sits at 0.4 V: a zero offset of -1.4 % FS at PWR 1.5 V. Fix:
+  0.5 uA from L 8 units (cells/keepalive.spice): 0.506, 0.498, 0.467 uA at PWR 0.9, 1.2, 1.5 V (vgerr,
+  ss_cold), about -0.4 % FS of offset at PWR 1.5 V, ss_cold, and -0.1 % FS at 1.2 V. Left open: a copy whose
+  VSD follows PWR would remove the rest.
+- **A fixed DAC offset can't centre the SAR residual.** With the controller's rule (keep a trial bit when DEC is
+  high) the final code is the last kept trial, whose error was positive, so the residual lies in 0 to +1 LSB
+  whatever fixed offset the DAC adds (half a unit on TRP moved the error from +0.186 to +0.112 mV and left code 29:
+  vgerr, tt). Fix: one more unit on TRN in CAL only (a half LSB), dumped to VDD in conversion: at tt the search
+  now ends at code 30 with -0.10 to -0.12 mV over the span (it was code 29, +0.20 to +0.23 mV).
+- **Result at tt** (chan_conv, 2026-12-23, before the vgamp rework): the 3 % frames read within 0.055 % FS of
+  each other and of the channel's own line (zero_step; it was 5.8 % FS), err_pct_fs 0.43 % FS (main_tt; it was
+  3.05 %), the first 100 % frame after 1 % settled to 0.005 % FS.
+
+### trimdac (design review F2)
+- **The reviewer's reading holds.** Present trimdac at code 32: the replica's VDS was 0.09 / 0.08 V at ss_cold
+  (next to triode) and its tail 0.79 uA for 1 uA; the unit current rose (24 to 34 nA, ss_cold to ff_hot) while
+  the pair's gm fell (119 to 77 uS a device); and the comment's LSB formula gives 0.5 mV, not 0.25.
+- **Fix:** a replica at the pair's width and I*L/W (low VT, W 16 L 8, 0.5 uA a side: the same gm/ID within 1 % at
+  every corner) on low-VT PMOS diodes, so both sides keep 0.36 V or more of VDS at ss_cold; dV = 1 uA x 40 kohm;
+  the unit is (I2 - I1)/16 from a reference of 16 unit instances: LSB = dV c / 128 (c the replica's compression).
+  trimdac_dc: LSB 0.293 / 0.272 / 0.320 mV, range +9.3/-9.1, +8.7/-8.5, +10.2/-10.0 mV at tt / ss_cold / ff_hot,
+  monotonic; 5 samples at tt: LSB 0.276 to 0.314 mV.
+- **The reference current moved against the resistor.** In the first attempt IR rose 7 % at ff_hot from its
+  copies' VDS and cancelled the resistor's corner effect on dV. Fix: NMOS copies L 3 -> 6, PMOS L 4 -> 8.
+- **Open:** the LSB still moves -7 % / +9 % over corners: vgamp's tail is 8.7 / 9.4 / 8.0 x IB (a W 2 reference
+  against a W 16 tail), which the replica's tail does not follow.
+
+### Integrator (design review R8)
+- **The worst transfer was not in integ_tran.** A transfer onto an empty hold capacitor (0 V to 1.3 V, as in the
+  invalid frame after DONE) pulled the summing node to 0.079 V at ff_hot; the bench's transfers started at 0.4 V.
+  Fix: integ_tran now starts with that transfer, on the channel's own input (the mirror's OA, 10 fF of wire).
+- **Summing-node dip from a current step.** The hold switch closed in about 1 ns and stepped 30 to 50 uA out of VO
+  (about 0.15 pF), faster than the OTA's output stage answers (about 10 ns). Fix: the switch turns on over 55 to
+  95 ns (weak L 8 drivers into gate capacitors) and off in 2 to 5 ns as before; the series resistor went from
+  35 to 23 kohm. integ_tran: vsum_min_v 0.337 / 0.359 / 0.313 V, hold settled to -0.0053 % at ss_cold.
+- **1 pF on VO** lifted the summing node to 0.23 V but cut intloop's phase margin to 43.6 deg; not used.
+- **A slow turn-off raised the switch charge** (+0.042 % at ff_hot; +0.055 % with a very fast one, from the gate
+  charge spiking the node between switch and resistor). Fix: the L 1 turn-off drivers kept, the dummy re-trimmed
+  (L 0.6).
+
 ## integ_ota and the integrator
 - **Ramp shift from the OTA's bandwidth.** A two-stage OTA needs an input error of slope / (2 pi UGF) to ramp
   its output. The first cut (UGF 2.8 MHz) shifted the summing node by -8 mV on the 0.16 V/us ramp, which on
