@@ -24,7 +24,7 @@ vvref vref_s 0 pwl(0 0 1u 1.2 {tf0+3*tfr+0.25u} 1.2 {tf0+3*tfr+0.25u+tr} {vdd-0.
 .save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
 
 .control
-tran 20n 68.5u
+tran 1n 68.5u 0 20n
 * the valid frame's result, in its DRDY cycle (cycle 19 of frame 1)
 meas tran h1p find v(holdp) at=48.0u
 meas tran h1n find v(holdn) at=48.0u

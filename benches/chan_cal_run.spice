@@ -18,10 +18,10 @@ vvref vref_s 0 pwl(0 0 1u 1.2)
 
 
 
-.save v(vdd) v(done) v(in) v(pwr) v(en) v(tgt) i(vsense) v(xch.xvg.vg) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
+.save v(vdd) v(done) v(in) v(pwr) v(vin) v(en) v(tgt) i(vsense) v(xch.xvg.vg) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
 
 .control
-tran 20n 56u
+tran 1n 56u 0 20n
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_cycles = ceil((t_done - t_en) / 0.5u)
@@ -47,9 +47,11 @@ while k < 10
   meas tran is_pt find i(vsense) at=$&tk
   meas tran tg_pt find v(tgt) at=$&tk
   meas tran vg_pt find v(xch.xvg.vg) at=$&tk
+  meas tran vin_pt find v(vin) at=$&tk
   let e_pt = in_pt - pwr_pt
-  let cp_pt = (is_pt * 1e6 - tg_pt) * 10
-  echo point $&k pwr $&pwr_pt itarget_ua $&tg_pt copy_pct_fs $&cp_pt err_mv $&e_pt vg $&vg_pt
+  let cp_pt = is_pt * 1e6 * (1 - (vin_pt - pwr_pt) / (vin_pt - in_pt)) * 10
+  let isu_pt = is_pt * 1e6
+  echo point $&k pwr $&pwr_pt itarget_ua $&tg_pt isense_ua $&isu_pt copy_pct_fs $&cp_pt err_mv $&e_pt vg $&vg_pt
   if vg_pt lt 0.05 or vg_pt gt v(vdd)[length(v(vdd))-1] - 0.05
     echo Error: the loop rests on a rail at point $&k: feedback gate $&vg_pt V
   end

@@ -20,7 +20,7 @@ vvref vref_s 0 pwl(0 0 1u 1.2)
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum)
 
 .control
-tran 20n 68.2u
+tran 1n 68.2u 0 20n
 let rst = v(xch.rst)
 let stop = v(xch.stop)
 let hs = v(xch.hs)

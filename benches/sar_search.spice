@@ -28,7 +28,7 @@ foreach b 32 16 8 4 2 1
   if codenow ne $cs
     echo Error: the DAC inputs hold code $&codenow, not the trial code $cs
   end
-  echo sar bit $b trial $cs dec $&v(dec) ao $&v(xvg.ao)
+  echo sar bit $b trial $cs pwr $&v(pwr) dec $&v(dec) ao $&v(xvg.ao)
   if v(dec) gt v(vdd)/2
     set c = $cs
   end

@@ -1,10 +1,13 @@
 * vgerr: trim search of vgamp + trimdac with inputs shorted at PWR = vd (CAL high), then the
 * virtual-ground error V(SNS) - V(PWR) at PWR 0.9 / 1.2 / 1.5 V and 1 / 10 / 100 % of 10 uA (CAL low).
 * VIN is set for the target sense current (IN = PWR) and not moved, so an error shows as it would in use: as the
-* copy error (Isense - Itarget) / 10 uA, printed at every point. A point where the loop rests on a rail (the
+* copy error, printed at every point: the sense current less the current that the same sense device carries
+* with its drain at PWR, Isense (1 - (VIN - PWR) / (VIN - IN)) (the device is in triode), over 10 uA. It is the
+* virtual-ground error's share alone: the bench replica's own mismatch (isense_ua against itarget_ua, printed
+* too) is not the channel's. A point where the loop rests on a rail (the
 * feedback gate within 50 mV of a rail, or less than half the 0.5 uA keep-alive through the feedback device) is an
 * error, and voids the run. Prints err_mv (signed, largest magnitude), os_mv (code 32, 10 % FS, CAL low, before
-* trim), code, copy_pct_fs (signed, largest magnitude).
+* trim), code, copy_pct_fs (signed, largest magnitude, % FS).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
@@ -13,12 +16,13 @@
 .include ../cells/keepalive.spice
 .include pmic_stage.spice
 .param vdd=1.8 vd=1.2 code=32
-* pwp: PWR during the run; itg: the target sense current in uA; calp: CAL level
-.param pwp={vd} itg=0 calp=1
+* itg: the target sense current in uA; calp: CAL level (both altered by the control section)
+.param itg=0 calp=1
 vdd vdd 0 {vdd}
-* bench PMIC stage: PWR driven stiffly. VIN from vin_program (a replica of the sense device carrying itg uA
-* from VIN to PWR); the sense current is measured through vsense
-vpwr pwr 0 {pwp}
+* bench PMIC stage: PWR driven stiffly, at vd for the search (vd straight in the source: a .param set from vd
+* would keep the deck's own default, since signoff's value of vd comes later). VIN from vin_program (a replica of
+* the sense device carrying itg uA from VIN to PWR); the sense current is measured through vsense
+vpwr pwr 0 {vd}
 vtgt tgt 0 {itg}
 xvp tgt pwr vin vin_program
 xp vin pwr ins pmic_stage
@@ -93,7 +97,7 @@ foreach pw 0.9 1.2 1.5
     let e = (v(in) - v(pwr))*1e3
     let ifbu = i(vmeas)*1e6
     let isu = i(vsense)*1e6
-    let cp = (isu - $it) * 10
+    let cp = isu * (1 - (v(vin) - v(pwr)) / (v(vin) - v(in))) * 10
     echo point pwr $pw itarget_ua $it isense_ua $&isu copy_pct_fs $&cp err_mv $&e ifb_ua $&ifbu vg $&v(xvg.vg)
     if v(xvg.vg) lt 0.05 or v(xvg.vg) gt v(vdd) - 0.05 or i(vmeas) lt 0.25e-6
       echo Error: the loop rests on a rail at PWR $pw V, target $it uA: feedback gate $&v(xvg.vg) V, feedback current $&ifbu uA

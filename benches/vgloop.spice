@@ -3,7 +3,7 @@
 * at the trimmed code (the controller's search, benches/sar_search.spice, at PWR = vd). Two copies of the circuit
 * run side by side: A on the bench PMIC stage (pmic_stage, tens of mV at full scale) and B on its stiff extreme
 * (pmic_stiff, a few mV: the highest sense conductance, so the highest loop gain). Each copy's VIN is shifted by its
-* own virtual-ground error (three passes), so that its sense current is the target; a copy whose sense current is
+* own virtual-ground error (two passes), so that its sense current is the target; a copy whose sense current is
 * more than 10 % off the target is an error, and voids the run. Prints pm_deg (the lower of the two), pm_a_deg,
 * pm_b_deg, ugf_hz (of the copy with the lower margin), code.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -85,12 +85,12 @@ let vddv = vddc
 set vddl = "$&vddv"
 * ---- the trim search at PWR = vd (copy A decides; both copies get the code) ----
 .include sar_search.spice
-* ---- the operating point: target current, VIN of each copy shifted by its own error, three passes ----
+* ---- the operating point: target current, VIN of each copy shifted by its own error, two passes ----
 let it = itgt
 set its = "$&it"
 alter vtgt dc = $its
 op
-foreach pass 1 2 3
+foreach pass 1 2
   let sa = v(in) - v(pwr)
   let sb = v(inb) - v(pwr)
   alter vadj dc = $&sa
@@ -106,7 +106,7 @@ echo op B isense_ua $&isb err_mv $&errb vg $&v(xvgb.vg) ifb_ua $&i(vmeasb)
 if abs(isa - $its) gt 0.1 * $its or abs(isb - $its) gt 0.1 * $its
   echo Error: the loop is not at its operating point: sense current $&isa uA (A) and $&isb uA (B) for $its uA
 end
-ac dec 40 10 1g
+ac dec 20 10 1g
 let ta = -v(in)/v(sns)
 let tb = -v(inb)/v(snsb)
 let maga = abs(ta)

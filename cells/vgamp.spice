@@ -100,9 +100,10 @@ xmop AO A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 p
 * output NMOS, 6 uA quiescent at 0.37 uA/um (L 0.5: gm/ID 20, VGS 0.55 ss_cold, 0.39 ff_hot): W 16 (was 24) so B
 * sits above the output-branch cascode's source at ff_hot, and the class-AB pair keeps 0.29 V at ss_cold
 xmon AO B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascoded Miller capacitor from the output to the PWR-side folding node, opened in CAL; 2 pF (31 x 31 um MIM):
-* loop PM 80 deg at the worst point (ss_cold, PWR 0.9 V, 10 uA, where the sense conductance is lowest), 49 deg with 1 pF
-xcc AO CCB sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* cascoded Miller capacitor from the output to the PWR-side folding node, opened in CAL; 2.9 pF (38 x 38 um MIM):
+* the worst point is ss_cold, PWR 0.9 V, 1 % FS on the W 2 bench sense device (highest source resistance, so the
+* highest loop gain): vgloop 63.2 deg (74.2 at 10 %, 99.8 at 100 %); 2 pF gave 48.9 deg there
+xcc AO CCB sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * Miller switch, on while CAL is low (folding node near VDD: PMOS)
 xmcs CCB CAL TRN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * in CAL the capacitor's inner plate sits on VDD (left floating, it is pumped past VDD and slows the decision)

@@ -21,10 +21,25 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   1e-3), 0.503 (trapezoidal, 3e-4), 0.573 (trapezoidal, 1e-4) and 0.573 (gear, 1e-4); trtol 1 changed nothing.
   Fix: reltol 1e-4 with the trapezoidal rule, where the two methods agree. Cost: about 11.5 minutes of CPU for
   chan_conv (128 us) on a loaded machine, against 5.5 at 1e-3.
+- **d_cosim's shim printed "Error: time reversal" at ff_hot** (all three chan_cal samples): the controller's first
+  outputs change 1 ns after time 0 (unit delays); `tran 20n` makes the first step 2 ns, the step was rejected and
+  retried at 1.75 ns, after Icarus had already reached 2 ns. Fix: `tran 1n TSTOP 0 20n` (first step 0.1 ns, the
+  same 20 ns largest step); the 0.2 us start of that deck then ran clean.
 - **vgerr took 67 s.** Each operating point was preceded by `alterparam` and `reset`, which reads the circuit
   again, and the old bench searched VIN in six passes a point. Fix: VIN is set for the target and not moved (see
   light load), and the bench alters its sources between operating points; 16 points in about 15 s at tt. A DC
   sweep over the nine points in place of nine operating points was tried and was slower (41 s for the sweep alone).
+
+### Benches
+- **vgerr searched at PWR 1.2 V whatever vd was.** The deck set `.param pwp={vd}` and its source from pwp; signoff
+  appends the corner's and the row's parameters after the deck's own, and a parameter defined from another keeps
+  the value that the other had where it was defined (the deck's default vd = 1.2). The first cut's figures at vd
+  0.9 and 1.5 V were therefore searches at 1.2 V. Found when the three vd of a sample gave identical points. Fix:
+  the PWR source takes {vd} itself; the search prints the PWR that it decides at.
+- **The copy error read the bench replica's mismatch.** With mismatch the bench's own replica of the sense device
+  (vin_program) differs from the sense device: (Isense - Itarget) reached 38 % FS at ss_cold, PWR 0.9 V, 10 uA, with
+  a virtual-ground error of -0.08 mV. Fix: the copy error is the sense current less what the same device carries
+  with its drain at PWR, Isense (1 - (VIN - PWR)/(VIN - IN)); the target and the sense current are printed beside it.
 
 ### Light load (design review F1)
 - **Bench sense stage.** The first cut's sense device (W 16, 4.3 mV at 10 uA) is kept as pmic_stiff, the stiff
@@ -72,6 +87,42 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   charge spiking the node between switch and resistor). Fix: the L 1 turn-off drivers kept, the dummy re-trimmed
   (L 0.6).
 
+### vgamp (design review F5, F6)
+- **Phase margin 48.9 deg at ss_cold, PWR 0.9 V, 1 % FS** with the W 2 bench sense device (vgloop, copy A;
+  the stiff copy B gave 80 deg): a higher source resistance raises the loop gain. Fix: Miller capacitor 2 pF ->
+  2.9 pF (38 x 38 um MIM): 63.2 / 74.2 / 99.8 deg at 1 / 10 / 100 % FS there.
+
+- **Bias copies 26 % low into the folding sources.** Branches moved to 1 uA with W 3.5 copied into the W 76
+  folding sources gave 15.7 uA for 20.6: the kit's models are binned by width. Fix: the VBP diode back to W 7 at
+  2 uA; the tail's own width-bin error is stated in its comment.
+- **A plain diode for VCP left the folding sources 0.16 V** (0.21 V at L 5), with 0.1 V of spread over corners.
+  Fix: VCP is VDD less a res_high_po drop (about 200 kohm at 1 uA) less a replica of the cascode with its body on
+  VDD: 0.22 / 0.19 / 0.25 V at tt / ss_cold / ff_hot (vgamp_dc). Still short of 0.25 V at ss_cold, where the
+  sink that feeds it is near triode (0.79 uA for 1 uA).
+- **The floating source's NMOS half carried 2 nA.** Its source is the mirror's gate (about 0.74 V), not node B,
+  and a gate bias of its own would need 1.66 V at ss_cold. Fix: removed; the PMOS half (xmfp) carries the left
+  branch at twice the class-AB PMOS's width, so AL sits at A.
+- **The regular-VT class-AB PMOS bias stack needed 1.66 V** (VBPAB at 0.14 V even at 1.8 V; the pair at 0.7 /
+  8.9 uA, and in weak inversion the output's quiescent current went as one over the branch current, up to 17 to
+  28 uA). Fix: low-VT class-AB devices sized for 6 uA a half. Still unbalanced at ss_cold (1.1 / 8.7 uA), where
+  the two low-VT PMOS bias devices stack to about 1.5 V at 1.62 V; the output's quiescent current holds (5.2 uA).
+- **A0 74 to 77 dB at ff_hot**: node B (0.38 V) left the output branch's NMOS cascode 0.07 V. Fix: the VCN diode
+  puts the load at 0.19 to 0.21 V, the output NMOS W 24 -> 16, NMOS cascodes W 24 L 1: A0 97.7 / 101.5 / 80.3 dB
+  at tt / ss_cold / ff_hot (vgamp_dc at 1.62 V). No margin at ff_hot: the output branch's PMOS cascode keeps only
+  0.14 V there.
+- **Noise (F6).** By ngspice's per-device summary the NMOS load (W 8 L 4) and its cascodes were 85 % of the noise
+  power. Fix: load W 16 L 8 (in strong inversion its flicker current noise at a fixed current falls as 1/L squared), cascodes W 24 L 1. At tt the
+  summary then read load 24 %, folding sources 20 %, cascodes 17 %, input quad 32 %. noise bench: 30.4 nA on the
+  first cut's bench; 14 nA on this round's bench (trimmed code, keep-alive and the W 2 sense device, whose higher
+  resistance turns less of the amplifier's voltage noise into current). Still over the 3 nA stretch row: what is
+  left is mostly the input pair and the folding sources.
+- **fb_off (design review R5), an attempt by analysis:** 2,489 nA at ff_hot, 1.62 V (vgamp_dc). Reaching 10 nA
+  takes 2.4 decades, about 0.25 V more threshold at 125 C; the output already reaches VDD, so the gate can't be
+  driven further. A longer channel (L 0.35 -> 1) gains about 0.1 to 0.13 V but needs about 3 times the width to
+  keep 10 uA at VSG 0.55 V at ss_cold: a few hundred nA at best. A regular-VT device misses VSG 0.55 V at ss_cold;
+  its body on VDD raises the threshold at PWR 0.9 V as well. With the keep-alive the loop no longer needs the
+  device off in conversion; the row stays pending as written.
+
 ## integ_ota and the integrator
 - **Ramp shift from the OTA's bandwidth.** A two-stage OTA needs an input error of slope / (2 pi UGF) to ramp
   its output. The first cut (UGF 2.8 MHz) shifted the summing node by -8 mV on the 0.16 V/us ramp, which on
@@ -93,21 +144,21 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
 - **intloop gave no figure at first.** The summing node floats at DC and ngspice's gmin fought the 1 Tohm
   resistor meant to set its operating point, so the OTA settled at a rail. Fix: 10 Gohm and a sweep from
   100 Hz; the two injections run as two copies of the circuit in one .ac.
-- **Open: hold settling at ss_cold** is 0.053 % in the 1 us HS window (integ_tran), against the plan's
-  0.01 % item for the OTA; the row's 0.1 % budget is met. A smaller resistor breaks the 0.15 V summing-node
-  limit at ff_hot.
+- **Hold settling at ss_cold** was 0.053 % in the 1 us HS window (integ_tran), against the plan's
+  0.01 % item for the OTA; the row's 0.1 % budget is met. A smaller resistor broke the 0.15 V summing-node
+  limit at ff_hot then; the second round's slow switch turn-on allowed 23 kohm (-0.0053 %, integ_tran).
 
 ## The whole channel (chan_conv, sim, 2026-12-22)
-- **Open: after zero sense current the channel under-reads.** At tt the loop, resting at its rail, carried no
+- **After zero sense current the channel under-read** (closed in the second round by the keep-alive, above). At tt the loop, resting at its rail, carried no
   current through the 3 % and 1 % frames at all (Qin/Qref 0.00002), and the first 100 % frame read 3.05 % FS
   low against its own charge: the mirror's input node (23 units of 36 um2) charges while the loop recovers,
   so charge through the sense drain does not reach the integrator in that frame. This misses main_tt. Next:
   keep the loop alive at zero current (a small keep-alive current through the feedback device, subtracted
   at the mirror, or a clamp referenced to a replica that follows the device at ff, 125 C).
-- **Open: a current floor at ff_hot.** The 0 % frames carry 12.8 % of full scale through the sense drain
+- **A current floor at ff_hot** (first cut; the keep-alive and the trimmed, centred error answer it in the second round). The 0 % frames carry 12.8 % of full scale through the sense drain
   (Qin/Qref 0.128): the low-VT feedback device stays on (design review R5) and pulls IN under PWR. The
   charge-based rows can't show it; fb_off shows the device's leakage.
-- **Open: vsum_min 0.145 V at ff_hot** in the whole channel (integ_tran alone: 0.18 V).
+- **vsum_min 0.145 V at ff_hot** in the whole channel (integ_tran alone: 0.18 V); the cause and the fix are in the second round's integrator notes.
 
 ## vgamp and trimdac
 - **Slow decision in CAL.** The open Miller capacitor's free plate was pumped to VDD + 0.3 V and forward
@@ -133,17 +184,17 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   frequency flattens at the ratio of the pair's gm to the cascode's, about 3 with 3 uA in the cascodes. Fix:
   cascode branches at about 12 uA and a 2 pF Miller capacitor (1 pF gave 49 deg); vgloop: at least 80.6 deg
   over the nine points at ss_cold and 89 deg at tt and ff_hot.
-- **Open: the trim LSB does not hold over corners.** trimdac_dc: 0.300 mV tt, 0.200 mV ss_cold, 0.431 mV ff_hot;
+- **The trim LSB did not hold over corners** (first cut; mended in the second round, above). trimdac_dc: 0.300 mV tt, 0.200 mV ss_cold, 0.431 mV ff_hot;
   range +6.38/-6.21 mV at ss_cold. The unit current rises (24 to 34 nA) while the pair's gm falls (0.119 to
   0.077 mS a device): the replica's tail (W1/L2, no cascode, 0.28 V across it at ss_cold) and its 0.5 uA
   reference follow IB differently from vgamp's cascoded tail. Next: cascode the replica's tail and take both
   currents from the reference of the pair's tail.
-- **Open, design review R5.** The low-VT feedback device can't give both VSG <= 0.55 V at 10 uA at ss_cold and
+- **Open, design review R5** (first-cut analysis; the second round's attempt is in the vgamp notes above). The low-VT feedback device can't give both VSG <= 0.55 V at 10 uA at ss_cold and
   <= 10 nA at VSG = -0.07 V at ff, 125 C: its leakage falls only about 110 mV a decade at 125 C and its
   threshold moves about 0.3 V between those corners. Best by analysis: 82 to 92 nA (low-VT, L 1 W 80 or L 2 W 200,
   with the output down to 0.2 V); L 0.5 gives 250 nA, the present L 0.35 W 40 about 4 uA. No circuit attempt
   was made; the row fb_off stays pending.
-- **Open, ff_hot:** A0 74 dB (plan 80 dB) and -3.9 mV of systematic offset, which the trim covers there.
+- **ff_hot, first cut:** A0 74 dB (plan 80 dB) and -3.9 mV of systematic offset, which the trim covers there (second round: 79.9 dB at 1.62 V and -0.49 mV, vgamp_dc).
 - **A W20/L1 diode standing in for the mirror** had too much VGS at 10 uA at ss_cold: the feedback device lost
   its VSD at PWR 0.9 V. The benches now load OUT with the real mirror.
 - **ngspice control language.** Vectors are lost across `op` plots, and `>` inside `let` is a redirection:
@@ -202,10 +253,8 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   the first and third 3 % frames of chan_conv would then agree (both at the 0 % level), and the sense charge is
   zero too, since no current flows with the loop off. Fix: step3_pct_fs in tools/gain.py also holds the third
   frame to the channel's own line through its 0 % and 100 % frames (test: conv_no_recovery).
-- **Open: the three whole-channel decks (chan_conv, chan_cal, badin) repeat the same bench set-up** (supplies,
-  IREF, VREF, VCM, CLK, EN, the channel and its loads). It is to move into one included file; it was left as it
-  is here because the decks' figures behind signoff/pending come from these exact decks and no run was left to
-  check a rewrite.
+- **The three whole-channel decks (chan_conv, chan_cal, badin) repeated the same bench set-up** (now one file, benches/chan_setup.spice) (supplies,
+  IREF, VREF, VCM, CLK, EN, the channel and its loads).
 - **Open: vgamp_dc prints zero_step_us = 0 when the error never leaves its 0.5 mV window** (tt, ff_hot), even
   though the current has not recovered; zero_step_i90_us and zero_step_ifin_ua are the figures to read. No row
   uses it; the bench's measure is to be mended.
