@@ -32,7 +32,8 @@ vvref vref_s 0 pwl(0 0 1u 1.2)
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum) v(xch.vor)
 
 .control
-tran 1n 128.2u 0 20n
+* 5 ns largest step: with 20 ns the 3 % frames at ss_cold differed by 0.21 % FS, with 5 ns by 0.05 % (same CPU time)
+tran 1n 128.2u 0 5n
 let rst = v(xch.rst)
 let stop = v(xch.stop)
 let hs = v(xch.hs)

@@ -49,7 +49,8 @@ xod done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
 xor drdy 0 0 vdd vdd drdy_b sky130_fd_sc_hd__inv_1
 xoe err 0 0 vdd vdd err_b sky130_fd_sc_hd__inv_1
 
-* Each deck's transient is `tran 1n TSTOP 0 20n`: a 20 ns largest step, and a first step of 0.1 ns, so that the
+* Each deck's transient is `tran 1n TSTOP 0 20n` (chan_conv: 5 ns, for its settling figures, at the same cost):
+* a 20 ns largest step, and a first step of 0.1 ns, so that the
 * controller's first outputs (1 ns after time 0) fall inside an accepted step; with `tran 20n` the first step was
 * 2 ns, a step rejected at ff_hot went back to 1.75 ns after Icarus had reached 2 ns, and d_cosim's shim printed
 * "Error: time reversal". KLU for the sparse whole-channel matrix; reltol 1e-4: with the default 1e-3 the

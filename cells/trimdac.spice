@@ -5,13 +5,15 @@
 * How the LSB follows the pair's gm: a code step changes I(TRP) - I(TRN) by 2 Iu, which the input pair cancels
 * with LSB = 2 Iu / gm_side (gm_side: one side of vgamp's pair, two W 16 L 1 low-VT devices at 4 uA). The unit
 * is Iu = (I2 - I1)/16, the output of a replica pair (low VT, W 16 L 8, 0.5 uA a side: the pair's width and I*L/W,
-* so the same gm/ID, and gm_rep = gm_side/16) whose gates differ by dV = IR * R = 1 uA x 40 kohm = 40 mV:
+* so the same gm/ID, and gm_rep = gm_side/16) whose gates differ by dV = IR * R = 1 uA x 37 kohm = 37 mV:
 * I2 - I1 = gm_rep * dV * c, with c = tanh(x)/x, x = dV/(2 n UT), the replica's compression (0.92 ss_cold,
 * 0.94 tt, 0.96 ff_hot). So LSB = 2 dV c / (16 x 16) = dV c / 128, about 0.3 mV: gm cancels, and the LSB is set by
 * dV (an IB copy times a poly resistor; the resistor's corners, +10 % ss_cold and -9 % ff_hot, are partly offset by
 * c) and by device ratios. Left uncancelled: vgamp's tail is 8.7 / 9.4 / 8.0 x IB at tt / ss_cold / ff_hot (its W 2
 * reference against its W 16 tail), which the replica's IB/2 tail does not follow.
-* Simulated (trimdac_dc): LSB 0.293 / 0.272 / 0.320 mV at tt / ss_cold / ff_hot, range +9.3 -9.1 mV at tt, +8.7 -8.5 mV at
+* Simulated (trimdac_dc, on the reworked vgamp): LSB 0.300 / 0.280 / 0.327 mV at tt / ss_cold / ff_hot, range +9.6 -9.3 mV
+* at tt, +8.9 -8.7 mV at ss_cold, +10.4 -10.2 mV at ff_hot; 40 kohm gave 0.353 mV at ff_hot on that vgamp. Earlier, on the
+* first vgamp, at 40 kohm: LSB 0.293 / 0.272 / 0.320 mV, range +9.3 -9.1 mV at tt, +8.7 -8.5 mV at
 * ss_cold; monotonic; 5 mismatch samples at tt: LSB 0.276 to 0.314 mV (sigma 0.014 mV).
 * The residual of the SAR (keep the trial bit when DEC = 1) lies in 0 to +1 LSB whatever fixed offset this DAC adds:
 * the final code is the last kept trial, whose error was positive. So one more unit sinks from TRN in CAL only (a
@@ -34,9 +36,9 @@ xmb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 
 * ---- replica step dV = IR * R on the replica gates ----
 * IR = 1 uA source, a copy of xmb2 (same size and about the same VSD)
 xmr0 G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 40 kohm of res_high_po (325 ohm/sq, 122 squares and the head): dV = 1 uA x 40 kohm = 40 mV; the replica's
-* tanh compression at 40 mV (8 % at ss_cold, 4 % at ff_hot) works against the resistor's corners (+10 %, -9 %)
-xr1 G2 G1 VSS sky130_fd_pr__res_high_po w=1 l=122
+* 37 kohm of res_high_po (325 ohm/sq, 112 squares and the head): dV = 1 uA x 37 kohm = 37 mV; the replica's
+* tanh compression at 37 mV (8 % at ss_cold, 4 % at ff_hot) works against the resistor's corners (+10 %, -9 %)
+xr1 G2 G1 VSS sky130_fd_pr__res_high_po w=1 l=112
 * common mode of the replica gates: 1 uA at 2.4 uA/um (L 4: gm/ID 7, VGS 0.82 V tt), so G1 follows the NMOS VT and
 * leaves the replica tail 0.3 V or more at every corner
 xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,7 +46,7 @@ xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.4
 * replica tail, 1 uA = IB/2 (one IB unit), as the pair's tail is 8 x IB
 xmt RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * replica side 1: 0.5 uA in W 16 L 8 = 0.25 uA x L/W as the pair's 4 uA in W 16 L 1 (gm/ID 22 for both, tt; the
-* two agree within 1 % at every corner); the pair's width bin; 128 um2 a side: sigma(Vos) 0.7 mV against 40 mV
+* two agree within 1 % at every corner); the pair's width bin; 128 um2 a side: sigma(Vos) 0.7 mV against 37 mV
 xmq1 DA G1 RT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * replica side 2, gate dV higher: carries gm_rep*dV (times the tanh compression) more than side 1
 xmq2 DB G2 RT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58

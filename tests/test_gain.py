@@ -112,3 +112,15 @@ def test_chosen_figures_on_a_shorter_staircase():
     assert code == 1 and not fig and "no step from 1" in err
     code, fig, err = run("conv_gain_plus1pct.raw", "--figures=gain_err,err_pct_fs")
     assert code == 1 and not fig and "no figure named gain_err" in err
+
+
+def test_a_loop_that_carries_no_current_fails():
+    # the three 3 % frames agree and sit on the line at their (zero) charge: only the charge check can catch it
+    code, fig, err = run("conv_loop_off.raw")
+    assert code == 1 and not fig and "did not take the step" in err
+
+
+def test_a_copy_error_is_not_a_settling_error():
+    code, fig, _ = run("conv_copy_error.raw")
+    assert code == 0
+    assert fig["step3_pct_fs"] == pytest.approx(0.0, abs=0.005)

@@ -15,7 +15,8 @@ Printed, as `name = number`:
   err_pct_fs      largest |held - ideal| over the frames with DRDY, % of full scale (FS = Vref)
   settle_pct_fs   first 100 % frame after the 1 % frame against the frame two cycles later, % FS
   step3_pct_fs    first 3 % frame after a 0 % frame against the frame two cycles later, and that frame against
-                  the channel's own line through its 0 % and 100 % frames, the larger, % FS (if present)
+                  the channel's own line through its 0 % and 100 % frames at its measured charge, the larger,
+                  % FS (if present); a 3 % frame that carries under half its level's charge is an error
   droop_pct_fs    largest change of the held output from the end of one HS to the start of the next, % FS
   idd_ua          mean channel supply current over a 50 % frame and a 100 % frame, the larger (R3)
   vsum_min_v      lowest summing-node voltage of the three integrators while HS is high (R8)
@@ -151,7 +152,7 @@ def extract(data, levels, figures=None):
         return step_figure(frames, 1, 100, fs)
 
     def step3_pct_fs():
-        return step_figure(frames, 0, 3, fs, line=(zero["held"], full["held"]))
+        return step_figure(frames, 0, 3, fs, line=(zero, full))
 
     def droop_pct_fs():
         # From the end of one HS to the start of the next, where both frames had a transfer.
@@ -200,16 +201,27 @@ def extract(data, levels, figures=None):
 def step_figure(frames, before, after, fs, line=None):
     """The first frame at level `after` that follows a frame at `before` (the invalid first frame counts as the
     one before, since its sense current sets the loop's state), against the frame two later; and, where `line`
-    (held output at 0 % and at 100 %, from the channel's own frames) is given, the frame two later against that
-    line at `after` %, so that a loop that has not recovered in all three frames reads as unsettled too (the
-    sense charge can't show it: with the loop off, no current flows through the sense drain either)."""
+    (the 0 % and 100 % frames, from the channel's own run) is given, the frame two later against the channel's
+    own line at that frame's measured charge, so that a frame that has not settled in all three reads as
+    unsettled too. A copy error (the sense current off its target, from the virtual-ground error) is not a
+    settling error and moves both alike; but a step whose frames carry under half their level's charge is an
+    error, not a figure: with the loop off no current flows through the sense drain, and the charge can't show
+    that the loop did not recover."""
     for i in range(1, len(frames) - 2):
         if frames[i - 1]["level"] == before and frames[i]["level"] == after:
             if not (frames[i + 1]["level"] == after and frames[i + 2]["level"] == after):
                 raise GainError(f"the step to {after} % is not held for three frames")
             worst = abs(frames[i]["held"] - frames[i + 2]["held"])
             if line is not None:
-                expected = line[0] + (line[1] - line[0]) * after / 100
+                zero, full = line
+                span = full["ratio"] - zero["ratio"]
+                for k in (i, i + 2):
+                    carried = (frames[k]["ratio"] - zero["ratio"]) / span
+                    if carried < 0.5 * after / 100:
+                        raise GainError(f"frame {k} ({after} %) carries {100 * carried:.3g} % of full scale: the "
+                                        "loop did not take the step")
+                carried = (frames[i + 2]["ratio"] - zero["ratio"]) / span
+                expected = zero["held"] + (full["held"] - zero["held"]) * carried
                 worst = max(worst, abs(frames[i + 2]["held"] - expected))
             return 100 * worst / fs
     raise GainError(f"no step from {before} % to {after} %")

@@ -32,12 +32,14 @@ def write_raw(path, names, columns, title="synthetic case"):
 
 
 def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30, stop_inverted=False, droop=0.0,
-            frame_cycles=20):
+            frame_cycles=20, carried=None):
     """A conversion run as the chan_conv bench would write it.
 
     Held output of frame k = (1 + gain_err) * ideal + frame_err[k]; supply current idd50 in the 50 % frame,
     idd100 in the 100 % frames, 90 uA elsewhere; summing nodes at 0.4 V dip to `dip` in the first HS; the held
     output takes its new value when HS rises and droops at `droop` volts a second until the next transfer.
+    carried[k] is the share of frame k's level that the sense drain really carries (a copy error, or a loop that
+    carries nothing); the ideal output follows the carried current.
     """
     vdd, vref, iref, fs = 1.8, 0.8, 10e-6, 0.8
     t_done = 27.25e-6
@@ -54,12 +56,13 @@ def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30
     holdn = np.full_like(t, 0.4)
     sums = np.full_like(t, 0.4)
     frame_err = frame_err or [0.0] * len(LEVELS)
+    carried = carried or [1.0] * len(LEVELS)
     t_f0 = t_done + CLK
     held = 0.0
     for k, level in enumerate(LEVELS):
         t0 = t_f0 + k * frame_cycles * CLK
         inside = (t >= t0) & (t < t0 + 20 * CLK)
-        isense[inside] = level / 100 * iref
+        isense[inside] = carried[k] * level / 100 * iref
         if level == 50:
             iddch[inside] = -idd50
         if level == 100:
@@ -71,7 +74,7 @@ def channel(gain_err=0.01, frame_err=None, idd50=120e-6, idd100=100e-6, dip=0.30
         hs[hs_on] = vdd
         if k == 0:
             sums[hs_on] = dip
-        ideal = vref * (level / 100 - 0.5)
+        ideal = vref * (carried[k] * level / 100 - 0.5)
         new = (1 + gain_err) * ideal + frame_err[k]
         after = t >= t0 + 17 * CLK
         # the hold follows the new value from the transfer on, then droops until the next transfer
@@ -132,6 +135,13 @@ def main():
     errs[1] = errs[2] = errs[3] = -0.024  # the three 3 % frames all read 0 %: the loop never recovered
     names, cols = channel(gain_err=0.0, frame_err=errs)
     write_raw(HERE / "conv_no_recovery.raw", names, cols, "three 3 % frames all at the 0 % level: 3.0 % FS off the line")
+    errs = [0.0] * len(LEVELS)
+    errs[1] = errs[2] = errs[3] = -0.024  # the three 3 % frames carry no current and read 0 %: the loop is off
+    names, cols = channel(gain_err=0.0, frame_err=errs, carried=[1, 0, 0, 0, 1, 1, 1, 1, 1, 1])
+    write_raw(HERE / "conv_loop_off.raw", names, cols, "three 3 % frames that carry no sense current and read 0 %")
+    # the 3 % frames carry 3.3 % (a copy error of 0.3 % FS, the virtual-ground error's) and read it right
+    names, cols = channel(gain_err=0.0, carried=[1, 1.1, 1.1, 1.1, 1, 1, 1, 1, 1, 1])
+    write_raw(HERE / "conv_copy_error.raw", names, cols, "3 % frames carry 3.3 % and read it: settled, on the line")
     errs = [0.0] * len(LEVELS)
     errs[0] = 0.3  # the invalid frame after DONE holds 300 mV of error (loop just closed from its rail)
     names, cols = channel(frame_err=errs)

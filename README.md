@@ -15,7 +15,7 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
 
 ```
  VIN ─┬─[power FET]── PWR ─────────────────────────────┐ (Kelvin, high-Z)
-      └─[sense FET]── IN ─┬─ SNS ┐                      │
+      └─[sense FET]── IN ─┬─ SNS ┐ ◄─ keep-alive 0.5 uA   │
           (bench)         │   ┌──▼──────────────────────▼──┐  TRP/TRN ┌─────────┐
                           │   │ vgamp: NMOS folded cascode │◄─────────┤ trimdac │◄─ TRIM[5:0]
                           └─FB┤ + floating class-AB output ├─ DEC ─┐   └─────────┘       ▲
@@ -23,13 +23,14 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
                               └────────────┬───────────────┘       │  ┌────────────────┐ │
                                        OUT │ Iin                   └─►│ ctrl (SV, sc_hd)│─┘
  IREF ──► mirror_ref ──┐             mirror_data                     │ sequencer + SAR │─ DONE DRDY ERR
- (10 uA)   │1/10   │1/20                │1/10                       └─┬─────▲──────────┘
+ (10 uA)   │1/10   │1/20                │1/10 + keep-alive copy (-) └─┬─────▲──────────┘
            ▼       ▼                    ▼                   RST,HS,FSTOP│     │ STOP (synchronised)
       integ_ref  integ_zero        integ_data   (3 x integ_ota + MIM)   ▼     │
           │ VO        │ VH             │ VH ──────────────► HOLDP             │
           ▼           └─────────────────────────────────► HOLDN             │
       comparator (VREF) ── STOP latch (set by crossing or FSTOP, cleared in RST) ── steers all three
- bias: copies of IREF for every block; CLK 2 MHz, EN, VREF 1.2 V, VCM 0.4 V from the bench
+ bias: copies of IREF for every block; keepalive: 0.5 uA into IN and its 1/10 copy cancelling it at integ_data;
+ CLK 2 MHz, EN, VREF 1.2 V, VCM 0.4 V from the bench
 ```
 
 Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR.
