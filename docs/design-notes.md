@@ -30,6 +30,12 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   light load), and the bench alters its sources between operating points; 16 points in about 15 s at tt. A DC
   sweep over the nine points in place of nine operating points was tried and was slower (41 s for the sweep alone).
 
+- **The all-transistor controller against d_cosim** (`make chan-cal-transistor`, 2026-12-23, nominal sample,
+  the commit that moved the Miller capacitor to 2.9 pF): cal_cycles 52 at tt, ss_cold and ff_hot in both, codes
+  32 / 32 / 31 in both; vg_err_mv -0.119 / 0.042 / -0.280 (d_cosim) against -0.119 / 0.184 / -0.280 (transistors:
+  gear integration, which that deck keeps for the kit-cell flip-flops); about 8 minutes of wall time a d_cosim run
+  and 33 a transistor run, three of each side by side.
+
 ### Benches
 - **vgerr searched at PWR 1.2 V whatever vd was.** The deck set `.param pwp={vd}` and its source from pwp; signoff
   appends the corner's and the row's parameters after the deck's own, and a parameter defined from another keeps
@@ -73,6 +79,10 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   copies' VDS and cancelled the resistor's corner effect on dV. Fix: NMOS copies L 3 -> 6, PMOS L 4 -> 8.
 - **Open:** the LSB still moves -7 % / +9 % over corners: vgamp's tail is 8.7 / 9.4 / 8.0 x IB (a W 2 reference
   against a W 16 tail), which the replica's tail does not follow.
+
+- **The trim LSB rose to 0.353 mV at ff_hot with the reworked vgamp** (trimdac_dc; 0.320 before), over 0.35.
+  Fix: the replica step 40 -> 37 mV (res_high_po 122 -> 112 squares): 0.300 / 0.280 / 0.327 mV at tt / ss_cold /
+  ff_hot, range at least +8.9 / -8.7 mV.
 
 ### Integrator (design review R8)
 - **The worst transfer was not in integ_tran.** A transfer onto an empty hold capacitor (0 V to 1.3 V, as in the
@@ -122,6 +132,50 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   keep 10 uA at VSG 0.55 V at ss_cold: a few hundred nA at best. A regular-VT device misses VSG 0.55 V at ss_cold;
   its body on VDD raises the threshold at PWR 0.9 V as well. With the keep-alive the loop no longer needs the
   device off in conversion; the row stays pending as written.
+
+### Crossings (`make crossings`, 2026-12-23, nominal sample, schematic)
+Each block's shortest bench at the crossings that the three corners leave out (benches/crossings.toml). vgerr
+ran without its row (nominal, vd 1.2 V) and is read from its log; integ_tran and bias_op have no row and printed
+their figures only.
+
+| crossing | comp_delay (25 ns) | integrator_pm (55 deg) | mirror_tau (1 us) | trim_lsb (0.25-0.35 mV) | fb_off (10 nA) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | 16.3 | 69.7 | 0.30 | 0.300 | 0.0015 |
+| ss, 125 C, 1.62 V | 19.9 | 64.5 | 0.63 | **0.354** | **51** |
+| ff, -40 C, 1.98 V | 15.9 | 58.0 | 0.30 | 0.267 (first run stopped at the bench's own replica-step window of 35-50 mV: 33.2 mV) | 0.05 |
+| ff, 125 C, 1.62 V | 18.8 | 61.8 | 0.62 | 0.311 | **2490** |
+| ss_cold, low passives | 15.0 | 61.6 | 0.35 | **0.217**, range +6.94 / -6.76 mV (after the window fix) | vgamp_dc stops at its own check: folding sources 0.143 V |
+| ff_hot, high passives | 20.9 | 68.0 | 0.55 | **0.422** | 2490 |
+
+- **The trim LSB follows the poly resistor** of the replica step: 0.217 to 0.422 mV over the passive crossings.
+  Listed in signoff/pending (crossing_trim_dac); the fix is a step that does not rest on an absolute resistor
+  (a ratio of two currents, or a resistor that also sets the pair's current).
+- **trimdac_dc's own check** of the replica step (35 to 50 mV) was set for the 40 mV step; with 37 mV and the
+  resistor's corners it fired at the low-passive crossings. Fix: 28 to 46 mV.
+- **At ff, 125 C, 1.62 V the loop rests on its rail at PWR 1.5 V** (vgerr stops on its own check: feedback gate
+  at VDD, 2.4 uA through the feedback device, more than the 0.5 uA keep-alive): design review R5's case, the
+  leakage of fb_off (2490 nA). vgerr elsewhere: -0.25 to +0.10 mV (nominal, vd 1.2 V).
+- **fb_off at ss, 125 C, 1.62 V is 51 nA**, and vgamp_dc stops at ss_cold with low passives (folding sources
+  0.143 V against its 0.15 V check): listed (crossing_fb_off).
+
+### Rows still missed after this round (attempts recorded)
+- **hold_settle, 0.16 % FS at ss_cold** (whole run, chan_conv). At ss_cold the comparator's STOP comes 23 ns later
+  and earlier in alternate frames (6.642 / 6.618 us into the frame), so the three 100 % frames read 402.8, 402.3 and
+  404.1 mV with equal charges; tt and ff_hot settle to 0.005 and 0.002 % FS. Attempt 1: a 5 ns largest step in
+  place of 20 ns (the timestep could quantise the comparator's decision): 0.165 % FS, no change, so the alternation is
+  the circuit's, a state carried from frame to frame, not yet traced (the comparator's latch and the integrators'
+  offset-storing reset are the candidates).
+- **zero_step, 0.22 % FS at ff_hot** (chan_conv at a 5 ns step, sim). The first 3 % frame after zero current
+  carries 2.2 % less sense charge than the third (Qin/Qref 0.03719 against 0.03803), so the loop's settling after the
+  step has a slow part at ff_hot; tt 0.08 and ss_cold 0.05 % FS meet the row. Attempt 1: the keep-alive (5.8 % FS
+  of the first cut to 0.22). Attempt 2: the figure judges each frame at its measured charge, so that a copy error
+  is not read as settling (it had read 0.58 % FS at ff_hot at the nominal level): that mended the figure, not the
+  loop.
+- **conv_mismatch, 3.09 % FS** (mean + 3 sigma over five chan_mm samples at tt, whole run): per sample 0.83 to
+  2.02 % FS, with full-scale gain errors of 0.01 to 3.35 %. This is the data and reference mirrors' ratio mismatch
+  that design review R11 foresaw (about 1.2 % sigma a mirror at the area that keeps 1 % FS fast); the plan leaves
+  it to later gain trimming. Not attempted this round.
+- **fb_off** stays as analysed in the vgamp notes.
 
 ## integ_ota and the integrator
 - **Ramp shift from the OTA's bandwidth.** A two-stage OTA needs an input error of slope / (2 pi UGF) to ramp
