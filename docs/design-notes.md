@@ -159,20 +159,20 @@ their figures only.
   0.143 V against its 0.15 V check): listed (crossing_fb_off).
 
 ### Rows still missed after this round (attempts recorded)
-- **hold_settle, 0.16 % FS at ss_cold** (whole run, chan_conv). At ss_cold the comparator's STOP comes 23 ns later
+- **hold_settle, 0.165 % FS at ss_cold** (chan_conv, CI run). At ss_cold the comparator's STOP comes 23 ns later
   and earlier in alternate frames (6.642 / 6.618 us into the frame), so the three 100 % frames read 402.8, 402.3 and
   404.1 mV with equal charges; tt and ff_hot settle to 0.005 and 0.002 % FS. Attempt 1: a 5 ns largest step in
   place of 20 ns (the timestep could quantise the comparator's decision): 0.165 % FS, no change, so the alternation is
   the circuit's, a state carried from frame to frame, not yet traced (the comparator's latch and the integrators'
   offset-storing reset are the candidates).
-- **zero_step, 0.22 % FS at ff_hot** (chan_conv at a 5 ns step, sim). The first 3 % frame after zero current
+- **zero_step, 0.22 % FS at ff_hot** (chan_conv at a 5 ns step, CI run). The first 3 % frame after zero current
   carries 2.2 % less sense charge than the third (Qin/Qref 0.03719 against 0.03803), so the loop's settling after the
   step has a slow part at ff_hot; tt 0.08 and ss_cold 0.05 % FS meet the row. Attempt 1: the keep-alive (5.8 % FS
   of the first cut to 0.22). Attempt 2: the figure judges each frame at its measured charge, so that a copy error
   is not read as settling (it had read 0.58 % FS at ff_hot at the nominal level): that mended the figure, not the
   loop.
-- **conv_mismatch, 3.09 % FS** (mean + 3 sigma over five chan_mm samples at tt, whole run): per sample 0.83 to
-  2.02 % FS, with full-scale gain errors of 0.01 to 3.35 %. This is the data and reference mirrors' ratio mismatch
+- **conv_mismatch, 3.11 % FS** (mean + 3 sigma over five chan_mm samples at tt, CI run): per sample 0.83 to
+  2.04 % FS, with full-scale gain errors of 0.01 to 3.34 %. This is the data and reference mirrors' ratio mismatch
   that design review R11 foresaw (about 1.2 % sigma a mirror at the area that keeps 1 % FS fast); the plan leaves
   it to later gain trimming. Not attempted this round.
 - **fb_off** stays as analysed in the vgamp notes.
