@@ -7,6 +7,14 @@ corner that showed them; all come from schematic simulations (no layout is drawn
 All figures in this section are schematic, from `signoff sim signoff/meisense.toml BENCH --corner C` runs of
 2026-12-23 unless a line names another run.
 
+### Where the plan moved (architecture.md's terms)
+- A seventh leaf block, keepalive (GREF VCN IKA IKC VDD VSS): 0.5 uA into IN and its 1/10 copy into the data
+  integrator's input, 1.05 uA of supply (the plan's bias line: 15 uA, now about 16).
+- trimdac gains a CAL port (D0..D5 CAL TRP TRN IB VDD VSS) for the half-LSB unit that centres the search's residual.
+- vgamp: the floating current source is its PMOS half alone (the NMOS half carried 2 nA); Miller capacitor 2.9 pF.
+- The whole-channel decks run the controller's netlist in d_cosim, its logic drawing no supply current
+  (supply_current counts its boundary cells only).
+
 ### Speed (design review F7)
 - **The whole-channel runs were too slow for CI** (chan_conv about 50 minutes of CPU; the controller as kit-cell
   transistors was two thirds of it). Fix: the decks run the synthesised netlist in ngspice's d_cosim (Icarus,
