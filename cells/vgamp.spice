@@ -1,5 +1,6 @@
 * vgamp: virtual-ground amplifier of meisense.
-* NMOS-input (low-VT) folded cascode with cascoded tail, floating class-AB (Monticelli) output,
+* NMOS-input (low-VT) folded cascode with cascoded tail, floating class-AB (Monticelli) output (the left
+* branch's floating source is its PMOS half alone, see xmfp),
 * cascoded-Miller compensation, driving the low-VT PMOS feedback device (source FB, drain OUT).
 * Polarity: SNS above PWR makes the output fall and the feedback device conduct more.
 * CAL high: SNS-side input switched from SNS to PWR, feedback device held off (gate to VDD, output
@@ -102,7 +103,7 @@ xmop AO A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 p
 xmon AO B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascoded Miller capacitor from the output to the PWR-side folding node, opened in CAL; 2.9 pF (38 x 38 um MIM):
 * the worst point is ss_cold, PWR 0.9 V, 1 % FS on the W 2 bench sense device (highest source resistance, so the
-* highest loop gain): vgloop 63.2 deg (74.2 at 10 %, 99.8 at 100 %); 2 pF gave 48.9 deg there
+* highest loop gain): vgloop 63.1 deg (74.1 at 10 %, 99.9 at 100 %); 2 pF gave 48.9 deg there
 xcc AO CCB sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * Miller switch, on while CAL is low (folding node near VDD: PMOS)
 xmcs CCB CAL TRN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -108,7 +108,7 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
 ### vgamp (design review F5, F6)
 - **Phase margin 48.9 deg at ss_cold, PWR 0.9 V, 1 % FS** with the W 2 bench sense device (vgloop, copy A;
   the stiff copy B gave 80 deg): a higher source resistance raises the loop gain. Fix: Miller capacitor 2 pF ->
-  2.9 pF (38 x 38 um MIM): 63.2 / 74.2 / 99.8 deg at 1 / 10 / 100 % FS there.
+  2.9 pF (38 x 38 um MIM): 63.1 / 74.1 / 99.9 deg at 1 / 10 / 100 % FS there (CI run).
 
 - **Bias copies 26 % low into the folding sources.** Branches moved to 1 uA with W 3.5 copied into the W 76
   folding sources gave 15.7 uA for 20.6: the kit's models are binned by width. Fix: the VBP diode back to W 7 at
@@ -150,16 +150,18 @@ their figures only.
 |---|---|---|---|---|---|
 | ss, -40 C, 1.98 V | 16.3 | 69.7 | 0.30 | 0.300 | 0.0015 |
 | ss, 125 C, 1.62 V | 19.9 | 64.5 | 0.63 | **0.354** | **51** |
-| ff, -40 C, 1.98 V | 15.9 | 58.0 | 0.30 | 0.267 (first run stopped at the bench's own replica-step window of 35-50 mV: 33.2 mV) | 0.05 |
+| ff, -40 C, 1.98 V | 15.9 | 58.0 | 0.30 | 0.267 (replica step 33.2 mV; the first run stopped at the 35 mV window) | 0.05 |
 | ff, 125 C, 1.62 V | 18.8 | 61.8 | 0.62 | 0.311 | **2490** |
-| ss_cold, low passives | 15.0 | 61.6 | 0.35 | **0.217**, range +6.94 / -6.76 mV (after the window fix) | vgamp_dc stops at its own check: folding sources 0.143 V |
+| ss_cold, low passives | 15.0 | 61.6 | 0.35 | **0.217**, range +6.94 / -6.76 mV (window opened to 28 mV; the bench stops at 32) | vgamp_dc stops at its own check: folding sources 0.143 V |
 | ff_hot, high passives | 20.9 | 68.0 | 0.55 | **0.422** | 2490 |
 
 - **The trim LSB follows the poly resistor** of the replica step: 0.217 to 0.422 mV over the passive crossings.
   Listed in signoff/pending (crossing_trim_dac); the fix is a step that does not rest on an absolute resistor
   (a ratio of two currents, or a resistor that also sets the pair's current).
-- **trimdac_dc's own check** of the replica step (35 to 50 mV) was set for the 40 mV step; with 37 mV and the
-  resistor's corners it fired at the low-passive crossings. Fix: 28 to 46 mV.
+- **trimdac_dc's own check** of the replica step (35 to 50 mV) was set for the 40 mV step and moves with it to
+  32 to 46 mV (the CI corners give 37.2 to 40.5 mV). At the low-passive crossings the step is 30.4 mV (ss_cold) and
+  33.2 mV (ff, -40 C), so the bench stops at its check at ss_cold with low passives; the LSB and ranges in the
+  table there come from one run with the window opened to 28 mV (0.217 mV, +6.94 / -6.76 mV).
 - **At ff, 125 C, 1.62 V the loop rests on its rail at PWR 1.5 V** (vgerr stops on its own check: feedback gate
   at VDD, 2.4 uA through the feedback device, more than the 0.5 uA keep-alive): design review R5's case, the
   leakage of fb_off (2490 nA). vgerr elsewhere: -0.25 to +0.10 mV (nominal, vd 1.2 V).
