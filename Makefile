@@ -6,7 +6,7 @@ PYTHON ?= python3
 PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
 SIMDIR := build/signoff/meisense.sim.chan_conv/spec/chan_conv/tt
 
-.PHONY: all setup build gmid ctrl test conv spread chan-cal-transistor crossings check clean
+.PHONY: all setup build gmid ctrl layout layout-png test conv spread chan-cal-transistor crossings check clean
 all: build
 
 setup: build/.setup
@@ -15,7 +15,17 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-build: gmid ctrl
+build: gmid ctrl layout
+
+# The drawn virtual-ground core (layout/vgcore.py, gdstk): a GDS a cell under build/gds, never committed.
+layout: build/gds/vgamp.gds build/gds/trimdac.gds
+build/gds/%.gds: layout/vgcore.py cells/%.spice | build/.setup
+	$(PYTHON) layout/vgcore.py --out build/gds --cell $*
+
+# The PNGs of the drawn cells in docs/ (generated; KLayout's Python module is $PYTHON_EXE's)
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/gds/vgamp.gds docs/vgamp_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/gds/trimdac.gds docs/trimdac_layout.png
 
 gmid: build/gmid/summary.md
 build/gmid/summary.md: tools/gmid.py tools/rawfile.py | build/.setup

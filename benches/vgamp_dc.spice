@@ -77,54 +77,43 @@ reset
 op
 let idd = -i(vddg)*1e6
 echo idd_ua = $&idd
-* operating point of vgamp's branches at the same point (the currents its comments state); a branch far from
-* its design value fails the run. Design: tail 16 uA, folding sources 22 uA, cascode branches 12 uA, class-AB
-* halves 6 uA each at balance, output quiescent 6 uA, folding sources' VSD 0.25 V.
-let op_itail_ua = @m.xvg.xmt1.msky130_fd_pr__nfet_01v8[id]*1e6
-let op_ifold1_ua = abs(@m.xvg.xmp1.msky130_fd_pr__pfet_01v8[id])*1e6
-let op_ifold2_ua = abs(@m.xvg.xmp2.msky130_fd_pr__pfet_01v8[id])*1e6
-let op_icasc1_ua = abs(@m.xvg.xmp3.msky130_fd_pr__pfet_01v8[id])*1e6
-let op_icasc2_ua = abs(@m.xvg.xmp4.msky130_fd_pr__pfet_01v8[id])*1e6
-let op_iload_ua = @m.xvg.xmn2.msky130_fd_pr__nfet_01v8[id]*1e6
-let op_iabp_ua = abs(@m.xvg.xmabp.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-let op_iabn_ua = @m.xvg.xmabn.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let op_iq_ua = abs(@m.xvg.xmop.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+* operating point of vgamp's branches at the same point. The core is drawn, and the extracted netlist has no
+* device names to probe, so each branch is checked by the voltages across its devices and the block by its own
+* supply current (design 60 uA typ: tail 16, folding sources 2 x 22, output 6, bias and stacks about 8); a
+* branch far from its design point fails the run. The branch currents themselves were checked on the schematic
+* (docs/design-notes.md, vgamp: tail 16 uA, folding sources 22 uA, cascode branches 12 uA, class-AB halves 6 uA).
 let op_vsd_fold1_v = v(vddg) - v(trp)
 let op_vsd_fold2_v = v(vddg) - v(trn)
 let op_vsd_casc2_v = v(trn) - v(xvg.a)
 let op_vds_load2_v = v(xvg.nr)
 let op_vds_ncasc2_v = v(xvg.b) - v(xvg.nr)
-echo op_itail_ua = $&op_itail_ua
-echo op_ifold1_ua = $&op_ifold1_ua
-echo op_ifold2_ua = $&op_ifold2_ua
-echo op_icasc1_ua = $&op_icasc1_ua
-echo op_icasc2_ua = $&op_icasc2_ua
-echo op_iload_ua = $&op_iload_ua
-echo op_iabp_ua = $&op_iabp_ua
-echo op_iabn_ua = $&op_iabn_ua
-echo op_iq_ua = $&op_iq_ua
+let op_vds_tail_v = v(xvg.ts0)
+let op_vds_tailc_v = v(xvg.tail) - v(xvg.ts0)
+let op_vsg_out_v = v(vddg) - v(xvg.a)
+let op_vgs_out_v = v(xvg.b)
 echo op_vsd_fold1_v = $&op_vsd_fold1_v
 echo op_vsd_fold2_v = $&op_vsd_fold2_v
 echo op_vsd_casc2_v = $&op_vsd_casc2_v
 echo op_vds_load2_v = $&op_vds_load2_v
 echo op_vds_ncasc2_v = $&op_vds_ncasc2_v
-if (op_itail_ua lt 12) or (op_itail_ua gt 20)
-  echo Error: tail current $&op_itail_ua uA, design 16 uA
-end
-if (op_ifold1_ua lt 17) or (op_ifold1_ua gt 27) or (op_ifold2_ua lt 17) or (op_ifold2_ua gt 27)
-  echo Error: folding source currents $&op_ifold1_ua and $&op_ifold2_ua uA, design 22 uA
-end
-if (op_icasc1_ua lt 7) or (op_icasc1_ua gt 17) or (op_icasc2_ua lt 7) or (op_icasc2_ua gt 17)
-  echo Error: cascode branch currents $&op_icasc1_ua and $&op_icasc2_ua uA, design 12 uA
-end
-if (op_iabp_ua lt 0.5) or (op_iabn_ua lt 0.5) or (op_iabp_ua gt 11) or (op_iabn_ua gt 11)
-  echo Error: class-AB halves $&op_iabp_ua and $&op_iabn_ua uA, design 6 uA each: one side is off
-end
-if (op_iq_ua lt 3) or (op_iq_ua gt 12)
-  echo Error: output quiescent current $&op_iq_ua uA, design 6 uA
+echo op_vds_tail_v = $&op_vds_tail_v
+echo op_vds_tailc_v = $&op_vds_tailc_v
+echo op_vsg_out_v = $&op_vsg_out_v
+echo op_vgs_out_v = $&op_vgs_out_v
+if (idd lt 40) or (idd gt 90)
+  echo Error: vgamp supply current $&idd uA, design 60 uA
 end
 if (op_vsd_fold1_v lt 0.15) or (op_vsd_fold2_v lt 0.15)
   echo Error: folding sources VSD $&op_vsd_fold1_v and $&op_vsd_fold2_v V, design 0.25 V
+end
+if (op_vsd_casc2_v lt 0.1) or (op_vds_ncasc2_v lt 0.1) or (op_vds_load2_v lt 0.1)
+  echo Error: output branch cascodes or load in triode: $&op_vsd_casc2_v, $&op_vds_ncasc2_v, $&op_vds_load2_v V
+end
+if (op_vds_tail_v lt 0.1) or (op_vds_tailc_v lt 0.1)
+  echo Error: tail sink or its cascode in triode: $&op_vds_tail_v, $&op_vds_tailc_v V
+end
+if (op_vsg_out_v lt 0.3) or (op_vgs_out_v lt 0.3)
+  echo Error: an output device is off: VSG $&op_vsg_out_v V, VGS $&op_vgs_out_v V
 end
 * ---- 2. open loop at PWR 1.2 V: gain, offset, swing ----
 alterparam olp = 1

@@ -5,7 +5,7 @@
 * with its drain at PWR, Isense (1 - (VIN - PWR) / (VIN - IN)) (the device is in triode), over 10 uA. It is the
 * virtual-ground error's share alone: the bench replica's own mismatch (isense_ua against itarget_ua, printed
 * too) is not the channel's. A point where the loop rests on a rail (the
-* feedback gate within 50 mV of a rail, or less than half the 0.5 uA keep-alive through the feedback device) is an
+* feedback gate within 50 mV of a rail, or less than half the 2 uA keep-alive through the feedback device) is an
 * error, and voids the run. Prints err_mv (signed, largest magnitude), os_mv (code 32, 10 % FS, CAL low, before
 * trim), code, copy_pct_fs (signed, largest magnitude, % FS).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -61,7 +61,7 @@ xref gref roa rob vcn 0 mirror
 vroa roa 0 0.4
 vrob rob 0 0.4
 xbias gref vcn ib1 ib2 b3 b4 b5 b6 vdd 0 bias
-* keep-alive: 0.5 uA into IN, its 1/10 copy into the data mirror's output node (as in the channel)
+* keep-alive: 2 uA into IN, its 1/10 copy into the data mirror's output node (as in the channel)
 xka gref vcn in moa vdd 0 keepalive
 xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,7 +99,7 @@ foreach pw 0.9 1.2 1.5
     let isu = i(vsense)*1e6
     let cp = isu * (1 - (v(vin) - v(pwr)) / (v(vin) - v(in))) * 10
     echo point pwr $pw itarget_ua $it isense_ua $&isu copy_pct_fs $&cp err_mv $&e ifb_ua $&ifbu vg $&v(xvg.vg)
-    if v(xvg.vg) lt 0.05 or v(xvg.vg) gt v(vdd) - 0.05 or i(vmeas) lt 0.25e-6
+    if v(xvg.vg) lt 0.05 or v(xvg.vg) gt v(vdd) - 0.05 or i(vmeas) lt 1e-6
       echo Error: the loop rests on a rail at PWR $pw V, target $it uA: feedback gate $&v(xvg.vg) V, feedback current $&ifbu uA
     end
     if abs(e) gt abs($errs)

@@ -11,8 +11,10 @@
 * dV (an IB copy times a poly resistor; the resistor's corners, +10 % ss_cold and -9 % ff_hot, are partly offset by
 * c) and by device ratios. Left uncancelled: vgamp's tail is 8.7 / 9.4 / 8.0 x IB at tt / ss_cold / ff_hot (its W 2
 * reference against its W 16 tail), which the replica's IB/2 tail does not follow.
-* Simulated (trimdac_dc, on the reworked vgamp): LSB 0.300 / 0.280 / 0.327 mV at tt / ss_cold / ff_hot, range +9.6 -9.3 mV
-* at tt, +8.9 -8.7 mV at ss_cold, +10.4 -10.2 mV at ff_hot; 40 kohm gave 0.353 mV at ff_hot on that vgamp. Earlier, on the
+* Simulated (trimdac_dc, signoff sim, vgamp and trimdac drawn and extracted): LSB 0.303 / 0.282 / 0.332 mV at tt /
+* ss_cold / ff_hot, range +9.7 -9.4 mV at tt, +9.0 -8.8 mV at ss_cold, +10.6 -10.3 mV at ff_hot. On the schematics
+* (reworked vgamp, W 1 L 112 resistor): LSB 0.300 / 0.280 / 0.327 mV, range +9.6 -9.3 mV at tt, +8.9 -8.7 mV at
+* ss_cold, +10.4 -10.2 mV at ff_hot; 40 kohm gave 0.353 mV at ff_hot on that vgamp. Earlier, on the
 * first vgamp, at 40 kohm: LSB 0.293 / 0.272 / 0.320 mV, range +9.3 -9.1 mV at tt, +8.7 -8.5 mV at
 * ss_cold; monotonic; 5 mismatch samples at tt: LSB 0.276 to 0.314 mV (sigma 0.014 mV).
 * The residual of the SAR (keep the trial bit when DEC = 1) lies in 0 to +1 LSB whatever fixed offset this DAC adds:
@@ -37,8 +39,10 @@ xmb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 
 * IR = 1 uA source, a copy of xmb2 (same size and about the same VSD)
 xmr0 G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 37 kohm of res_high_po (325 ohm/sq, 112 squares and the head): dV = 1 uA x 37 kohm = 37 mV; the replica's
-* tanh compression at 37 mV (8 % at ss_cold, 4 % at ff_hot) works against the resistor's corners (+10 %, -9 %)
-xr1 G2 G1 VSS sky130_fd_pr__res_high_po w=1 l=112
+* tanh compression at 37 mV (8 % at ss_cold, 4 % at ff_hot) works against the resistor's corners (+10 %, -9 %).
+* The kit's fixed 0.69 um width (Magic extracts only the fixed widths by name), L 77: 36.79 kohm at tt, as
+* W 1 L 112 gave 36.76 kohm
+xr1 G2 G1 VSS sky130_fd_pr__res_high_po_0p69 l=77
 * common mode of the replica gates: 1 uA at 2.4 uA/um (L 4: gm/ID 7, VGS 0.82 V tt), so G1 follows the NMOS VT and
 * leaves the replica tail 0.3 V or more at every corner
 xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -208,9 +212,4 @@ xsd7 VDD CALB U7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * CAL inverter (kit-cell size)
 xinc CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xipc CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- estimated wire loads ----
-cw_ndg NDG VSS 8f
-cw_da DA VSS 2f
-cw_db DB VSS 2f
-cw_g2 G2 VSS 2f
 .ends trimdac

@@ -25,8 +25,8 @@ xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps
 xmb3 VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VCP = VDD - I R - VSG(replica of the PMOS cascode): the folding sources keep I R, about 0.2 V, plus the
 * replica's extra VSG at its higher density (1 uA/um against 0.5): 0.22 / 0.19 / 0.25 V of VSD (a bare L 4
-* diode gave 0.16 V, 0.21 with L 5 and 0.1 V of spread over corners). res_high_po W 0.35 L 260: about 200 kohm
-xrcp VDD VCR VSS sky130_fd_pr__res_high_po w=0.35 l=260
+* diode gave 0.16 V, 0.21 with L 5 and 0.1 V of spread over corners). res_high_po W 0.35 L 260: about 260 kohm (the kit's fixed 0.35 um width, which Magic extracts by name)
+xrcp VDD VCR VSS sky130_fd_pr__res_high_po_0p35 l=260
 * replica of the PMOS cascode (L 0.5, 1 uA at 1 uA/um: gm/ID 11), body on VDD as the cascode's
 xmb4 VCP VCP VCR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 uA source feeding the VCN diode (1.2 uA: W bin)
@@ -154,13 +154,4 @@ xmd8 DEC R VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=
 * DEC driver
 xmd9 DEC R VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- estimated wire loads ----
-cw_trp TRP VSS 5f
-cw_trn TRN VSS 5f
-cw_a A VSS 3f
-cw_b B VSS 3f
-cw_ao AO VSS 5f
-cw_vg VG VSS 5f
-cw_ins INS VSS 3f
-cw_tail TAIL VSS 3f
 .ends vgamp

@@ -3,7 +3,7 @@
 * netlist from build/ctrl/meisense_ctrl.spice (synthesised by `make ctrl`) are included by the deck.
 *
 * Signal path: the sense drain IN is held at PWR by vgamp, whose PMOS feedback device carries the sense
-* current and the 0.5 uA keep-alive into the data mirror (1/10 to the data integrator, 1/20 dumped to VDD); the
+* current and the 2 uA keep-alive into the data mirror (1/10 to the data integrator, 1/20 dumped to VDD); the
 * keep-alive's 1/10 copy cancels it at the data integrator's input. IREF (10 uA) feeds the
 * reference mirror: 1/10 to the reference integrator, 1/20 to the zero integrator. The comparator stops all
 * three integrators when the reference integrator reaches VREF; HOLDP - HOLDN = Vref (Iin/Iref - 1/2).
@@ -16,7 +16,7 @@ xmd MIND IOD VDD VCN VSS mirror
 xmr IREF IOR IOZ VCN VSS mirror
 * bias: copies of the reference mirror's gate (IREF), cascode bias VCN, 2 uA to each block
 xbias IREF VCN IBVG IBTR IBID IBIR IBIZ IBCMP VDD VSS bias
-* keep-alive (design review F1): 0.5 uA into IN, so the feedback device and the data mirror never carry zero, and
+* keep-alive (design review F1): 2 uA into IN, so the feedback device and the data mirror never carry zero, and
 * its matched 1/10 copy into the data integrator's input, so the integrated current is Isense / 10 again
 xka IREF VCN IN IOD VDD VSS keepalive
 * integrators: data, reference, zero (the reference integrator's hold output VHR loads it like the others)

@@ -15,7 +15,7 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
 
 ```
  VIN ─┬─[power FET]── PWR ─────────────────────────────┐ (Kelvin, high-Z)
-      └─[sense FET]── IN ─┬─ SNS ┐ ◄─ keep-alive 0.5 uA   │
+      └─[sense FET]── IN ─┬─ SNS ┐ ◄─ keep-alive 2 uA     │
           (bench)         │   ┌──▼──────────────────────▼──┐  TRP/TRN ┌─────────┐
                           │   │ vgamp: NMOS folded cascode │◄─────────┤ trimdac │◄─ TRIM[5:0]
                           └─FB┤ + floating class-AB output ├─ DEC ─┐   └─────────┘       ▲
@@ -29,7 +29,7 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
           │ VO        │ VH             │ VH ──────────────► HOLDP             │
           ▼           └─────────────────────────────────► HOLDN             │
       comparator (VREF) ── STOP latch (set by crossing or FSTOP, cleared in RST) ── steers all three
- bias: copies of IREF for every block; keepalive: 0.5 uA into IN and its 1/10 copy cancelling it at integ_data;
+ bias: copies of IREF for every block; keepalive: 2 uA into IN and its 1/10 copy cancelling it at integ_data;
  CLK 2 MHz, EN, VREF 1.2 V, VCM 0.4 V from the bench
 ```
 

@@ -1,7 +1,41 @@
 # meisense design notes
 
 Each design failure met while building the channel, with its cause and its fix. Figures name the bench and
-corner that showed them; all come from schematic simulations (no layout is drawn yet).
+corner that showed them, and say whether they come from the schematics or from the drawn core (vgamp and trimdac
+extracted by Magic, capacitance only); before the section "The drawn core" every figure is schematic.
+
+## The drawn core: vgamp and trimdac (layout/vgcore.py, 2026-12-23)
+layout/vgcore.py (gdstk) reads the devices and nets from cells/vgamp.spice and cells/trimdac.spice and draws them
+as rows (its FLOORPLAN): each device with vertical gates, a gate pad at the poly bar's left end, source and drain
+straps above and below; each row in a guard ring (p-tap to VSS, or n-tap in the row's n-well on its body net:
+VDD, or FB for the feedback device) with a channel of metal-3 tracks above it, one a net, reached by straight
+metal-2 risers; metal-4 spines at the left join a net's tracks across rows and carry the port labels. The input
+quad is A B B A between dummies, the folding sources and the NMOS load interdigitated A B A B with dummies, the
+trim units (16 reference diodes, 63 bit units, the always-on and the centring unit) a 9 x 9 common-centroid
+array with a dummy at each row end, the replica pair A B B A with dummies. vgamp 23,051 um2, trimdac 26,765 um2
+(signoff/vgcore.toml, DRC of the kit's KLayout deck and Magic's full rules: no violation; LVS by Magic and
+netgen: match).
+- **The first drawing moved the trim LSB 9 %** (trimdac_dc, extracted, tt: 0.327 mV against the schematic's
+  0.300). Cause: the drawing cut the input quad into fingers of 5.3 um and the trim replica into fingers of 4 um,
+  where the schematic has single 16 um devices; the kit's models move with a device's width, so the pair's gm and
+  the replica's gm no longer matched (the LSB rests on their ratio). Fix: fingers of at most 16 um everywhere (the
+  schematic's widths, but for the folding sources in quarters of 19 um and the wider PMOS in halves), and the quad
+  and the replica both in 8 um fingers. Then 0.303 mV at tt (extracted).
+- **Magic extracts a high-resistance poly resistor only at the kit's fixed widths** (0.35, 0.69, 1.41, ...): the
+  schematics now name them so. vgamp's 260 kohm is res_high_po_0p35, L 260, drawn as eight straight bodies in
+  series (the extraction merges them back to one device of L 260); trimdac's replica-step resistor was W 1 L 112
+  and is res_high_po_0p69 L 77 (36.79 kohm against 36.76 at tt, one ngspice .op).
+- **vgamp_dc read branch currents by device name** (@m.xvg.xmt1...), which the extracted netlist does not keep.
+  Its operating-point check now reads the voltages across each branch's devices (folding sources, cascodes, load,
+  tail and its cascode, both output devices) and vgamp's own supply current (40 to 90 uA), and fails a branch
+  out of its region; the branch currents were checked on the schematic (the vgamp notes below). Extracted, at
+  1.62 V: supply 51.5 / 49.4 / 55.2 uA at tt / ss_cold / ff_hot, folding sources' VSD 0.22 / 0.20 / 0.25 V,
+  A0 97.2 / 101.8 / 78.5 dB (the plan's 80 dB missed at ff_hot by 1.5 dB; 79.9 on the schematic).
+- **vg_pm on the drawn core** (signoff/vgcore.toml, vgloop with vgamp and trimdac extracted, 27 points a corner):
+  64.1 deg worst (63.1 on the schematic). The loop's surroundings in that configuration (data mirror, bias,
+  keep-alive, bench stage) are schematics: they are not drawn, and signoff/meisense.toml judges them as cells.
+- **The planted layout fault** (tests/faults/mcon_pitch.patch): the mcon pitch copied from the licon's (0.34 um for
+  0.36): signoff/vgcore.toml's DRC must fail.
 
 ## Second round: speed, light load, trim DAC, hold switch (2026-12-23)
 All figures in this section are schematic, from `signoff sim signoff/meisense.toml BENCH --corner C` runs of
@@ -9,7 +43,8 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
 
 ### Where the plan moved (architecture.md's terms)
 - A seventh leaf block, keepalive (GREF VCN IKA IKC VDD VSS): 0.5 uA into IN and its 1/10 copy into the data
-  integrator's input, 1.05 uA of supply (the plan's bias line: 15 uA, now about 16).
+  integrator's input, 1.05 uA of supply (the plan's bias line: 15 uA, now about 16). Raised to 2 uA with a servo
+  on the copy, 3.7 uA of supply, for zero_step (below, "Rows still missed").
 - trimdac gains a CAL port (D0..D5 CAL TRP TRN IB VDD VSS) for the half-LSB unit that centres the search's residual.
 - vgamp: the floating current source is its PMOS half alone (the NMOS half carried 2 nA); Miller capacitor 2.9 pF.
 - The whole-channel decks run the controller's netlist in d_cosim, its logic drawing no supply current
@@ -178,9 +213,21 @@ their figures only.
 - **zero_step, 0.22 % FS at ff_hot** (chan_conv at a 5 ns step, CI run). The first 3 % frame after zero current
   carries 2.2 % less sense charge than the third (Qin/Qref 0.03719 against 0.03803), so the loop's settling after the
   step has a slow part at ff_hot; tt 0.08 and ss_cold 0.05 % FS meet the row. Attempt 1: the keep-alive (5.8 % FS
-  of the first cut to 0.22). Attempt 2: the figure judges each frame at its measured charge, so that a copy error
-  is not read as settling (it had read 0.58 % FS at ff_hot at the nominal level): that mended the figure, not the
-  loop.
+  of the first cut to 0.22). Attempt 2 on the figure: it judges each frame at its measured charge, so that a copy
+  error is not read as settling (it had read 0.58 % FS at ff_hot at the nominal level): that mended the figure, not
+  the loop. **Traced** (a front-end deck of the loop, trimdac, data mirror, keep-alive and sense stage, no
+  integrators or controller, reproduced chan_conv at ff_hot: 0.2233 against 0.2234 % FS): two parts, frame 1 against
+  frame 3 (0.14 % FS) and frame 3 against the line, whose 0 % point (a 0 % frame after 50 %) still carried 0.23 % FS
+  of charge. At 0 % the feedback device carries 0.6 uA; the loop's crossover goes with its gm (weak inversion,
+  I / n UT) over the sense device's conductance, and the data mirror's input pole with the same current: the sense
+  current settled with 0.45 us after 0 -> 3 % and 0.65 us after 50 -> 0 %. Attempt 2 on the loop: keep-alive 2 uA
+  (front-end deck: 1 uA 0.083, 2 uA 0.015 % FS; chan_conv ff_hot 0.0140 % FS), but the copy into the summing node
+  (0.4 V) no longer matched the units at VDD - V(IN): 0.4 to 2.6 % FS of zero offset over the span. Attempt 3,
+  kept: 2 uA and a servo amplifier that holds the copy's drain at V(IN) through a cascode (cells/keepalive.spice):
+  cancellation within 0.02 % FS over PWR 0.9 to 1.5 V at the three corners but 0.11 at ss_cold, PWR 1.5 V
+  (keepalive_dc, the new project row keepalive_cancel, 0.2 % FS); chan_conv (schematic core, signoff sim,
+  2026-12-23): zero_step 0.0019 / 0.029 / 0.014 % FS at tt / ss_cold / ff_hot, vg_pm 79.5 deg worst at ss_cold,
+  supply 130.3 uA at tt (the keep-alive 3.7 uA, was 1.05). Met; the CI run on the drawn core is in README.md.
 - **conv_mismatch, 3.11 % FS** (mean + 3 sigma over five chan_mm samples at tt, CI run): per sample 0.83 to
   2.04 % FS, with full-scale gain errors of 0.01 to 3.34 %. This is the data and reference mirrors' ratio mismatch
   that design review R11 foresaw (about 1.2 % sigma a mirror at the area that keeps 1 % FS fast); the plan leaves
