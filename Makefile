@@ -55,10 +55,13 @@ conv: build
 	signoff sim signoff/meisense.toml chan_conv --corner tt --samples 0 || echo "conv: a row above is missed or the run failed"
 	$(PYTHON) tools/gain.py --raw $(SIMDIR)/chan_conv.raw --frames
 
-# Design review R11: the spread of the full-scale gain over three mismatch samples at tt (three whole-channel
-# runs of about 50 minutes each: too long for CI; the result is recorded in docs/design-notes.md when run).
+# Design review R11: the spread of the full-scale gain and of the offset (the last 0 % frame) over three mismatch
+# samples at tt (three whole-channel runs: too long for CI; the result is recorded in docs/design-notes.md when
+# run). Each sample's gain_err_pct and zero_err_pct_fs are printed; signoff's own run adds a nominal one.
 spread: build
-	signoff sim signoff/meisense.toml chan_conv --corner tt --samples 3 -j 3
+	signoff sim signoff/meisense.toml chan_conv --corner tt --samples 3 -j 3 --out build/spread
+	@for s in 1 2 3; do echo "sample $$s:"; $(PYTHON) tools/gain.py --raw build/spread/spec/chan_conv/tt_sample_$$s/chan_conv.raw \
+	  --figures gain_err_pct,zero_err_pct_fs || exit 1; done
 
 # The calibration with the controller as kit-cell transistors against the same netlist in d_cosim, at the three
 # corners, nominal sample (outside CI: the transistor controller is about 15 minutes of CPU a corner). cal_cycles

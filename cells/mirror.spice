@@ -3,9 +3,19 @@
 * with its gate on IN and its cascode gate on VCN (the bias block makes both). Unit current 0.5 uA at
 * 10 uA in. Every unit is its own instance so each draws its own mismatch; the outputs see the same
 * current density, VDS and VGS as the input, so the ratio is set by the unit count alone.
+* Ratio sigma (design review R11, F3): the kit's mismatch is a VT draw alone, 3.356 mV um / sqrt(W L) for
+* nfet_01v8, so a unit's current sigma is (gm/ID) x sigma(VT): about 1.1 % for the 6/6 unit at 0.5 uA (1.1 to
+* 1.4 % from 10 uA down to 0.1 uA in, tt). The 2-unit OA and the 1-unit OB set the data/reference spread (the
+* 20 inputs average out): full-scale gain sigma 1.05 x, zero level (the reference mirror's OB/OA) 0.61 x the
+* unit sigma in % FS, 100 % frame error 0.99 x. The cascodes' mismatch moves the bottoms' VDS only: 1 sigma (3
+* mV) is 0.02 to 0.08 % of current. Area is what lowers it; the gm/ID is held by the 0.7 V input budget at
+* ss_cold and by the copies of this unit in the bias block and the keep-alive; the area is held by the data
+* mirror's input pole at light load (gate area on IN against I / (n UT)): with 11/11 units (chan_mm 1.75 % FS mean
+* + 3 sigma) the 0 % frame after 50 % had not settled at ff_hot (zero_step 0.155 % FS in chan_conv, against 0.017
+* with 6/6), so the unit stays 6/6 and conv_mismatch stays pending (docs/design-notes.md).
 .subckt mirror IN OA OB VCN VSS
 * input side: 20 units; bottoms' drains on ni, cascodes from ni to IN
-xmi1 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; bottom unit, nfet_01v8 W/L=6/6: 0.5 uA at 10 uA in is 0.083 uA/um, gm/ID about 22 (weak inversion), VGS about 0.59 tt and 0.65 ss_cold, under the 0.7 V input budget; regular VT keeps IN above the input cascode's source at 1 % FS; L=6 for gm/gds near 300 (VDS error); 36 um2 each for about 1.2 % sigma of the data/reference gain ratio (1.8 % at 16 um2, 40-sample probe), while the 23 gates keep the input time constant under 0.7 us at 1 % FS at every corner
+xmi1 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; bottom unit, nfet_01v8 W/L=6/6: 0.5 uA at 10 uA in is 0.083 uA/um, gm/ID about 20 (weak to moderate inversion: 1 sigma of VT moves a unit's current 1.1 % tt, 1.3 % ss_cold, 0.9 % ff_hot at 10 uA), VGS 0.575 tt and 0.64 ss_cold (mirror_dc), under the 0.7 V input budget; regular VT keeps IN above the input cascode's source at 1 % FS; L=6 for gm/gds near 300 (VDS error); 36 um2 each, sigma(VT) 0.56 mV, for about 1.2 % sigma of the data/reference gain ratio (1.8 % at 16 um2, 40-sample probe; chan_mm: 3.11 % FS mean + 3 sigma); the 23 gates give an input time constant at 1 % FS as in the channel (0.1 uA and the keep-alive's 2 uA entering IN) of 0.045 to 0.069 us, and 0.66 to 1.36 us with 0.1 uA alone, which no channel point runs since the keep-alive (mirror_dc)
 xmi2 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmi3 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmi4 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -131,8 +131,12 @@ xmo2 VG CAL AO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.
 * holds the feedback device off in CAL
 xmo3 VG CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- feedback device ----
-* low-VT PMOS, 10 uA at VSG 0.55 V (ss, -40 C, PWR 0.9 V); body on its source (FB)
-xmfb OUT VG FB FB sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* low-VT PMOS, body on its source (FB); carries the sense current plus the 2 uA keep-alive. L 1, W 120: at L 0.35
+* W 40 it leaked 2,490 nA at ff, 125 C, 1.62 V with its gate at VDD (fb_off), more than the keep-alive, so the loop
+* rested on its rail at PWR 1.5 V there; L 1 (short-channel roll-off gone, about 0.1 V more threshold at 125 C)
+* leaks 62 nA, and W 120 keeps 10 uA within the output's reach at ss, -40 C, PWR 0.9 V (vgerr -0.04 mV there;
+* vg_pm 72.6 deg worst at ss_cold with its larger gate)
+xmfb OUT VG FB FB sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=241.58 ps=241.58
 
 * ---- DEC reader: current-starved inverter, 0.45 uA, only in CAL ----
 * 0.45 uA source (VBP density)

@@ -124,3 +124,13 @@ def test_a_copy_error_is_not_a_settling_error():
     code, fig, _ = run("conv_copy_error.raw")
     assert code == 0
     assert fig["step3_pct_fs"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_offset_of_the_last_zero_frame_either_sign():
+    _, high, _ = run("conv_zero_err.raw", "--figures=zero_err_pct_fs,gain_err_pct")    # last 0 % frame +4 mV
+    _, low, _ = run("conv_gain_plus1pct.raw", "--figures=zero_err_pct_fs")             # 1.01 x -0.4 V: -4 mV
+    assert high["zero_err_pct_fs"] == pytest.approx(0.5, abs=0.005)
+    assert high["gain_err_pct"] == pytest.approx(-0.5, abs=0.01)
+    assert low["zero_err_pct_fs"] == pytest.approx(-0.5, abs=0.005)
+    code, fig, _ = run("conv_gain_plus1pct.raw")
+    assert code == 0 and "zero_err_pct_fs" not in fig   # not a default figure

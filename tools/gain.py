@@ -20,6 +20,8 @@ Printed, as `name = number`:
   droop_pct_fs    largest change of the held output from the end of one HS to the start of the next, % FS
   idd_ua          mean channel supply current over a 50 % frame and a 100 % frame, the larger (R3)
   vsum_min_v      lowest summing-node voltage of the three integrators while HS is high (R8)
+  zero_err_pct_fs the last 0 % frame's held output against its ideal, signed, % FS (only with --figures: the
+                  offset that `make spread` records)
 With --figures only the named figures are computed and printed (a shorter staircase needs fewer frames); a named
 figure that the run can't give is an error. Anything missing or unreadable is an error (exit 1); no figure is guessed.
 """
@@ -187,10 +189,15 @@ def extract(data, levels, figures=None):
             raise GainError("no hold transfer to watch the summing nodes in")
         return min(lows)
 
+    def zero_err_pct_fs():
+        return 100 * (zero["held"] - zero["ideal"]) / fs
+
     every = {"gain_err_pct": gain_err_pct, "err_pct_fs": err_pct_fs, "settle_pct_fs": settle_pct_fs,
-             "step3_pct_fs": step3_pct_fs, "droop_pct_fs": droop_pct_fs, "idd_ua": idd_ua, "vsum_min_v": vsum_min_v}
+             "step3_pct_fs": step3_pct_fs, "droop_pct_fs": droop_pct_fs, "idd_ua": idd_ua, "vsum_min_v": vsum_min_v,
+             "zero_err_pct_fs": zero_err_pct_fs}
     if figures is None:
-        figures = [name for name in every if name != "step3_pct_fs" or any(f["level"] == 3 for f in valid)]
+        figures = [name for name in every if name != "zero_err_pct_fs"
+                   and (name != "step3_pct_fs" or any(f["level"] == 3 for f in valid))]
     unknown = [name for name in figures if name not in every]
     if unknown:
         raise GainError(f"no figure named {', '.join(unknown)}")

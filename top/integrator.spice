@@ -70,10 +70,19 @@ xihp3 hsb hsn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 * ---- reset (offset storing) ----
 * S1: OTA output to SUM, at 0.4 V so an NMOS alone; minimum width and L 0.5 for small charge into SUM
 * (about 1 fC -> 0.16 mV on 6.25 pF) and low leakage when off; Ron about 5 kohm inside the unity-gain loop
+* (about 10 kohm at ss_cold). At the start of RST it carries the capacitor's reset current into SUM, up to
+* about 15 uA at ss_cold in saturation (OTA output near 1.2 V): it sets how fast VO can fall (S2 below)
 xs1 OOUT RST SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* S2: VO to VCM, at 0.4 V; L 1 (Ron about 10 kohm) so the 5 pC reset of the capacitor flows over ~60 ns,
-* slowly enough that the unity-gain OTA holds SUM
-xs2 VO RST VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* S2: VO to VCM, at 0.4 V; W 0.42 L 0.5. The reset from full scale (integ_reset, ss_cold): VO falls at
+* 2.4 V/us, about 15 uA, which is what S1 passes into SUM with the OTA output held at 1.2 V, so S1 and S2
+* carry about the same and the OTA holds SUM (0.40 to 0.48 V); VO reaches VCM 450 ns into RST and VO - SUM
+* is settled (0.056 mV) by 700 ns, 300 ns before RST falls. L 1 (the first cut) passed about 12 uA at first
+* and then set tau about 115 ns at ss_cold: 1.6 mV was left on the capacitor after a full-scale frame and
+* 0.07 mV after a 1 % frame, a memory of 0.19 % FS from one frame to the next (integ_reset), which was
+* hold_settle's 0.165 % FS in the channel. Not wider: W 0.84 L 0.5 drew more than S1 can feed, so VO
+* dragged SUM down (to 0.25 V at ss_cold, 0.09 V at ff_hot, at the start of RST); with L 0.5 SUM stays
+* above 0.37 V at ff_hot. Half the channel charge of the L 1 device; off leakage as S1's (L 0.5, VGS -0.4 V)
+xs2 VO RST VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * S3: OTA output to VO, 0.3 to 1.6 V: low-VT transmission gate, Ron about 1 kohm over the swing (in the
 * loop: its pole with the VO load stays far above the 8 to 12 MHz crossover, intloop)
 xs3n OOUT rstb VO VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -128,6 +128,10 @@ def main():
     names, cols = channel(gain_err=0.0, frame_err=errs, idd50=100e-6, idd100=130e-6)
     write_raw(HERE / "conv_late_err.raw", names, cols, "err 0.5 % FS in frame 8; idd 130 uA (100 % frame)")
     errs = [0.0] * len(LEVELS)
+    errs[9] = 0.004  # the last 0 % frame 0.5 % FS high: the offset that zero_err_pct_fs reads
+    names, cols = channel(gain_err=0.0, frame_err=errs)
+    write_raw(HERE / "conv_zero_err.raw", names, cols, "last 0 % frame +0.5 % FS; gain from it -0.5 %")
+    errs = [0.0] * len(LEVELS)
     errs[5], errs[1] = -0.0016, -0.0024  # first 100 % frame 0.2 % FS low, first 3 % frame 0.3 % FS low
     names, cols = channel(gain_err=0.0, frame_err=errs)
     write_raw(HERE / "conv_settle.raw", names, cols, "settle 0.2 % FS after the 1 % to 100 % step, 0.3 % FS after 0 % to 3 %")

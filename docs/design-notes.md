@@ -203,13 +203,30 @@ their figures only.
 - **fb_off at ss, 125 C, 1.62 V is 51 nA**, and vgamp_dc stops at ss_cold with low passives (folding sources
   0.143 V against its 0.15 V check): listed (crossing_fb_off).
 
+- **Re-run on the drawn core (2026-12-23, signoff sim benches/crossings.toml, nominal sample):** with the feedback
+  device L 1 W 120 vgerr at ff, 125 C, 1.62 V no longer rests on its rail (err 0.066 mV at vd 1.2 V; with the
+  old device and the 2 uA keep-alive it still did: 2.57 uA through the feedback device at PWR 1.5 V), and fb_off at
+  ss, 125 C, 1.62 V is 1.9 nA. vgamp_dc at ss_cold with low passives still stops at its folding-source check
+  (0.147 V). trimdac_dc (now res_high_po_0p69, L 77): replica step 30.6 mV at ss_cold with low passives and
+  50.5 mV at ff_hot with high passives, both outside its 32 to 46 mV check; the bench stops there. Both listed.
+
 ### Rows still missed after this round (attempts recorded)
-- **hold_settle, 0.165 % FS at ss_cold** (chan_conv, CI run). At ss_cold the comparator's STOP comes 23 ns later
+- **hold_settle, 0.165 % FS at ss_cold** (chan_conv, CI run). At ss_cold the comparator's STOP came 23 ns later
   and earlier in alternate frames (6.642 / 6.618 us into the frame), so the three 100 % frames read 402.8, 402.3 and
   404.1 mV with equal charges; tt and ff_hot settle to 0.005 and 0.002 % FS. Attempt 1: a 5 ns largest step in
-  place of 20 ns (the timestep could quantise the comparator's decision): 0.165 % FS, no change, so the alternation is
-  the circuit's, a state carried from frame to frame, not yet traced (the comparator's latch and the integrators'
-  offset-storing reset are the candidates).
+  place of 20 ns (the timestep could quantise the comparator's decision): 0.165 % FS, no change. **Traced** on the
+  tree of this round (chan_conv at ss_cold with the integrators' and comparator's nodes saved): STOP came within
+  0.2 ns in frames 1 to 7 (the alternation did not appear again; which run it came from was not found), and the
+  first 100 % frame after the 1 % frame was 1.32 mV low in the data integrator's VO, 100 ns after RST fell already.
+  Cause: the offset-storing reset did not finish. Its switch S2 (VO to VCM, W 0.42 L 1) passed about 12 uA and then
+  settled with tau about 115 ns at ss_cold: 1.39 mV was left on the 6.25 pF after a full-scale frame, 0.06 mV after a
+  1 % frame (the reference integrator's constant 1.6 mV made STOP about 10 ns early in every frame). A block bench
+  reproduces it, benches/integ_reset.spice (one integrator, frames of 100 %, 1 %, 100 %, 100 %, 100 %): -0.188 %
+  at ss_cold, -0.006 tt, -0.0007 ff_hot. Attempt 2: S2 W 0.84 L 0.5: 0.0011 % FS in chan_conv, but at the start of
+  RST VO dragged the summing node to 0.25 V at ss_cold and 0.09 V at ff_hot (S2 drew more than S1 feeds): rejected.
+  Attempt 3, kept: S2 W 0.42 L 0.5 (S1 and S2 pass about 15 uA alike, SUM stays above 0.37 V): chan_conv
+  settle_pct_fs 0.0016 / 0.0003 / 0.0017 % FS at ss_cold / tt / ff_hot (signoff sim, schematic core, 2026-12-23);
+  met. integ_reset's figure is now a project row, integ_reset_memory (0.1 % FS at every corner).
 - **zero_step, 0.22 % FS at ff_hot** (chan_conv at a 5 ns step, CI run). The first 3 % frame after zero current
   carries 2.2 % less sense charge than the third (Qin/Qref 0.03719 against 0.03803), so the loop's settling after the
   step has a slow part at ff_hot; tt 0.08 and ss_cold 0.05 % FS meet the row. Attempt 1: the keep-alive (5.8 % FS
@@ -229,10 +246,35 @@ their figures only.
   2026-12-23): zero_step 0.0019 / 0.029 / 0.014 % FS at tt / ss_cold / ff_hot, vg_pm 79.5 deg worst at ss_cold,
   supply 130.3 uA at tt (the keep-alive 3.7 uA, was 1.05). Met; the CI run on the drawn core is in README.md.
 - **conv_mismatch, 3.11 % FS** (mean + 3 sigma over five chan_mm samples at tt, CI run): per sample 0.83 to
-  2.04 % FS, with full-scale gain errors of 0.01 to 3.34 %. This is the data and reference mirrors' ratio mismatch
-  that design review R11 foresaw (about 1.2 % sigma a mirror at the area that keeps 1 % FS fast); the plan leaves
-  it to later gain trimming. Not attempted this round.
-- **fb_off** stays as analysed in the vgamp notes.
+  2.04 % FS, with full-scale gain errors of 0.01 to 3.34 %: the data and reference mirrors' ratio mismatch (design
+  review R11). The kit models mismatch as a VT draw alone (3.356 mV um / sqrt(W L) for nfet_01v8); a 6/6 unit has
+  0.56 mV, which moves its current 1.1 % at tt (gm/ID about 20); the 2-unit OA and 1-unit OB set the spread (full
+  scale gain sigma 1.05 x, zero level 0.61 x the unit's), the cascodes hardly matter (0.02 to 0.08 % a sigma).
+  Only area lowers it. Attempts (chan_mm, 5 samples, tt, signoff sim, schematic core, 2026-12-23): 1, units 8/8
+  with the bias block's copies: 2.24 % FS (gain sigma 0.91 %); 2, the outputs as series-parallel arrays of 6/6
+  units: rejected on mirror_dc before chan_mm, since the kit's model does not take two devices in series as one of
+  double length (the ratio off 8 to 15 % at 0.1 uA, 0.5 % at 10 uA: a current-dependent error, INL); 3, units 11/11
+  with the bias block's and the keep-alive's GREF copies: 1.75 % FS (gain sigma 0.51 %). On this round's whole
+  design (keep-alive 2 uA, drawn core, the new reset and feedback device) the 11/11 units gave 2.05 % FS in chan_mm
+  (per sample 0.42 to 1.27 % FS, gain error -0.45 to +1.89 %, sigma 0.85 %), still a miss, and chan_conv at ff_hot
+  lost zero_step (0.155 % FS): the larger gates on the data mirror's input left the 0 % frame after 50 % unsettled
+  (the front-end step deck of the zero_step trace: 0.147 % FS with 11/11, 0.016 with 6/6, the feedback device's
+  change no part of it). Attempt 3 rejected; the unit stays 6/6. With no mismatch chan_mm reads -0.44 % FS at the
+  0 % frame and +0.61 % gain (at 6/6 and 8/8 alike), a systematic part not traced, which the mean carries into the
+  3-sigma figure. Pending, with the CI run's figure.
+- **mirror_tau was judged at the wrong current** (mirror_dc, first cut): the 10 Mohm across the bench's source adds
+  (VDD - V(IN)) / 10 Mohm, 0.14 to 0.15 uA, so the "1 % FS" time constant ran at 0.24 to 0.27 uA and the ratio
+  points labelled 0.1 / 1 / 10 uA were 0.24 / 1.14 / 10.1 uA. Fix: every point trims its source until the current
+  entering IN is its own, and fails when it is more than 0.5 % off. With the true 0.1 uA the 6/6 mirror read 0.66 to
+  1.36 us (over 1 us at ff_hot), the 11/11 one 2.2 to 3.4 us. Since the keep-alive (design review F1) the data
+  mirror never runs at 0.1 uA: at the channel's 1 % FS point it carries 0.1 uA and the 2 uA keep-alive. The row
+  mirror_tau now reads the data mirror there (2.1 uA entering IN): 0.053 / 0.045 / 0.069 us at tt / ss_cold /
+  ff_hot (6/6, mirror_dc, signoff sim); the mirror alone at 0.1 uA is printed as tau_alone_us (0.82 / 0.66 /
+  1.36 us). The ratio error at 0.1 uA alone is 1.33 % at ff_hot (it read 0.54 % at the 0.24 uA that ran).
+- **fb_off**: attempts 1 and 2 by analysis (the vgamp notes); attempt 3 simulated: the feedback device L 1 W 120
+  in place of L 0.35 W 40: 62 nA at ff_hot, 1.62 V (vgamp_dc, extracted core) against 2,490, and vgerr at ss_cold,
+  PWR 0.9 V no longer near its rail (-0.04 mV), vg_pm 72.6 deg worst at ss_cold. Kept; still over the 10 nA row,
+  pending with 62 nA. A longer channel again was not simulated.
 
 ## integ_ota and the integrator
 - **Ramp shift from the OTA's bandwidth.** A two-stage OTA needs an input error of slope / (2 pi UGF) to ramp
