@@ -36,62 +36,77 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
 Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR.
 
 ## Results
-All figures come from transistor schematics simulated in ngspice with the kit's models (no layout is drawn yet,
-so none is from an extracted layout, and the real-number model is not built). "Run" names what made each figure:
-"whole run" is `signoff run signoff/meisense.toml` in .ci/run on a fresh clone of the commit before the one that wrote these figures into this page (2026-12-23, 10:10; the later commit changed documents and the figure in one pending reason only); "sim" is `signoff sim signoff/meisense.toml BENCH
---corner C` of the same design on 2026-12-23. In the whole-channel benches the controller's synthesised netlist runs
-in ngspice's d_cosim (Icarus) with kit cells as transistors at its boundary; `make chan-cal-transistor` runs
-chan_cal with the controller as kit-cell transistors for comparison (below).
+Figures come from ngspice with the kit's models. Where a bench holds vgamp or trimdac (vgerr, vgloop, vgamp_dc,
+trimdac_dc, noise and the whole-channel benches chan_conv, chan_cal, chan_mm, badin) those two cells are their
+drawn layout, extracted by Magic (device parameters and wiring capacitance, no wire resistance), and every other
+block is its transistor schematic: such a figure is marked "extracted core". A figure marked "schematic" comes from
+a bench with no drawn cell in it (intloop, integ_reset, comp_td, mirror_dc, keepalive_dc). No figure comes from a
+real-number model: it is not built yet. "Run" names what made each figure: "CI" is .ci/run on a fresh clone of the
+commit before the one that wrote these figures into this page (2026-12-23, 19:36 to 19:55; the later commit changed
+documents and one pending reason only), which ran `signoff run signoff/meisense.toml` and `signoff run
+signoff/vgcore.toml`. In the whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim
+(Icarus) with kit cells as transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller
+as kit-cell transistors for comparison (below).
 
-| row (limit) | figure | where | run |
+| row (limit) | figure | where | source, run |
 |---|---|---|---|
-| vg_error (+-2 mV, mean +- 3 sigma of 20 samples) | -0.51 to +0.42 mV | worst ff_hot, vd 1.2 V | vgerr, whole run |
-| vg_error_fine, stretch (+-0.75 mV) | -0.51 mV, met | ff_hot | vgerr, whole run |
-| vg_offset_untrimmed, stretch | -2.48 to +2.82 mV over 60 samples a corner, sigma about 1.2 mV | | vgerr, whole run |
-| vg_error_cal (+-2 mV, every sample) | -0.24 to +0.63 mV, codes 31 to 41 | 9 samples | chan_cal, whole run |
-| cal_time (64 cycles) | 52 cycles in every sample | 9 samples | chan_cal, whole run |
-| main_tt, main_corners (2 % FS) | 0.44 % FS at tt (0.92 ss_cold, 0.50 ff_hot) | | chan_conv, whole run |
-| conv_gain (+-2 %) | +0.53 % (tt), +0.46 % (ss_cold), +0.49 % (ff_hot) | | chan_conv, whole run |
-| hold_settle (0.1 % FS, ss_cold) | 0.165 % FS, missed (tt 0.005, ff_hot 0.002) | ss_cold | chan_conv, whole run |
-| hold_droop (0.1 % FS, ff_hot) | 0.00097 % FS | ff_hot | chan_conv, whole run |
-| supply_current (200 uA, tt) | 127.5 uA (the controller's boundary cells only: its logic runs in d_cosim) | tt | chan_conv, whole run |
-| vsum_min, project (0.15 V, ff_hot) | 0.311 V | ff_hot | chan_conv, whole run |
-| zero_step, project (0.1 % FS) | 0.080 (tt), 0.053 (ss_cold), 0.223 % FS (ff_hot), missed at ff_hot | | chan_conv, whole run |
-| conv_mismatch, project (2 % FS, mean + 3 sigma of 5 samples) | 3.11 % FS, missed; per sample 0.83 to 2.04 % FS, gain error 0.01 to 3.34 % | tt | chan_mm, whole run |
-| badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change at most 0.00005 % FS | | badin, whole run |
-| vg_pm (55 deg) | 63.1 deg worst (27 points, 63.1 to 99.9) | ss_cold, PWR 0.9 V, 1 % FS, the bench's W 2 sense stage | vgloop, whole run |
-| integrator_pm (55 deg) | 62.5 (tt), 68.8 (ss_cold), 63.7 (ff_hot) deg | | intloop, whole run |
-| trim_lsb, project (0.25 to 0.35 mV) | 0.300 (tt), 0.280 (ss_cold), 0.327 (ff_hot) mV | | trimdac_dc, whole run |
-| trim_range_pos/neg, project (+-7.9 mV) | +9.57/-9.32 (tt), +8.93/-8.70 (ss_cold), +10.43/-10.16 (ff_hot) mV | | trimdac_dc, whole run |
-| mirror_tau, project (1 us) | 0.35 to 0.55 us | worst ff_hot | mirror_dc, whole run |
-| comp_delay, project (25 ns) | 16.5 to 19.5 ns | worst ff_hot | comp_td, whole run |
-| fb_off, project (10 nA) | 2,490 nA, missed | ff_hot at 1.62 V | vgamp_dc, whole run |
-| noise, stretch (3 nA) | 12.1 to 16.3 nA, missed (an estimate from .noise) | worst ff_hot | noise, whole run |
-| ctrl_bench, ctrl_search_up/down, ctrl_reset | 0 failures, 34 up, 40 down, 0 unknown outputs | Icarus, synthesised netlist | ctrl_tb, ctrl_reset, whole run |
-| flow_violations, flow slack (0) | 0 violations; setup 397.0/398.9 ns, hold 0.465/0.116 ns (slow/fast, 5 % derate) | stock OpenROAD flow, sky130hd | flow, whole run |
+| vg_error (+-2 mV, mean +- 3 sigma of 20 samples) | -0.54 to +0.39 mV | worst ff_hot, vd 0.9 V | extracted core, vgerr, CI |
+| vg_error_fine, stretch (+-0.75 mV) | -0.54 mV, met | ff_hot | extracted core, vgerr, CI |
+| vg_offset_untrimmed, stretch (reported) | -1.95 to +2.58 mV over 60 values (20 samples at each vd, tt) | tt | extracted core, vgerr, CI |
+| vg_error_cal (+-2 mV, every sample) | -0.52 to +0.32 mV | 9 samples, worst ss_cold | extracted core, chan_cal, CI |
+| cal_time (64 cycles) | 52 cycles in every sample | 9 samples | extracted core, chan_cal, CI |
+| main_tt, main_corners (2 % FS) | 0.30 % FS at tt (0.97 ss_cold, 0.37 ff_hot) | | extracted core, chan_conv, CI |
+| conv_gain (+-2 %) | +0.59 % (tt), +0.49 % (ss_cold), +0.69 % (ff_hot) | | extracted core, chan_conv, CI |
+| hold_settle (0.1 % FS, ss_cold) | 0.0016 % FS (tt 0.0002, ff_hot 0.0012) | ss_cold | extracted core, chan_conv, CI |
+| hold_droop (0.1 % FS, ff_hot) | 0.00098 % FS | ff_hot | extracted core, chan_conv, CI |
+| supply_current (200 uA, tt) | 131.1 uA (the controller's boundary cells only: its logic runs in d_cosim) | tt | extracted core, chan_conv, CI |
+| vsum_min, project (0.15 V, ff_hot) | 0.311 V | ff_hot | extracted core, chan_conv, CI |
+| zero_step, project (0.1 % FS) | 0.0020 (tt), 0.022 (ss_cold), 0.018 % FS (ff_hot) | | extracted core, chan_conv, CI |
+| conv_mismatch, project (2 % FS, mean + 3 sigma of 5 samples) | 2.87 % FS, missed; per sample 0.76 to 2.16 % FS, gain error -1.39 to +2.98 % | tt | extracted core, chan_mm, CI |
+| badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change at most 0.00004 % FS | | extracted core, badin, CI |
+| vg_pm (55 deg) | 72.6 deg worst (27 points, 72.6 to 93.0) | ss_cold, PWR 0.9 V, 10 % FS | extracted core, vgloop, CI (both configurations) |
+| integrator_pm (55 deg) | 62.5 (tt), 68.8 (ss_cold), 63.7 (ff_hot) deg | | schematic, intloop, CI |
+| trim_lsb, project (0.25 to 0.35 mV) | 0.303 (tt), 0.282 (ss_cold), 0.332 (ff_hot) mV | | extracted core, trimdac_dc, CI |
+| trim_range_pos/neg, project (+-7.9 mV) | +9.68/-9.42 (tt), +9.00/-8.76 (ss_cold), +10.60/-10.32 (ff_hot) mV | | extracted core, trimdac_dc, CI |
+| keepalive_cancel, project (+-0.2 % FS) | -0.011 (tt), +0.106 (ss_cold), -0.011 (ff_hot) % FS | over PWR 0.9 to 1.5 V | schematic, keepalive_dc, CI |
+| integ_reset_memory, project (+-0.1 % FS) | -0.00008 % FS at tt, 0 at ss_cold and ff_hot | | schematic, integ_reset, CI |
+| mirror_tau, project (1 us) | 0.053 (tt), 0.045 (ss_cold), 0.069 (ff_hot) us, at 0.1 uA of sense current and the 2 uA keep-alive | | schematic, mirror_dc, CI |
+| comp_delay, project (25 ns) | 17.6 (tt), 16.5 (ss_cold), 19.5 (ff_hot) ns | | schematic, comp_td, CI |
+| fb_off, project (10 nA) | 62.1 nA, missed | ff_hot at 1.62 V | extracted core, vgamp_dc, CI |
+| noise, stretch (3 nA) | 13.9 (tt), 12.2 (ss_cold), 16.3 (ff_hot) nA, missed (an estimate from .noise) | | extracted core, noise, CI |
+| ctrl_bench, ctrl_search_up/down, ctrl_reset | 0 failures, 34 up, 40 down, 0 unknown outputs | Icarus, synthesised netlist | ctrl_tb, ctrl_reset, CI |
+| flow_violations, flow slack (0) | 0 violations; setup 397.0/398.9 ns, hold 0.465/0.116 ns (slow/fast, 5 % derate) | stock OpenROAD flow, sky130hd | flow, CI |
+| vgcore: DRC, LVS | no violation (the kit's KLayout deck and Magic's rules); 55 devices and 11 ports (vgamp), 126 devices and 12 ports (trimdac) match | vgamp 23,199 um2, trimdac 26,765 um2 | layout, signoff/vgcore.toml, CI |
+| planted faults | inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (2.6 deg), mcon_pitch by trimdac's DRC (ct.2) | | CI |
 
-Listed in signoff/pending with their figures: zero_step (ff_hot), hold_settle (ss_cold), conv_mismatch (the data
-and reference mirrors' ratio mismatch) and fb_off. Not built yet (also in signoff/pending): the real-number model
-and its rows inl and model_agree, the layout of vgamp and trimdac (signoff/vgcore.toml with the locked
-signoff/vgcore.limits.toml), the circuit fault that must move a model figure, and the layout fault. The datasheet
-closes later work.
+Listed in signoff/pending with their figures and three recorded attempts each (docs/design-notes.md): fb_off and
+conv_mismatch (the data and reference mirrors' ratio mismatch). Listed from the crossings: crossing_trim_dac and
+crossing_fold_vsd. Not built yet (also in signoff/pending): the real-number model and its rows inl and model_agree,
+and the circuit fault that must move a model figure. The datasheet closes later work.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
 sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). vgerr prints it at every point:
-within -0.88 to +1.63 % FS over the 20 samples at each corner and vd (whole run), the largest at ff_hot, PWR 1.5 V,
-where the stage drops least.
+within -0.85 to +1.58 % FS over the 20 samples at each corner and vd (extracted core, CI), the largest at ff_hot,
+PWR 1.5 V, 1 % FS, where the stage drops least.
 
 Runs outside CI, recorded in docs/design-notes.md with their dates: `make chan-cal-transistor` (the same
 calibration with the controller as kit-cell transistors: cal_cycles 52 and codes 32 / 32 / 31 at tt / ss_cold /
-ff_hot, equal to the d_cosim runs'), `make crossings` (each block's shortest bench at the crossings of the ranges:
-the trim LSB follows the poly resistor, 0.217 to 0.422 mV over the passive crossings, and at ff, 125 C, 1.62 V the
-feedback device's leakage (R5) puts the loop on its rail at PWR 1.5 V; both listed in signoff/pending).
-Not run: `make spread` (design review R11: the gain's spread over three chan_conv samples at tt); chan_mm's five
-samples (row conv_mismatch) show the same spread in CI.
+ff_hot, equal to the d_cosim runs'), `make crossings` (each block's shortest bench at the crossings of the ranges;
+re-run on the drawn core: the trim LSB follows the poly resistor, and at ss, -40 C, 1.62 V with low passives the
+folding sources keep 0.147 V; both listed in signoff/pending), `make spread` (2026-12-23, three fixed-seed mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.39, +0.24 and +1.31 %, sigma 1.36 %; zero-level error +0.26, -1.23 and -0.59 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,487 s (24.8 minutes, 189 minutes
-of CPU), as it printed. The longest whole-channel run is chan_conv, about 11 minutes of CPU (128 us simulated,
-reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 5 to 6 minutes each, and vgerr about 15 s a run.
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,141 s (19.0 minutes), as it
+printed. The longest whole-channel run is chan_conv, 449 to 507 s of wall time in one ngspice thread (its CPU at
+most that: 128 us simulated, reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 140 to 196 s each.
+
+## The drawn core
+layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under
+build/gds, never committed): rows of devices in guard rings, the input quad A B B A and the trim replica in 8 um
+fingers between dummies, the folding sources and the NMOS load interdigitated, the trim units (63 bit units, the
+always-on and the centring unit, 16 reference units) in a 9 x 9 common-centroid array with a dummy at each row end, straight metal-3 tracks and metal-4 spines that carry the
+port labels. signoff/vgcore.toml checks DRC and LVS and runs vgloop on the extracted cells; signoff/meisense.toml
+simulates the same extraction in every bench that holds them. docs/vgamp_layout.png and docs/trimdac_layout.png
+(`make layout-png`) show the cells.
 
 ## Set-up and use
 Tools needed on the machine: ngspice 45, Yosys (with read_slang), Icarus Verilog, Python 3 with pip, the
@@ -103,7 +118,7 @@ The two set-up commands, each doing everything on a fresh machine:
 
     make conv     # the main job: build, then one conversion run of the whole channel at the typical corner,
                   # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2); it simulates
-                  # 128 us of the channel (its controller in d_cosim) in about 11 minutes of CPU
+                  # 128 us of the channel (its controller in d_cosim) in about 8 minutes of CPU (449 to 507 s a corner in CI)
 
     make test     # the tests of the project's own tools (pytest)
 
@@ -112,7 +127,7 @@ The two set-up commands, each doing everything on a fresh machine:
 
 ## Layout of the repository
 cells/ leaf blocks (one .subckt a file: vgamp, trimdac, mirror, integ_ota, comparator, bias, keepalive) · top/
-parents (integrator, meisense) · rtl/ the controller (SystemVerilog) · flow/ synthesis script and the stock
+parents (integrator, meisense) · rtl/ the controller (SystemVerilog) · layout/ the drawing of vgamp and trimdac (vgcore.py) · flow/ synthesis script and the stock
 OpenROAD flow · benches/ ngspice decks (the whole-channel set-up in chan_setup.spice, the trim search in
 sar_search.spice), the d_cosim wrapper of the controller and the logic benches · tools/ the gm/ID table builder
 (gmid.py), the gain extractor (gain.py), the raw-file reader and the netlist writer (v2spice.py, also the

@@ -12,7 +12,7 @@ VDD, or FB for the feedback device) with a channel of metal-3 tracks above it, o
 metal-2 risers; metal-4 spines at the left join a net's tracks across rows and carry the port labels. The input
 quad is A B B A between dummies, the folding sources and the NMOS load interdigitated A B A B with dummies, the
 trim units (16 reference diodes, 63 bit units, the always-on and the centring unit) a 9 x 9 common-centroid
-array with a dummy at each row end, the replica pair A B B A with dummies. vgamp 23,051 um2, trimdac 26,765 um2
+array with a dummy at each row end, the replica pair A B B A with dummies. vgamp 23,199 um2, trimdac 26,765 um2 (CI run of 2026-12-23)
 (signoff/vgcore.toml, DRC of the kit's KLayout deck and Magic's full rules: no violation; LVS by Magic and
 netgen: match).
 - **The first drawing moved the trim LSB 9 %** (trimdac_dc, extracted, tt: 0.327 mV against the schematic's
@@ -32,7 +32,8 @@ netgen: match).
   1.62 V: supply 51.5 / 49.4 / 55.2 uA at tt / ss_cold / ff_hot, folding sources' VSD 0.22 / 0.20 / 0.25 V,
   A0 97.2 / 101.8 / 78.5 dB (the plan's 80 dB missed at ff_hot by 1.5 dB; 79.9 on the schematic).
 - **vg_pm on the drawn core** (signoff/vgcore.toml, vgloop with vgamp and trimdac extracted, 27 points a corner):
-  64.1 deg worst (63.1 on the schematic). The loop's surroundings in that configuration (data mirror, bias,
+  64.1 deg worst (63.1 on the schematic) with the first feedback device, 72.6 deg (ss_cold, PWR 0.9 V, 10 % FS) with
+  the L 1 W 120 one (CI run of 2026-12-23, both configurations). The loop's surroundings in that configuration (data mirror, bias,
   keep-alive, bench stage) are schematics: they are not drawn, and signoff/meisense.toml judges them as cells.
 - **The planted layout fault** (tests/faults/mcon_pitch.patch): the mcon pitch copied from the licon's (0.34 um for
   0.36): signoff/vgcore.toml's DRC must fail.
@@ -244,7 +245,8 @@ their figures only.
   cancellation within 0.02 % FS over PWR 0.9 to 1.5 V at the three corners but 0.11 at ss_cold, PWR 1.5 V
   (keepalive_dc, the new project row keepalive_cancel, 0.2 % FS); chan_conv (schematic core, signoff sim,
   2026-12-23): zero_step 0.0019 / 0.029 / 0.014 % FS at tt / ss_cold / ff_hot, vg_pm 79.5 deg worst at ss_cold,
-  supply 130.3 uA at tt (the keep-alive 3.7 uA, was 1.05). Met; the CI run on the drawn core is in README.md.
+  supply 130.3 uA at tt (the keep-alive 3.7 uA, was 1.05). Met; the CI run on the drawn core (2026-12-23): 0.0020 /
+  0.022 / 0.018 % FS, supply 131.1 uA at tt.
 - **conv_mismatch, 3.11 % FS** (mean + 3 sigma over five chan_mm samples at tt, CI run): per sample 0.83 to
   2.04 % FS, with full-scale gain errors of 0.01 to 3.34 %: the data and reference mirrors' ratio mismatch (design
   review R11). The kit models mismatch as a VT draw alone (3.356 mV um / sqrt(W L) for nfet_01v8); a 6/6 unit has
@@ -261,7 +263,8 @@ their figures only.
   (the front-end step deck of the zero_step trace: 0.147 % FS with 11/11, 0.016 with 6/6, the feedback device's
   change no part of it). Attempt 3 rejected; the unit stays 6/6. With no mismatch chan_mm reads -0.44 % FS at the
   0 % frame and +0.61 % gain (at 6/6 and 8/8 alike), a systematic part not traced, which the mean carries into the
-  3-sigma figure. Pending, with the CI run's figure.
+  3-sigma figure. Pending, with the CI run's figure: on the drawn core with the 6/6 units 2.87 % FS (per sample 0.76 to
+  2.16 % FS, gain error -1.39 to +2.98 %; chan_mm, CI run of 2026-12-23).
 - **mirror_tau was judged at the wrong current** (mirror_dc, first cut): the 10 Mohm across the bench's source adds
   (VDD - V(IN)) / 10 Mohm, 0.14 to 0.15 uA, so the "1 % FS" time constant ran at 0.24 to 0.27 uA and the ratio
   points labelled 0.1 / 1 / 10 uA were 0.24 / 1.14 / 10.1 uA. Fix: every point trims its source until the current
@@ -275,6 +278,23 @@ their figures only.
   in place of L 0.35 W 40: 62 nA at ff_hot, 1.62 V (vgamp_dc, extracted core) against 2,490, and vgerr at ss_cold,
   PWR 0.9 V no longer near its rail (-0.04 mV), vg_pm 72.6 deg worst at ss_cold. Kept; still over the 10 nA row,
   pending with 62 nA. A longer channel again was not simulated.
+
+### The spread (`make spread`, 2026-12-23, 20:07 to 20:23, extracted core)
+chan_conv at tt with three fixed-seed mismatch samples (signoff sim, on a fresh clone of the commit of the CI run in
+README.md), each sample's figures from tools/gain.py:
+
+| sample | gain_err_pct | zero_err_pct_fs |
+|---|---|---|
+| 1 | -1.39 | +0.26 |
+| 2 | +0.24 | -1.23 |
+| 3 | +1.31 | -0.59 |
+| mean, sigma | +0.05, 1.36 | -0.52, 0.75 |
+
+The nominal sample read +0.59 % of gain in the same run. Samples 1 to 3 carry the same seeds as chan_mm's first three
+in CI and give the same gain errors within 0.01 % (-1.39, +0.24, +1.31 there): the spread is the data and reference
+mirrors' ratio mismatch of design review R11 and F3, whose row conv_mismatch is pending. A gain sigma of 1.36 % puts
+3 sigma at about 4 %, twice the 2 % of conv_gain (a row that the specification judges on the nominal sample): only a larger mirror unit lowers it (the attempts under
+conv_mismatch above).
 
 ## integ_ota and the integrator
 - **Ramp shift from the OTA's bandwidth.** A two-stage OTA needs an input error of slope / (2 pi UGF) to ramp
