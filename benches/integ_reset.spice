@@ -24,35 +24,8 @@
 *                settle_pct_fs reads from this block at an equal reference time
 *   vsum_rst_min_v lowest summing-node voltage during frame 5's reset (the reset's pull on SUM)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/integ_ota.spice
-.include ../cells/mirror.spice
-.include ../cells/bias.spice
-.include ../top/integrator.spice
 .param vdd=1.8
-
-vdd vdd 0 {vdd}
-* separate rails for the bench drivers, bias block and mirrors: not part of the block's current
-vdrv vdrv 0 {vdd}
-vbr vbr 0 {vdd}
-
-* ---- reference mirror and bias block, as in the channel: VCN and the OTA's IB ----
-irf vbr gref 10u
-rrf vbr gref 10meg
-xmref gref roa rob vcn 0 mirror
-vroa roa 0 0.4
-vrob rob 0 0.4
-xbias gref vcn b1 b2 ibs b4 b5 b6 vbr 0 bias
-xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the OTA's bias current is read here
-vmib ibs ib 0
-
-* ---- VCM 0.4 V through 1 kohm ----
-vcms vcms 0 0.4
-rcm vcms vcm 1k
+.include integ_setup.spice
 
 * ---- input: data mirror (50 fF on its input), OA to IIN; 10, 0.1, 10, 10, 10 uA in frames 1 to 5 ----
 iind vbr min pwl(0 10u 10.25u 10u 10.26u 0.1u 20.25u 0.1u 20.26u 10u)

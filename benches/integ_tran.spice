@@ -43,35 +43,8 @@
 *   idd_ua         block supply current, average over frame 2 (no input current steered to VDD)
 *   idd_fs_ua      the same over frame 3, with the full-scale input current steered to VDD after STOP
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/integ_ota.spice
-.include ../cells/mirror.spice
-.include ../cells/bias.spice
-.include ../top/integrator.spice
 .param vdd=1.8
-
-vdd vdd 0 {vdd}
-* separate rails for the bench drivers, bias block and mirrors: not part of the block's current
-vdrv vdrv 0 {vdd}
-vbr vbr 0 {vdd}
-
-* ---- reference mirror and bias block, as in the channel: VCN and the OTA's IB ----
-irf vbr gref 10u
-rrf vbr gref 10meg
-xmref gref roa rob vcn 0 mirror
-vroa roa 0 0.4
-vrob rob 0 0.4
-xbias gref vcn b1 b2 ibs b4 b5 b6 vbr 0 bias
-xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the OTA's bias current is read here
-vmib ibs ib 0
-
-* ---- VCM 0.4 V through 1 kohm ----
-vcms vcms 0 0.4
-rcm vcms vcm 1k
+.include integ_setup.spice
 
 * ---- input: data mirror, 10 uA or 0 into its input (with 50 fF: feedback device's drain and wire), OA to IIN ----
 iind vbr min pwl(0 10u 10.5u 10u 10.51u 0 20.5u 0 20.51u 10u 30.5u 10u 30.51u 0)

@@ -101,18 +101,28 @@ xstp IIN stopb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * 23 kohm poly resistor on the VH side. The slow turn-on above limits the transfer current's rise, so the
 * resistor no longer has to limit its peak: it is sized for settling. tau = (R + gate) x 2.1 pF: about 45
 * ns at ff_hot and 85 ns at ss_cold (res high, cold, VO 1.1 V at 1.62 V where only the PMOS conducts and the
-* gate adds about a third), so 0.9 us of conduction settles to 0.005 % at ss_cold (integ_tran). With the
+* gate adds about a third), so 0.9 us of conduction settles to 0.005 % at ss_cold (integ_tran); at VO 0.8 V
+* the NMOS's width sets it (below, hold_mid). With the
 * resistor between gate and VH, most of the gate's charge at turn-off goes to VO; the rest, landing on hm,
 * is cancelled by the dummy xhpd.
-* NMOS minimum (conducts for VO near 0.4 V, VGS >= 1.2 V).
-xhn VO hsn hm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NMOS W 2: it carries VO near 0.4 V (VGS >= 1.2 V) and, with the PMOS, the middle of the range, where at
+* 1.62 V, ss_cold both devices keep only about 0.8 V of gate drive against a body-raised threshold. The zero
+* integrator always holds about 0.8 V and a 50 % frame puts the data integrator there: at the minimum width
+* (0.42) the gate was about 75 kohm there and a transfer from 1.2 V left 0.90 % FS of the old value on VH
+* (hold_mid, ss_cold; 0.97 % FS of main_corners in the channel); W 1 left 0.039 %, W 2 0.0007 %. Its
+* overlap charge at turn-off moves the transfer's pedestal to -0.004 / -0.050 / -0.045 % FS at VO 1.2 / 0.8 /
+* 0.41 V (hold_mid, ss_cold; the minimum device gave +0.012 / +0.018 / -0.008), and its off leakage the droop
+* at ff_hot to -0.012 % FS (integ_tran, VH at full scale, VO at VCM). A dummy NMOS W 1 on hm, gate hsb,
+* over-cancelled the pedestal (+0.033 % FS at 1.2 V) and tripled that droop: not used.
+xhn VO hsn hm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS 1.5/0.6: carries VO near 1.2 V at 1.62 V, ss_cold (VSG 1.2 V); L 0.6 rather than the minimum 0.35
 * cuts its off leakage at ff, 125 C, 1.62 V (VSG = VH - VDD = -0.4 V) from 0.7 nA to under 30 pA
 xhp VO hsb hm VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * dummy PMOS on hm, gate hsbb (falls just after hsb rises): takes back the main PMOS's share of charge on
 * hm; W*L 0.25 um2 trimmed by simulation with the 23 kohm resistor and these edges (integ_tran hold_err_pct
-* at full scale: L 0.4 gave +0.032 % at ff_hot, L 0.7 -0.010 %; L 0.6 gives +0.009 % ff_hot, +0.002 % tt,
-* -0.003 % ss_cold)
+* at full scale: L 0.4 gave +0.032 % at ff_hot, L 0.7 -0.010 %; L 0.6 gave +0.009 % ff_hot, +0.002 % tt,
+* -0.003 % ss_cold with the minimum NMOS; with the W 2 NMOS -0.041 / -0.031 / -0.023 %, from the NMOS's
+* overlap, which this PMOS dummy does not see)
 xihn4 hsbb hsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xihp4 hsbb hsb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhpd hm hsbb hm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -128,7 +128,7 @@ The two set-up commands, each doing everything on a fresh machine:
 ## Layout of the repository
 cells/ leaf blocks (one .subckt a file: vgamp, trimdac, mirror, integ_ota, comparator, bias, keepalive) · top/
 parents (integrator, meisense) · rtl/ the controller (SystemVerilog) · layout/ the drawing of vgamp and trimdac (vgcore.py) · flow/ synthesis script and the stock
-OpenROAD flow · benches/ ngspice decks (the whole-channel set-up in chan_setup.spice, the trim search in
+OpenROAD flow · benches/ ngspice decks (the whole-channel set-up in chan_setup.spice, the integrator benches' in integ_setup.spice, the trim search in
 sar_search.spice), the d_cosim wrapper of the controller and the logic benches · tools/ the gm/ID table builder
 (gmid.py), the gain extractor (gain.py), the raw-file reader and the netlist writer (v2spice.py, also the
 d_cosim form) · model/ the amplifier-decision model of the

@@ -136,6 +136,23 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   (about 0.15 pF), faster than the OTA's output stage answers (about 10 ns). Fix: the switch turns on over 55 to
   95 ns (weak L 8 drivers into gate capacitors) and off in 2 to 5 ns as before; the series resistor went from
   35 to 23 kohm. integ_tran: vsum_min_v 0.337 / 0.359 / 0.313 V, hold settled to -0.0053 % at ss_cold.
+- **A 50 % frame read 0.97 % FS high at ss_cold** (chan_conv, CI run of 2026-12-23, extracted core: the held
+  output of the 50 % frame after three 100 % frames 7.8 mV over its charge, while 0, 1, 3 and 100 % lay on one
+  line within 0.02 mV; this was main_corners' 0.97 % FS; tt and ff_hot within 0.13 mV). Found by reading each
+  frame's HOLDP and HOLDN: the data integrator's VH after that frame was 7.8 mV high, and at the start HOLDN took
+  three frames to settle (0.797, 0.802, 0.8022 V). Cause: the hold transmission gate near VO = 0.8 V at 1.62 V,
+  ss_cold, where both low-VT devices keep only about 0.8 V of gate drive against a body-raised threshold: about
+  75 kohm with the minimum NMOS (W 0.42), beside the 23 kohm resistor, so a transfer from 1.2 V down to 0.8 V
+  kept 1.9 % of its step after the 1 us HS window. hold_settle (1 % to 100 %) cannot see it: both its values are
+  where one device conducts well. A block bench reproduces it, benches/hold_mid.spice (one integrator; transfers
+  onto mid-scale from 1.2 V and from 0.41 V against the same transfer repeated): 0.90 and -0.48 % FS at ss_cold.
+  Fix: the NMOS W 0.42 -> 2 (W 1 left 0.039 %): hold_mid 0.0007 / -0.0004 % FS at ss_cold, 0 / -0.00001 tt,
+  0 / -0.0003 ff_hot (signoff sim, schematic, 2026-12-23); chan_conv at ss_cold (extracted core, signoff sim):
+  the 50 % frame within 0.07 mV of its charge, err_pct_fs 0.27 % FS (was 0.97). Cost: the NMOS's overlap moves
+  the transfer's pedestal to -0.004 / -0.050 / -0.045 % FS at VO 1.2 / 0.8 / 0.41 V (ss_cold; about 0.02 % FS of
+  bow) and the worst droop in integ_tran to -0.012 % FS at ff_hot (it was 0.002); a dummy NMOS on hm
+  over-cancelled the pedestal and tripled that droop, and is not used. hold_mid's two figures are now project
+  rows, hold_mid_down and hold_mid_up (0.1 % FS, hold_settle's bound, at every corner).
 - **1 pF on VO** lifted the summing node to 0.23 V but cut intloop's phase margin to 43.6 deg; not used.
 - **A slow turn-off raised the switch charge** (+0.042 % at ff_hot; +0.055 % with a very fast one, from the gate
   charge spiking the node between switch and resistor). Fix: the L 1 turn-off drivers kept, the dummy re-trimmed
