@@ -83,7 +83,7 @@ chan-cal-transistor: build
 # nominal sample, outside CI; the rows' verdicts at each crossing are collected in build/crossings/table.txt and
 # written into docs/design-notes.md with the date of the run.
 XCORNERS := ss_m40_1v98 ss_125_1v62 ff_m40_1v98 ff_125_1v62 ss_cold_plow ff_hot_phigh
-XBENCHES := vgerr vgamp_dc trimdac_dc mirror_dc integ_tran intloop comp_td bias_op
+XBENCHES := vgerr vgamp_dc trimdac_dc mirror_dc integ_tran hold_mid intloop comp_td bias_op
 crossings: build
 	@mkdir -p build/crossings; for c in $(XCORNERS); do for b in $(XBENCHES); do \
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 -j 1 --out build/crossings/$$c.$$b \

@@ -40,10 +40,10 @@ Figures come from ngspice with the kit's models. Where a bench holds vgamp or tr
 trimdac_dc, noise and the whole-channel benches chan_conv, chan_cal, chan_mm, badin) those two cells are their
 drawn layout, extracted by Magic (device parameters and wiring capacitance, no wire resistance), and every other
 block is its transistor schematic: such a figure is marked "extracted core". A figure marked "schematic" comes from
-a bench with no drawn cell in it (intloop, integ_reset, comp_td, mirror_dc, keepalive_dc). No figure comes from a
+a bench with no drawn cell in it (intloop, integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). No figure comes from a
 real-number model: it is not built yet. "Run" names what made each figure: "CI" is .ci/run on a fresh clone of the
-commit before the one that wrote these figures into this page (2026-12-23, 19:36 to 19:55; the later commit changed
-documents and one pending reason only), which ran `signoff run signoff/meisense.toml` and `signoff run
+commit before the one that wrote these figures into this page (2026-12-23, 21:24 to 21:41; the later commit changed
+documents, one pending reason and the bench list of `make crossings` only), which ran `signoff run signoff/meisense.toml` and `signoff run
 signoff/vgcore.toml`. In the whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim
 (Icarus) with kit cells as transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller
 as kit-cell transistors for comparison (below).
@@ -53,23 +53,24 @@ as kit-cell transistors for comparison (below).
 | vg_error (+-2 mV, mean +- 3 sigma of 20 samples) | -0.54 to +0.39 mV | worst ff_hot, vd 0.9 V | extracted core, vgerr, CI |
 | vg_error_fine, stretch (+-0.75 mV) | -0.54 mV, met | ff_hot | extracted core, vgerr, CI |
 | vg_offset_untrimmed, stretch (reported) | -1.95 to +2.58 mV over 60 values (20 samples at each vd, tt) | tt | extracted core, vgerr, CI |
-| vg_error_cal (+-2 mV, every sample) | -0.52 to +0.32 mV | 9 samples, worst ss_cold | extracted core, chan_cal, CI |
+| vg_error_cal (+-2 mV, every sample) | -0.52 to +0.37 mV | 9 samples, worst ss_cold | extracted core, chan_cal, CI |
 | cal_time (64 cycles) | 52 cycles in every sample | 9 samples | extracted core, chan_cal, CI |
-| main_tt, main_corners (2 % FS) | 0.30 % FS at tt (0.97 ss_cold, 0.37 ff_hot) | | extracted core, chan_conv, CI |
-| conv_gain (+-2 %) | +0.59 % (tt), +0.49 % (ss_cold), +0.69 % (ff_hot) | | extracted core, chan_conv, CI |
-| hold_settle (0.1 % FS, ss_cold) | 0.0016 % FS (tt 0.0002, ff_hot 0.0012) | ss_cold | extracted core, chan_conv, CI |
-| hold_droop (0.1 % FS, ff_hot) | 0.00098 % FS | ff_hot | extracted core, chan_conv, CI |
+| main_tt, main_corners (2 % FS) | 0.31 % FS at tt (0.27 ss_cold, 0.38 ff_hot) | | extracted core, chan_conv, CI |
+| conv_gain (+-2 %) | +0.62 % (tt), +0.52 % (ss_cold), +0.71 % (ff_hot) | | extracted core, chan_conv, CI |
+| hold_settle (0.1 % FS, ss_cold) | 0.0016 % FS (tt 0.0002, ff_hot 0.0010) | ss_cold | extracted core, chan_conv, CI |
+| hold_droop (0.1 % FS, ff_hot) | 0.0010 % FS | ff_hot | extracted core, chan_conv, CI |
 | supply_current (200 uA, tt) | 131.1 uA (the controller's boundary cells only: its logic runs in d_cosim) | tt | extracted core, chan_conv, CI |
-| vsum_min, project (0.15 V, ff_hot) | 0.311 V | ff_hot | extracted core, chan_conv, CI |
-| zero_step, project (0.1 % FS) | 0.0020 (tt), 0.022 (ss_cold), 0.018 % FS (ff_hot) | | extracted core, chan_conv, CI |
-| conv_mismatch, project (2 % FS, mean + 3 sigma of 5 samples) | 2.87 % FS, missed; per sample 0.76 to 2.16 % FS, gain error -1.39 to +2.98 % | tt | extracted core, chan_mm, CI |
-| badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change at most 0.00004 % FS | | extracted core, badin, CI |
+| vsum_min, project (0.15 V, ff_hot) | 0.305 V | ff_hot | extracted core, chan_conv, CI |
+| zero_step, project (0.1 % FS) | 0.0024 (tt), 0.0011 (ss_cold), 0.019 % FS (ff_hot) | | extracted core, chan_conv, CI |
+| conv_mismatch, project (2 % FS, mean + 3 sigma of 5 samples) | 2.89 % FS, missed; per sample 0.77 to 2.17 % FS, gain error -1.36 to +3.01 % | tt | extracted core, chan_mm, CI |
+| badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change at most 0.00008 % FS | | extracted core, badin, CI |
 | vg_pm (55 deg) | 72.6 deg worst (27 points, 72.6 to 93.0) | ss_cold, PWR 0.9 V, 10 % FS | extracted core, vgloop, CI (both configurations) |
-| integrator_pm (55 deg) | 62.5 (tt), 68.8 (ss_cold), 63.7 (ff_hot) deg | | schematic, intloop, CI |
+| integrator_pm (55 deg) | 62.2 (tt), 69.9 (ss_cold), 63.1 (ff_hot) deg | | schematic, intloop, CI |
 | trim_lsb, project (0.25 to 0.35 mV) | 0.303 (tt), 0.282 (ss_cold), 0.332 (ff_hot) mV | | extracted core, trimdac_dc, CI |
 | trim_range_pos/neg, project (+-7.9 mV) | +9.68/-9.42 (tt), +9.00/-8.76 (ss_cold), +10.60/-10.32 (ff_hot) mV | | extracted core, trimdac_dc, CI |
 | keepalive_cancel, project (+-0.2 % FS) | -0.011 (tt), +0.106 (ss_cold), -0.011 (ff_hot) % FS | over PWR 0.9 to 1.5 V | schematic, keepalive_dc, CI |
-| integ_reset_memory, project (+-0.1 % FS) | -0.00008 % FS at tt, 0 at ss_cold and ff_hot | | schematic, integ_reset, CI |
+| hold_mid_down, hold_mid_up, project (+-0.1 % FS) | +0.0007 / -0.0004 % FS at ss_cold (tt 0 / -0.00001, ff_hot 0 / -0.0003) | a transfer onto mid-scale from 1.2 V / from 0.41 V | schematic, hold_mid, CI |
+| integ_reset_memory, project (+-0.1 % FS) | -0.00002 (tt), 0 (ss_cold), +0.00005 (ff_hot) % FS | | schematic, integ_reset, CI |
 | mirror_tau, project (1 us) | 0.053 (tt), 0.045 (ss_cold), 0.069 (ff_hot) us, at 0.1 uA of sense current and the 2 uA keep-alive | | schematic, mirror_dc, CI |
 | comp_delay, project (25 ns) | 17.6 (tt), 16.5 (ss_cold), 19.5 (ff_hot) ns | | schematic, comp_td, CI |
 | fb_off, project (10 nA) | 62.1 nA, missed | ff_hot at 1.62 V | extracted core, vgamp_dc, CI |
@@ -77,7 +78,7 @@ as kit-cell transistors for comparison (below).
 | ctrl_bench, ctrl_search_up/down, ctrl_reset | 0 failures, 34 up, 40 down, 0 unknown outputs | Icarus, synthesised netlist | ctrl_tb, ctrl_reset, CI |
 | flow_violations, flow slack (0) | 0 violations; setup 397.0/398.9 ns, hold 0.465/0.116 ns (slow/fast, 5 % derate) | stock OpenROAD flow, sky130hd | flow, CI |
 | vgcore: DRC, LVS | no violation (the kit's KLayout deck and Magic's rules); 55 devices and 11 ports (vgamp), 126 devices and 12 ports (trimdac) match | vgamp 23,199 um2, trimdac 26,765 um2 | layout, signoff/vgcore.toml, CI |
-| planted faults | inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (2.6 deg), mcon_pitch by trimdac's DRC (ct.2) | | CI |
+| planted faults | inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (10.2 deg), mcon_pitch by trimdac's DRC (ct.2) | | CI |
 
 Listed in signoff/pending with their figures and three recorded attempts each (docs/design-notes.md): fb_off and
 conv_mismatch (the data and reference mirrors' ratio mismatch). Listed from the crossings: crossing_trim_dac and
@@ -93,11 +94,11 @@ Runs outside CI, recorded in docs/design-notes.md with their dates: `make chan-c
 calibration with the controller as kit-cell transistors: cal_cycles 52 and codes 32 / 32 / 31 at tt / ss_cold /
 ff_hot, equal to the d_cosim runs'), `make crossings` (each block's shortest bench at the crossings of the ranges;
 re-run on the drawn core: the trim LSB follows the poly resistor, and at ss, -40 C, 1.62 V with low passives the
-folding sources keep 0.147 V; both listed in signoff/pending), `make spread` (2026-12-23, three fixed-seed mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.39, +0.24 and +1.31 %, sigma 1.36 %; zero-level error +0.26, -1.23 and -0.59 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch).
+folding sources keep 0.147 V; both listed in signoff/pending; hold_mid at most 0.0095 % FS there), `make spread` (2026-12-23, three fixed-seed mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36, +0.27 and +1.33 %, sigma 1.36 %; zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,141 s (19.0 minutes), as it
-printed. The longest whole-channel run is chan_conv, 449 to 507 s of wall time in one ngspice thread (its CPU at
-most that: 128 us simulated, reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 140 to 196 s each.
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 997 s (16.6 minutes), as it
+printed. The longest whole-channel run is chan_conv, 326 to 367 s of wall time in one ngspice thread (its CPU at
+most that: 128 us simulated, reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 95 to 144 s each.
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under
@@ -118,7 +119,7 @@ The two set-up commands, each doing everything on a fresh machine:
 
     make conv     # the main job: build, then one conversion run of the whole channel at the typical corner,
                   # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2); it simulates
-                  # 128 us of the channel (its controller in d_cosim) in about 8 minutes of CPU (449 to 507 s a corner in CI)
+                  # 128 us of the channel (its controller in d_cosim) in about 6 minutes of CPU (326 to 367 s a corner in CI)
 
     make test     # the tests of the project's own tools (pytest)
 

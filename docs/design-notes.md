@@ -33,7 +33,7 @@ netgen: match).
   A0 97.2 / 101.8 / 78.5 dB (the plan's 80 dB missed at ff_hot by 1.5 dB; 79.9 on the schematic).
 - **vg_pm on the drawn core** (signoff/vgcore.toml, vgloop with vgamp and trimdac extracted, 27 points a corner):
   64.1 deg worst (63.1 on the schematic) with the first feedback device, 72.6 deg (ss_cold, PWR 0.9 V, 10 % FS) with
-  the L 1 W 120 one (CI run of 2026-12-23, both configurations). The loop's surroundings in that configuration (data mirror, bias,
+  the L 1 W 120 one (CI runs of 2026-12-23, both configurations). The loop's surroundings in that configuration (data mirror, bias,
   keep-alive, bench stage) are schematics: they are not drawn, and signoff/meisense.toml judges them as cells.
 - **The planted layout fault** (tests/faults/mcon_pitch.patch): the mcon pitch copied from the licon's (0.34 um for
   0.36): signoff/vgcore.toml's DRC must fail.
@@ -153,6 +153,9 @@ All figures in this section are schematic, from `signoff sim signoff/meisense.to
   bow) and the worst droop in integ_tran to -0.012 % FS at ff_hot (it was 0.002); a dummy NMOS on hm
   over-cancelled the pedestal and tripled that droop, and is not used. hold_mid's two figures are now project
   rows, hold_mid_down and hold_mid_up (0.1 % FS, hold_settle's bound, at every corner).
+  In CI (2026-12-23, extracted core) chan_conv's err_pct_fs reads 0.31 / 0.27 / 0.38 % FS at tt / ss_cold / ff_hot.
+  hold_mid at the six crossings (signoff sim benches/crossings.toml, nominal sample, 2026-12-23; now one of
+  `make crossings`' benches): at most 0.0095 % FS (ss_cold with low passives), the others under 0.0002 % FS.
 - **1 pF on VO** lifted the summing node to 0.23 V but cut intloop's phase margin to 43.6 deg; not used.
 - **A slow turn-off raised the switch charge** (+0.042 % at ff_hot; +0.055 % with a very fast one, from the gate
   charge spiking the node between switch and resistor). Fix: the L 1 turn-off drivers kept, the dummy re-trimmed
@@ -262,8 +265,8 @@ their figures only.
   cancellation within 0.02 % FS over PWR 0.9 to 1.5 V at the three corners but 0.11 at ss_cold, PWR 1.5 V
   (keepalive_dc, the new project row keepalive_cancel, 0.2 % FS); chan_conv (schematic core, signoff sim,
   2026-12-23): zero_step 0.0019 / 0.029 / 0.014 % FS at tt / ss_cold / ff_hot, vg_pm 79.5 deg worst at ss_cold,
-  supply 130.3 uA at tt (the keep-alive 3.7 uA, was 1.05). Met; the CI run on the drawn core (2026-12-23): 0.0020 /
-  0.022 / 0.018 % FS, supply 131.1 uA at tt.
+  supply 130.3 uA at tt (the keep-alive 3.7 uA, was 1.05). Met; the last CI run on the drawn core (2026-12-23, with the
+  hold gate's W 2 NMOS): 0.0024 / 0.0011 / 0.019 % FS, supply 131.1 uA at tt.
 - **conv_mismatch, 3.11 % FS** (mean + 3 sigma over five chan_mm samples at tt, CI run): per sample 0.83 to
   2.04 % FS, with full-scale gain errors of 0.01 to 3.34 %: the data and reference mirrors' ratio mismatch (design
   review R11). The kit models mismatch as a VT draw alone (3.356 mV um / sqrt(W L) for nfet_01v8); a 6/6 unit has
@@ -280,8 +283,9 @@ their figures only.
   (the front-end step deck of the zero_step trace: 0.147 % FS with 11/11, 0.016 with 6/6, the feedback device's
   change no part of it). Attempt 3 rejected; the unit stays 6/6. With no mismatch chan_mm reads -0.44 % FS at the
   0 % frame and +0.61 % gain (at 6/6 and 8/8 alike), a systematic part not traced, which the mean carries into the
-  3-sigma figure. Pending, with the CI run's figure: on the drawn core with the 6/6 units 2.87 % FS (per sample 0.76 to
-  2.16 % FS, gain error -1.39 to +2.98 %; chan_mm, CI run of 2026-12-23).
+  3-sigma figure. Pending, with the CI run's figure: on the drawn core with the 6/6 units 2.89 % FS (per sample 0.77 to
+  2.17 % FS, gain error -1.36 to +3.01 %; chan_mm, last CI run of 2026-12-23; 2.87 % FS before the hold gate's
+  NMOS was widened).
 - **mirror_tau was judged at the wrong current** (mirror_dc, first cut): the 10 Mohm across the bench's source adds
   (VDD - V(IN)) / 10 Mohm, 0.14 to 0.15 uA, so the "1 % FS" time constant ran at 0.24 to 0.27 uA and the ratio
   points labelled 0.1 / 1 / 10 uA were 0.24 / 1.14 / 10.1 uA. Fix: every point trims its source until the current
@@ -296,22 +300,23 @@ their figures only.
   PWR 0.9 V no longer near its rail (-0.04 mV), vg_pm 72.6 deg worst at ss_cold. Kept; still over the 10 nA row,
   pending with 62 nA. A longer channel again was not simulated.
 
-### The spread (`make spread`, 2026-12-23, 20:07 to 20:23, extracted core)
-chan_conv at tt with three fixed-seed mismatch samples (signoff sim, on a fresh clone of the commit of the CI run in
-README.md), each sample's figures from tools/gain.py:
+### The spread (`make spread`, 2026-12-23, 21:48 to 22:03, extracted core)
+chan_conv at tt with three fixed-seed mismatch samples (signoff sim, on the fresh clone of the last CI run in
+README.md, with the hold gate's W 2 NMOS), each sample's figures from tools/gain.py:
 
 | sample | gain_err_pct | zero_err_pct_fs |
 |---|---|---|
-| 1 | -1.39 | +0.26 |
-| 2 | +0.24 | -1.23 |
-| 3 | +1.31 | -0.59 |
-| mean, sigma | +0.05, 1.36 | -0.52, 0.75 |
+| 1 | -1.36 | +0.25 |
+| 2 | +0.27 | -1.25 |
+| 3 | +1.33 | -0.60 |
+| mean, sigma | +0.08, 1.36 | -0.53, 0.75 |
 
-The nominal sample read +0.59 % of gain in the same run. Samples 1 to 3 carry the same seeds as chan_mm's first three
-in CI and give the same gain errors within 0.01 % (-1.39, +0.24, +1.31 there): the spread is the data and reference
+The nominal sample read +0.62 % of gain in the same run. Samples 1 to 3 carry the same seeds as chan_mm's first three
+in CI and give the same gain errors within 0.01 % (-1.36, +0.27, +1.33 there): the spread is the data and reference
 mirrors' ratio mismatch of design review R11 and F3, whose row conv_mismatch is pending. A gain sigma of 1.36 % puts
-3 sigma at about 4 %, twice the 2 % of conv_gain (a row that the specification judges on the nominal sample): only a larger mirror unit lowers it (the attempts under
-conv_mismatch above).
+3 sigma at about 4 %, twice the 2 % of conv_gain (a row that the specification judges on the nominal sample): only a
+larger mirror unit lowers it (the attempts under conv_mismatch above). An earlier run the same day, before the hold
+gate's NMOS was widened, gave the same sigmas (1.36 % and 0.75 % FS).
 
 ## integ_ota and the integrator
 - **Ramp shift from the OTA's bandwidth.** A two-stage OTA needs an input error of slope / (2 pi UGF) to ramp
