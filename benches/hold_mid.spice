@@ -1,7 +1,7 @@
 * hold_mid: the hold transfer of one meisense integrator (top/integrator.spice) onto a mid-scale value, from a
 * held value above it and from one below it. The channel's zero integrator always holds about 0.8 V, and a 50 %
 * frame puts the data integrator's VO there too: the middle of the hold transmission gate's range, where both of
-* its low-VT devices see about 0.8 V of gate drive less a body-raised threshold. Set-up as in integ_reset (the
+* its low-VT devices see about 0.8 V of gate drive less a body-raised threshold. Set-up in integ_setup.spice (the
 * channel's bias block fed by a reference mirror carrying IREF = 10 uA gives VCN and the OTA's 2 uA; IIN is the OA
 * output, 2 units, of a data mirror with 50 fF on its input and 10 fF of wire; VO and VH loaded as in the channel;
 * VCM 0.4 V through 1 kohm). Frames of 10 us as in the channel: RST high for the first 1 us, STOP at 6.6 us, HS

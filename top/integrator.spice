@@ -14,7 +14,7 @@
 * The switches at SUM (S1, steering NMOS) see VGS <= -0.4 V when off, since SUM sits at VCM = 0.4 V:
 * their leakage is negligible while SUM stays above 0.15 V (design review R8). A hold transfer must not
 * pull SUM: the hold switch turns on over tens of ns (see the hold-switch gates), so the OTA keeps up;
-* SUM stays above 0.31 V at ff_hot even for the first transfer onto an empty hold capacitor (integ_tran).
+* SUM stays above 0.30 V at ff_hot even for the first transfer onto an empty hold capacitor (integ_tran: 0.307 V).
 *
 * integrator_sw holds everything but the OTA, so that the loop bench (benches/intloop.spice) can put its
 * probe between SUM and the OTA input with exactly these devices; `integrator` joins the two.
@@ -102,9 +102,9 @@ xstp IIN stopb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * resistor no longer has to limit its peak: it is sized for settling. tau = (R + gate) x 2.1 pF: about 45
 * ns at ff_hot and 85 ns at ss_cold (res high, cold, VO 1.1 V at 1.62 V where only the PMOS conducts and the
 * gate adds about a third), so 0.9 us of conduction settles to 0.005 % at ss_cold (integ_tran); at VO 0.8 V
-* the NMOS's width sets it (below, hold_mid). With the
-* resistor between gate and VH, most of the gate's charge at turn-off goes to VO; the rest, landing on hm,
-* is cancelled by the dummy xhpd.
+* the NMOS's width sets it (below, hold_mid). With the resistor between gate and VH, most of the gate's charge
+* at turn-off goes to VO; of the rest, landing on hm, the PMOS's share is cancelled by the dummy xhpd and the
+* NMOS's is not (its pedestal below).
 * NMOS W 2: it carries VO near 0.4 V (VGS >= 1.2 V) and, with the PMOS, the middle of the range, where at
 * 1.62 V, ss_cold both devices keep only about 0.8 V of gate drive against a body-raised threshold. The zero
 * integrator always holds about 0.8 V and a 50 % frame puts the data integrator there: at the minimum width

@@ -29,6 +29,6 @@ has the table of results.
 | F2 | trim DAC scale and tracking | trimdac's replica at the pair's width and I*L/W on low-VT diodes, unit reference of 16 unit instances; trimdac_dc checks the replica's VDS and the unit current, and prints lsb_mv and both ranges | met at the three corners, extracted core (R10); the passive crossings are listed |
 | F3 | the zero level rests on one mirror unit | bench chan_mm (calibration, then 0 %, 50 %, 100 % frames) with five fixed-seed mismatch samples at tt, project row conv_mismatch (mean + 3 sigma of err_pct_fs within 2 % FS); `make spread` | missed after three recorded attempts: conv_mismatch 2.89 % FS (mean + 3 sigma; per sample 0.77 to 2.17 % FS, gain error -1.36 to +3.01 %; chan_mm, extracted core, CI); the mirrors' ratio mismatch (R11); `make spread`: gain error sigma 1.36 %, zero-level sigma 0.75 % FS over three samples at tt (extracted core, 2026-12-23); pending |
 | F4 | vgloop and noise ran at code 32 with VIN set for IN = PWR | vgloop and noise run the controller's search (benches/sar_search.spice) at their PWR; vgloop shifts each copy's VIN by its own error and fails a point whose sense current is more than 10 % off its target | built; vgloop prints the code it ran at (vg_pm 72.6 deg worst over 27 points, extracted core, CI, in both configurations) |
-| F5 | vgamp's branch currents against their sizes | vgamp re-biased (docs/design-notes.md, vgamp); vgamp_dc checks every branch current and the folding sources' VSD, and fails a branch far from its design value | mended but for margins: vgamp_dc checks the branches by the voltages across their devices and vgamp's supply (40 to 90 uA), since the extracted netlist keeps no device names; extracted core at 1.62 V (signoff sim, 2026-12-23): supply 51.5 / 49.4 / 55.2 uA, folding-source VSD 0.22 / 0.20 / 0.25 V (0.25 meant), A0 97.2 / 101.8 / 78.5 dB (80 dB meant; 78.5 also in CI); branch currents on the schematic: class-AB halves 1.1 / 8.7 uA at ss_cold (6 / 6 meant) |
+| F5 | vgamp's branch currents against their sizes | vgamp re-biased (docs/design-notes.md, vgamp); vgamp_dc checked every branch current on the schematic, and now checks each branch by the voltages across its devices, the folding sources' VSD and vgamp's supply, and fails a branch out of its region | mended but for margins: vgamp_dc checks the branches by the voltages across their devices and vgamp's supply (40 to 90 uA), since the extracted netlist keeps no device names; extracted core at 1.62 V (signoff sim, 2026-12-23): supply 51.5 / 49.4 / 55.2 uA, folding-source VSD 0.22 / 0.20 / 0.25 V (0.25 meant), A0 97.2 / 101.8 / 78.5 dB (80 dB meant; 78.5 also in CI); branch currents on the schematic: class-AB halves 1.1 / 8.7 uA at ss_cold (6 / 6 meant) |
 | F6 | noise | vgamp's load and cascodes resized from ngspice's per-device summary | stretch row noise missed (stretch): 12.2 to 16.3 nA (noise, extracted core, CI; 40.6 nA at the first cut) |
 | F7 | the whole-channel runs too slow for CI | controller in d_cosim (tools/v2spice.py --cosim, benches/ctrl_cosim.v), kit cells as transistors at the boundary, KLU; one set-up file (benches/chan_setup.spice); vgerr by altered sources; `make chan-cal-transistor` keeps the all-transistor controller run | met: CI 997 s; chan_conv 326 to 367 s of wall time in one ngspice thread, so under 10 minutes of CPU (reltol 1e-4, needed for the gain, docs/design-notes.md); vgerr about 15 s a run at tt; d_cosim and transistor controller agree (cal_cycles 52, codes 32 / 32 / 31) |
