@@ -42,8 +42,8 @@ drawn layout, extracted by Magic (device parameters and wiring capacitance, no w
 block is its transistor schematic: such a figure is marked "extracted core". A figure marked "schematic" comes from
 a bench with no drawn cell in it (intloop, integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). No figure comes from a
 real-number model: it is not built yet. "Run" names what made each figure: "CI" is .ci/run on a fresh clone of the
-commit before the one that wrote these figures into this page (2026-12-23, 21:24 to 21:41; the later commit changed
-documents, one pending reason and the bench list of `make crossings` only), which ran `signoff run signoff/meisense.toml` and `signoff run
+commit before the one that wrote these figures into this page (2026-12-23, 22:07 to 22:24; the later commit changed
+this page and the review table's run window and CI times only), which ran `signoff run signoff/meisense.toml` and `signoff run
 signoff/vgcore.toml`. In the whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim
 (Icarus) with kit cells as transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller
 as kit-cell transistors for comparison (below).
@@ -96,9 +96,9 @@ ff_hot, equal to the d_cosim runs'), `make crossings` (each block's shortest ben
 re-run on the drawn core: the trim LSB follows the poly resistor, and at ss, -40 C, 1.62 V with low passives the
 folding sources keep 0.147 V; both listed in signoff/pending; hold_mid at most 0.0095 % FS there), `make spread` (2026-12-23, three fixed-seed mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36, +0.27 and +1.33 %, sigma 1.36 %; zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 997 s (16.6 minutes), as it
-printed. The longest whole-channel run is chan_conv, 326 to 367 s of wall time in one ngspice thread (its CPU at
-most that: 128 us simulated, reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 95 to 144 s each.
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,008 s (16.8 minutes), as it
+printed. The longest whole-channel run is chan_conv, 378 to 393 s of wall time in one ngspice thread (its CPU at
+most that: 128 us simulated, reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 98 to 214 s each.
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under
@@ -119,7 +119,7 @@ The two set-up commands, each doing everything on a fresh machine:
 
     make conv     # the main job: build, then one conversion run of the whole channel at the typical corner,
                   # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2); it simulates
-                  # 128 us of the channel (its controller in d_cosim) in about 6 minutes of CPU (326 to 367 s a corner in CI)
+                  # 128 us of the channel (its controller in d_cosim) in about 6 minutes of CPU (378 to 393 s a corner in CI)
 
     make test     # the tests of the project's own tools (pytest)
 

@@ -6,7 +6,7 @@ that takes the current as charge hides it), the test or run of this project that
 "Extracted core" means the figure comes from a bench in which vgamp and trimdac are their drawn layout extracted by
 Magic and every other block is its schematic; "schematic" means a bench with no drawn cell. Figures name the run
 that made them: "CI" is .ci/run on a fresh clone of the commit before the one that states these figures
-(2026-12-23, 21:24 to 21:41), which ran `signoff run` on signoff/meisense.toml and signoff/vgcore.toml; README.md
+(2026-12-23, 22:07 to 22:24), which ran `signoff run` on signoff/meisense.toml and signoff/vgcore.toml; README.md
 has the table of results.
 
 | # | finding (short) | answered by | state |
@@ -22,7 +22,7 @@ has the table of results.
 | R9 | integrator offsets reach the output | offset-storing reset in top/integrator.spice; integ_tran prints start_step_mv | built; integ_tran start_step_mv -1.99 / -1.76 / -2.27 mV at tt / ss_cold / ff_hot (schematic, signoff sim, 2026-12-23); what the reset remembers of the previous frame is the project row integ_reset_memory, met: at most 0.00005 % FS (integ_reset, schematic, CI); hold_settle 0.0016 % FS at ss_cold (chan_conv, extracted core, CI); a transfer onto mid-scale, which hold_settle does not take, kept 0.90 % FS of the old value at ss_cold (the hold gate's minimum NMOS; docs/design-notes.md, Integrator): with the NMOS at W 2 the project rows hold_mid_down and hold_mid_up read at most 0.0007 % FS (hold_mid, schematic, CI) |
 | R10 | trim range and LSB contradict each other | trimdac's replica at the pair's gm/ID (design review F2); project rows trim_lsb, trim_range_pos, trim_range_neg on trimdac_dc at every corner; vgerr prints os_mv and code | met at the three corners: trim_lsb 0.282 to 0.332 mV, ranges at least +9.00 / -8.76 mV (trimdac_dc, extracted core, CI); at the passive crossings the replica step leaves trimdac_dc's window (30.6 and 50.5 mV; make crossings re-run on the drawn core), listed (crossing_trim_dac) |
 | R11 | mirror matching against speed | mirror sized for tau <= 1 us at 1 % FS (project row mirror_tau); the keep-alive keeps 2 uA in the data mirror at zero sense current; `make spread` (the gain's spread over three chan_conv samples at tt) | mirror_tau 0.045 to 0.069 us at the channel's 1 % FS point, 0.1 uA and the 2 uA keep-alive (mirror_dc, schematic, CI; the mirror alone at 0.1 uA: 0.66 to 1.36 us, printed); the first cut's bench judged tau at 0.24 uA (docs/design-notes.md, mended); the ratio mismatch shows in conv_mismatch (F3) and in `make spread` (gain error sigma 1.36 %, zero-level sigma 0.75 % FS over three samples at tt (extracted core, 2026-12-23)) |
-| R12 | the whole-channel run would break CI's time | controller in d_cosim, KLU (F7); CI's time printed by .ci/run and written in README.md | met: .ci/run on a fresh clone 997 s on 8 cores (2026-12-23, CI) |
+| R12 | the whole-channel run would break CI's time | controller in d_cosim, KLU (F7); CI's time printed by .ci/run and written in README.md | met: .ci/run on a fresh clone 1,008 s on 8 cores (2026-12-23, CI) |
 | R13 | the model missed terms that the transistors have | the real-number model takes start step, hold-transfer gain and td from block runs | not built yet: the model is pending (signoff/pending: model) |
 | S1 | after zero load a light load reads as zero in a valid frame, and the bench hides it | chan_conv steps 0 % to 3 % right after the invalid frame and holds it three frames; project row zero_step (first frame against the third, and the third against the channel's own line, max 0.1 % FS); answered by the keep-alive (F1) | met: zero_step 0.0024 / 0.0011 / 0.019 % FS at tt / ss_cold / ff_hot (chan_conv, extracted core, CI; it was 5.8 % FS at tt at the first cut, 0.223 at ff_hot with the 0.5 uA keep-alive), judged at each frame's measured charge; the 2 uA keep-alive with its servo (F1) closed it at ff_hot |
 | F1 | dead zone and copy error of the one-quadrant loop | bench sense stage of a PMIC's drop (benches/pmic_stage.spice, W 2: 34 mV at 10 uA, tt, PWR 1.2 V; the first cut's stage kept as pmic_stiff in vgloop); cells/keepalive.spice (2 uA into IN, its 1/10 copy into the data integrator with a servo that holds the copy's drain at V(IN); project row keepalive_cancel on keepalive_dc); the SAR residual centred by a CAL-only half LSB in trimdac; vgerr and chan_cal print the copy error at every point and fail a point resting on a rail; zero_step | met: main_tt 0.31 % FS (it was 3.05), main_corners 0.38 % FS worst (ff_hot; ss_cold read 0.97 before the hold gate's NMOS was widened), zero_step as S1 (chan_conv, extracted core, CI); keepalive_cancel -0.011 to +0.106 % FS (keepalive_dc, schematic, CI); vgerr copy error -0.85 to +1.58 % FS over the samples (extracted core, CI) |
@@ -31,4 +31,4 @@ has the table of results.
 | F4 | vgloop and noise ran at code 32 with VIN set for IN = PWR | vgloop and noise run the controller's search (benches/sar_search.spice) at their PWR; vgloop shifts each copy's VIN by its own error and fails a point whose sense current is more than 10 % off its target | built; vgloop prints the code it ran at (vg_pm 72.6 deg worst over 27 points, extracted core, CI, in both configurations) |
 | F5 | vgamp's branch currents against their sizes | vgamp re-biased (docs/design-notes.md, vgamp); vgamp_dc checked every branch current on the schematic, and now checks each branch by the voltages across its devices, the folding sources' VSD and vgamp's supply, and fails a branch out of its region | mended but for margins: vgamp_dc checks the branches by the voltages across their devices and vgamp's supply (40 to 90 uA), since the extracted netlist keeps no device names; extracted core at 1.62 V (signoff sim, 2026-12-23): supply 51.5 / 49.4 / 55.2 uA, folding-source VSD 0.22 / 0.20 / 0.25 V (0.25 meant), A0 97.2 / 101.8 / 78.5 dB (80 dB meant; 78.5 also in CI); branch currents on the schematic: class-AB halves 1.1 / 8.7 uA at ss_cold (6 / 6 meant) |
 | F6 | noise | vgamp's load and cascodes resized from ngspice's per-device summary | stretch row noise missed (stretch): 12.2 to 16.3 nA (noise, extracted core, CI; 40.6 nA at the first cut) |
-| F7 | the whole-channel runs too slow for CI | controller in d_cosim (tools/v2spice.py --cosim, benches/ctrl_cosim.v), kit cells as transistors at the boundary, KLU; one set-up file (benches/chan_setup.spice); vgerr by altered sources; `make chan-cal-transistor` keeps the all-transistor controller run | met: CI 997 s; chan_conv 326 to 367 s of wall time in one ngspice thread, so under 10 minutes of CPU (reltol 1e-4, needed for the gain, docs/design-notes.md); vgerr about 15 s a run at tt; d_cosim and transistor controller agree (cal_cycles 52, codes 32 / 32 / 31) |
+| F7 | the whole-channel runs too slow for CI | controller in d_cosim (tools/v2spice.py --cosim, benches/ctrl_cosim.v), kit cells as transistors at the boundary, KLU; one set-up file (benches/chan_setup.spice); vgerr by altered sources; `make chan-cal-transistor` keeps the all-transistor controller run | met: CI 1,008 s; chan_conv 378 to 393 s of wall time in one ngspice thread, so under 10 minutes of CPU (reltol 1e-4, needed for the gain, docs/design-notes.md); vgerr about 15 s a run at tt; d_cosim and transistor controller agree (cal_cycles 52, codes 32 / 32 / 31) |
