@@ -6,7 +6,8 @@ PYTHON ?= python3
 PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
 SIMDIR := build/signoff/meisense.sim.chan_conv/spec/chan_conv/tt
 
-.PHONY: all setup build gmid ctrl layout layout-png test conv spread chan-cal-transistor crossings check clean
+.PHONY: all setup build gmid ctrl layout layout-png test conv spread chan-cal-transistor crossings model-runs model-curves \
+        model-cal plots check clean
 all: build
 
 setup: build/.setup
@@ -92,6 +93,31 @@ crossings: build
 	for c in $(XCORNERS); do for b in $(XBENCHES); do \
 	  echo "== $$c $$b"; grep -E '^(row|$$b) ' build/crossings/$$c.$$b.log || echo "no result (see build/crossings/$$c.$$b.log)"; \
 	done; done | tee build/crossings/table.txt
+
+# The records too long for CI, from the real-number model (model/): the model bench (benches/model.py: its block runs,
+# the model's 56 levels, the transistors' full-scale gain) at the three corners into build/model/CORNER, then
+#   model-curves  the transfer curve and INL at 397 levels (1 % to 100 % in 0.25 % steps) from each corner's
+#                 parameters (build/model/CORNER/fine.log; tools/inl.py's figures printed)
+#   model-cal     200 fixed-seed calibrations of the model at each corner (model/cal_tb.sv; build/model/CORNER/cal.log)
+# Their results, failures too, are recorded in docs/design-notes.md with the date of the run.
+MODEL_SV := model/table_rn.sv model/vgamp_rn.sv model/mirror_rn.sv model/keepalive_rn.sv model/integrator_rn.sv \
+            model/comparator_rn.sv model/meisense_rn.sv rtl/meisense_ctrl.sv
+model-runs: build
+	@status=0; for c in $(CORNERS); do \
+	  signoff sim signoff/meisense.toml model --corner $$c --samples 0 --out build/model/$$c > build/model_$$c.log 2>&1 & \
+	done; wait; for c in $(CORNERS); do \
+	  test -s build/model/$$c/spec/model/$$c/params.svh || { echo "model-runs: $$c gave no parameters (build/model_$$c.log)"; status=1; }; \
+	  grep -E '^model ' build/model_$$c.log; done; exit $$status
+model-curves: model-runs
+	@for c in $(CORNERS); do d=build/model/$$c/spec/model/$$c; \
+	  iverilog -g2012 -I $$d -s model_tb -o $$d/fine.vvp $(MODEL_SV) model/model_tb.sv && \
+	  vvp -n $$d/fine.vvp +fine > $$d/fine.log && echo "== $$c (397 levels)" && \
+	  $(PYTHON) tools/inl.py --log $$d/fine.log || exit 1; done
+model-cal: model-runs
+	@for c in $(CORNERS); do d=build/model/$$c/spec/model/$$c; \
+	  iverilog -g2012 -I $$d -s cal_tb -o $$d/cal.vvp $(MODEL_SV) model/cal_tb.sv && \
+	  vvp -n $$d/cal.vvp > $$d/cal.log && grep -qx 'cal_tb complete' $$d/cal.log && echo "== $$c (200 offsets)" && \
+	  grep -E '^[a-z_]+ = ' $$d/cal.log || { echo "model-cal: $$c failed ($$d/cal.log)"; exit 1; }; done
 
 check: build
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \

@@ -22,6 +22,8 @@ vvref vref_s 0 pwl(0 0 1u 1.2)
 
 .control
 tran 1n 56u 0 20n
+* the calibration's waveforms for the datasheet's plot (tools/datasheet_plots.py)
+write chan_cal.raw v(en) v(done) v(in) v(pwr) v(xch.xvg.vg) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 let cal_cycles = ceil((t_done - t_en) / 0.5u)

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # ctrl_tb: self-checking bench of the calibration controller around the model (tests/logic/ctrl_tb.sv).
 # Icarus runs the synthesised netlist build/ctrl/meisense_ctrl.v (sky130_fd_sc_hd cells through the kit's
-# functional Verilog models, unit delay in the flip-flops) with model/vg_decision.sv and tests/logic/comp_stop.sv.
+# functional Verilog models, unit delay in the flip-flops) around the real-number model's amplifier (model/vgamp_rn.sv)
+# and tests/logic/comp_stop.sv.
 # Prints failures, cases_up, cases_down (and cases_mid, cases, done_cycles_max) as `name = number`.
 # Exits non-zero, printing no figure, when a tool or file is missing or the simulation does not finish.
 set -u
@@ -12,7 +13,7 @@ out=${SIGNOFF_DIR:-build/logic/ctrl_tb}
 mkdir -p "$out" build || fail "cannot make $out"
 kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 for tool in iverilog vvp make yosys flock; do command -v $tool >/dev/null || fail "$tool not found"; done
-for f in "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" model/vg_decision.sv tests/logic/comp_stop.sv \
+for f in "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" model/vgamp_rn.sv tests/logic/comp_stop.sv \
          tests/logic/ctrl_tb.sv rtl/meisense_ctrl.sv; do
     [ -s "$f" ] || fail "missing $f"
 done
@@ -22,7 +23,7 @@ flock build/.ctrl.lock make -s build/ctrl/meisense_ctrl.v || fail "synthesis (ma
 [ -s build/ctrl/meisense_ctrl.v ] || fail "missing build/ctrl/meisense_ctrl.v"
 
 iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s ctrl_tb -o "$out/ctrl_tb.vvp" \
-    model/vg_decision.sv tests/logic/comp_stop.sv tests/logic/ctrl_tb.sv build/ctrl/meisense_ctrl.v \
+    model/vgamp_rn.sv tests/logic/comp_stop.sv tests/logic/ctrl_tb.sv build/ctrl/meisense_ctrl.v \
     "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" > "$out/compile.log" 2>&1 \
     || { cat "$out/compile.log" >&2; fail "iverilog failed"; }
 vvp -n "$out/ctrl_tb.vvp" > "$out/run.log" 2> "$out/failures.log" || fail "vvp failed (see $out/run.log)"

@@ -113,6 +113,8 @@ let maga = abs(ta)
 let magb = abs(tb)
 let pha = cph(ta)*180/pi
 let phb = cph(tb)*180/pi
+* the loop gain and phase of both configurations, for the datasheet's plot (tools/datasheet_plots.py)
+write vgloop_ac.raw maga pha magb phb
 * a loop gain that never reaches 1 has no crossing: the loop does not hold the virtual ground there, so
 * no pm_deg is printed and the run fails (the measure finds nothing)
 meas ac ugfa when maga=1 fall=1

@@ -1,14 +1,20 @@
 // ctrl_tb: self-checking bench of the synthesised meisense controller around the model.
 //
-// The DUT is build/ctrl/meisense_ctrl.v (sky130_fd_sc_hd cells, kit Verilog models). Around it: the amplifier's
-// decision (model/vg_decision.sv: error(code) = vos - (code - 32) * lsb, DEC = error > 0 after t_dec) and the
-// comparator's STOP latch (tests/logic/comp_stop.sv). A 2 MHz clock; EN, STOP and DEC change off the clock edges.
+// The DUT is build/ctrl/meisense_ctrl.v (sky130_fd_sc_hd cells, kit Verilog models). Around it: the real-number
+// model's amplifier with its trim (model/vgamp_rn.sv: error(code) = vos - trim(code), trim (code - 32) lsb_up above
+// code 32 and (code - 32) lsb_dn below, half an LSB more in CAL, DEC = CAL error > 0 after t_dec) and the comparator's
+// STOP latch (tests/logic/comp_stop.sv). A 2 MHz clock; EN, STOP and DEC change off the clock edges. The cases
+// cycle through the trim DAC's LSBs at tt, ss_cold and ff_hot (trimdac_dc's ranges in the CI run of 2026-12-23,
+// extracted core: +9.68 / -9.42, +9.00 / -8.76, +10.60 / -10.32 mV, over 31 and 32 codes).
 //
 // Each case sets an offset and a decision delay, holds EN low, then raises EN and checks:
 //   reset     with EN low every output is at its reset value (also right after EN falls mid-run)
 //   done      DONE rises within 52 clock edges of EN rising, and CAL falls on the same edge
-//   code      the final TRIM is vg_model::target_code(vos): the code leaving the smallest positive error,
-//             63 when every code leaves a positive error, 0 when none does (the rule rejects every trial)
+//   code      the final TRIM is vgamp_model::target_code(vos, lsb_up, lsb_dn): the code leaving the smallest
+//             positive CAL error, 63 when every code leaves a positive error, 0 when none does (the rule rejects
+//             every trial); where the target lies inside the range (1 to 62) the conversion error at the final
+//             code lies in (-h, step - h], h = (lsb_up + lsb_dn) / 4 the CAL-only half unit and step the LSB to the
+//             next code: within about half an LSB of zero (the residual that the half unit centres)
 //   frames    frames of 20 cycles: RST and CLR in 0-1; with STOP in time, HS in 17-18 and DRDY in 19, except
 //             no DRDY in the first frame after DONE; with no STOP by cycle 16 (none, or late), FSTOP in 17-19,
 //             ERR from 17 until the next frame's decision, no HS and no DRDY; TRIM, DONE, CAL held
@@ -21,7 +27,7 @@
 `timescale 1ns / 1ps
 
 module ctrl_tb;
-    import vg_model::*;
+    import vgamp_model::*;
 
     localparam real TCLK     = 500.0;   // 2 MHz
     localparam int  DONE_MAX = 52;      // clock edges from EN to DONE
@@ -33,14 +39,15 @@ module ctrl_tb;
     wire  STOP, DEC;
     wire  CAL, RST, CLR, FSTOP, HS, DONE, DRDY, ERR;
     wire  [5:0] TRIM;
-    real  vos = 0.0, t_dec = 2000.0, t_stop = -1.0;
+    real  vos = 0.0, t_dec = 2000.0, t_stop = -1.0, lsb_up = 0.3e-3, lsb_dn = 0.3e-3;
 
     meisense_ctrl dut (
         .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL),
         .TRIM_0(TRIM[0]), .TRIM_1(TRIM[1]), .TRIM_2(TRIM[2]), .TRIM_3(TRIM[3]), .TRIM_4(TRIM[4]), .TRIM_5(TRIM[5]),
         .RST(RST), .CLR(CLR), .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR)
     );
-    vg_decision vg (.vos(vos), .t_dec(t_dec), .cal(CAL), .code(TRIM), .dec(DEC));
+    vgamp_rn    vg (.vos(vos), .lsb_up(lsb_up), .lsb_dn(lsb_dn), .t_dec(t_dec), .dv(0.0), .cal(CAL), .code(TRIM),
+                    .verr(), .dec(DEC));
     comp_stop   cmp (.rst(RST), .clr(CLR), .fstop(FSTOP), .t_stop(t_stop), .stop(STOP));
 
     always #(TCLK / 2) CLK = ~CLK;
@@ -66,23 +73,29 @@ module ctrl_tb;
         if (!at_reset()) fail(id, {where, ": not at reset: ", outs()});
     endtask
 
-    // ---- The model's own known answers (model/vg_decision.sv), on a spare instance ----
-    real        m_vos = 1.0e-3, m_tdec = 1000.0;
+    // ---- The model's own known answers (model/vgamp_rn.sv), on a spare instance, LSB 0.3 mV both ways ----
+    real        m_vos = 1.0e-3, m_tdec = 1000.0, m_lsb = 0.3e-3;
     logic       m_cal = 1'b1;
     logic [5:0] m_code = 6'd32;
     wire        m_dec;
-    vg_decision vg_check (.vos(m_vos), .t_dec(m_tdec), .cal(m_cal), .code(m_code), .dec(m_dec));
+    vgamp_rn    vg_check (.vos(m_vos), .lsb_up(m_lsb), .lsb_dn(m_lsb), .t_dec(m_tdec), .dv(0.0), .cal(m_cal),
+                          .code(m_code), .verr(), .dec(m_dec));
 
     task automatic model_checks();
-        // target codes: 1 mV / 0.3 mV = 3.33 steps, so code 35; 0 V: error(32) = 0 is not positive, so 31;
-        // +9 mV: 61 (error 0.3 mV); -9 mV: 1; past the ends: 63 and 0.
-        int want [6] = '{35, 31, 61, 1, 63, 0};
+        // target codes, CAL error vos + 0.15 mV - (code - 32) 0.3 mV: 1 mV: 1.15 / 0.3 = 3.8 steps, so code 35;
+        // 0 V: 0.15 mV at code 32, so 32; +9 mV: 30.5 steps, so 62; -9 mV: -29.5 steps, so 2; past the ends 63, 0.
+        int want [6] = '{35, 32, 62, 2, 63, 0};
         real v [6]   = '{1.0e-3, 0.0, 9.0e-3, -9.0e-3, 20.0e-3, -20.0e-3};
         for (int j = 0; j < 6; j++)
-            if (target_code(v[j]) != want[j])
-                fail(-1, $sformatf("model: target_code(%0.1f mV) = %0d, not %0d", v[j] * 1e3, target_code(v[j]), want[j]));
-        if (error_v(1.0e-3, 40) > -1.39e-3 || error_v(1.0e-3, 40) < -1.41e-3)
-            fail(-1, $sformatf("model: error(40) at 1 mV is %g V, not -1.4 mV", error_v(1.0e-3, 40)));
+            if (target_code(v[j], m_lsb, m_lsb) != want[j])
+                fail(-1, $sformatf("model: target_code(%0.1f mV) = %0d, not %0d", v[j] * 1e3,
+                                   target_code(v[j], m_lsb, m_lsb), want[j]));
+        if (error_v(1.0e-3, 40, m_lsb, m_lsb) > -1.39e-3 || error_v(1.0e-3, 40, m_lsb, m_lsb) < -1.41e-3)
+            fail(-1, $sformatf("model: error(40) at 1 mV is %g V, not -1.4 mV", error_v(1.0e-3, 40, m_lsb, m_lsb)));
+        // unequal LSBs: 0.2 mV above code 32, 0.4 mV below; trim(40) = 1.6 mV, trim(24) = -3.2 mV
+        if (error_v(0.0, 40, 0.2e-3, 0.4e-3) > -1.59e-3 || error_v(0.0, 40, 0.2e-3, 0.4e-3) < -1.61e-3 ||
+            error_v(0.0, 24, 0.2e-3, 0.4e-3) < 3.19e-3 || error_v(0.0, 24, 0.2e-3, 0.4e-3) > 3.21e-3)
+            fail(-1, "model: the trim's LSB above and below code 32 are not kept apart");
         #1100;
         if (m_dec !== 1'b1) fail(-1, "model: DEC not 1 at code 32 with vos = +1 mV");
         m_code = 6'd40;                 // error -1.4 mV: DEC falls t_dec later, holds 1 meanwhile
@@ -99,12 +112,12 @@ module ctrl_tb;
     // ---- One case ----
     // stops: the STOP of each frame: >= 0 in time (ns after RST falls), 8000 late, -1 none
     real stops [NF];
-    task automatic run_case(input int id, input real v, input real td, input int abort_at);
+    task automatic run_case(input int id, input real v, input real td, input int abort_at, input real up, input real dn);
         int  want, n, k_abort;
         bit  done_seen, ok, err_exp, frame_bad;
 
-        vos = v; t_dec = td; t_stop = -1.0;
-        want = target_code(v);
+        vos = v; t_dec = td; t_stop = -1.0; lsb_up = up; lsb_dn = dn;
+        want = target_code(v, up, dn);
         // EN is low here; the model settles on the new offset within t_dec (< 3 us) while in reset.
         repeat (8) @(posedge CLK);
         #50 check_reset(id, "EN low");
@@ -146,7 +159,12 @@ module ctrl_tb;
         if (CAL !== 1'b0) fail(id, "CAL did not fall with DONE");
         if (TRIM !== want[5:0])
             fail(id, $sformatf("final code %0d, target %0d (error there %0.4f mV)", TRIM, want,
-                               error_v(v, want) * 1e3));
+                               error_v(v, want, up, dn) * 1e3));
+        else if (want >= 1 && want <= 62 &&
+                 (error_v(v, want, up, dn) <= -(up + dn) / 4.0 - 1.0e-9 ||
+                  error_v(v, want, up, dn) > trim_v(want + 1, up, dn) - trim_v(want, up, dn) - (up + dn) / 4.0 + 1.0e-9))
+            fail(id, $sformatf("residual %0.4f mV at code %0d is outside (-h, step - h]", error_v(v, want, up, dn) * 1e3,
+                               want));
         cases_run++;
         if (want > MID) cases_up++;
         else if (want < MID) cases_down++;
@@ -187,30 +205,47 @@ module ctrl_tb;
     endtask
 
     // ---- Cases ----
+    // Each case runs with one of three LSB pairs (the trim DAC at tt, ss_cold, ff_hot: range_pos / 31 and
+    // -range_neg / 32 of trimdac_dc in the CI run named at the top); offsets on code boundaries are placed by the
+    // case's own pair.
     real offs [$];
+    int  sets [$];
     int  seed = 20240611;   // fixed
     real ok_t [4] = '{400.0, 2500.0, 5000.0, 6200.0};
     real tdec [4] = '{1000.0, 2000.0, 2500.0, 2900.0};
+    real ups  [3] = '{9.68e-3 / 31, 9.00e-3 / 31, 10.60e-3 / 31};
+    real dns  [3] = '{9.42e-3 / 32, 8.76e-3 / 32, 10.32e-3 / 32};
+
+    task automatic add(input real v);
+        sets.push_back(offs.size() % 3);
+        offs.push_back(v);
+    endtask
+
+    // the offset at which the CAL error at code 32 + k is exactly 0 (DEC = 0 there), with the next case's LSBs
+    function automatic real edge_at(input int k);
+        int s = offs.size() % 3;
+        return trim_v(MID + k, ups[s], dns[s]) - (ups[s] + dns[s]) / 4.0;
+    endfunction
 
     initial begin
         int  pat;
         $timeformat(-9, 0, "", 0);
         model_checks();
 
-        // Ends of the range and beyond: +-9 mV, the last codes (+-31 lsb), past them.
-        offs.push_back( 9.0e-3);  offs.push_back(-9.0e-3);
-        offs.push_back( 31 * LSB); offs.push_back(-31 * LSB);
-        offs.push_back( 31 * LSB + 0.01e-3); offs.push_back(-31 * LSB + 0.01e-3);
-        offs.push_back( 32 * LSB); offs.push_back(-32 * LSB);
-        offs.push_back( 12.0e-3); offs.push_back(-12.0e-3);
-        // On a code boundary (error exactly 0 at a code: DEC = 0 there) and 10 uV beside it, both signs.
+        // Ends of the range and beyond: +-9 mV, the last codes' boundaries, past them.
+        add( 9.0e-3);  add(-9.0e-3);
+        add(edge_at(31)); add(edge_at(-31));
+        add(edge_at(31) + 0.01e-3); add(edge_at(-31) + 0.01e-3);
+        add(edge_at(32) + 0.01e-3); add(edge_at(-32) - 0.01e-3);
+        add( 12.0e-3); add(-12.0e-3);
+        // On a code boundary (CAL error exactly 0 at a code: DEC = 0 there) and 10 uV beside it, both signs.
         for (int k = 1; k <= 29; k += 4) begin
-            offs.push_back( k * LSB); offs.push_back( k * LSB + 0.01e-3); offs.push_back( k * LSB - 0.01e-3);
-            offs.push_back(-k * LSB); offs.push_back(-k * LSB + 0.01e-3); offs.push_back(-k * LSB - 0.01e-3);
+            add(edge_at(k));  add(edge_at(k) + 0.01e-3);  add(edge_at(k) - 0.01e-3);
+            add(edge_at(-k)); add(edge_at(-k) + 0.01e-3); add(edge_at(-k) - 0.01e-3);
         end
-        offs.push_back(0.0); offs.push_back(0.15e-3); offs.push_back(0.01e-3); offs.push_back(-0.01e-3);
+        add(0.0); add(0.15e-3); add(0.01e-3); add(-0.01e-3);
         // A fixed-seed spread over +-11 mV.
-        for (int j = 0; j < 16; j++) offs.push_back($dist_uniform(seed, -11000, 11000) * 1.0e-6);
+        for (int j = 0; j < 16; j++) add($dist_uniform(seed, -11000, 11000) * 1.0e-6);
 
         repeat (8) @(posedge CLK);
         foreach (offs[i]) begin
@@ -223,7 +258,7 @@ module ctrl_tb;
                 4: begin stops[1] = 8000.0; stops[3] = -1.0; end
                 default: ;
             endcase
-            run_case(i, offs[i], tdec[i % 4], (i % 3 == 0) ? 3 + (i * 7) % 45 : 0);
+            run_case(i, offs[i], tdec[i % 4], (i % 3 == 0) ? 3 + (i * 7) % 45 : 0, ups[sets[i]], dns[sets[i]]);
         end
 
         $display("failures = %0d", failures);

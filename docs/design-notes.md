@@ -4,6 +4,53 @@ Each design failure met while building the channel, with its cause and its fix. 
 corner that showed them, and say whether they come from the schematics or from the drawn core (vgamp and trimdac
 extracted by Magic, capacitance only); before the section "The drawn core" every figure is schematic.
 
+## The real-number model (model/, benches/model.py, 2026-12-24)
+model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
+mirror_rn, integrator_rn, comparator_rn, keepalive_rn; meisense_rn joins them with the controller's RTL), each
+reading like its equations; benches/model.py (the command bench `model`) runs the model's block benches at the
+corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes params.svh, runs the model in Icarus over 56 levels from
+1 % to 100 % and the shortest transistor run that gives the full-scale gain (benches/model_gain.spice), and prints
+inl_pct_fs and gain_diff_pct. Two block decks are the model's own: model_mirror (the ratio against current, 2 to 12
+uA) and model_integ (capacitance, start step, end residual, leak and hold transfer against voltage). Met while
+building it:
+- **The integrator block run read the sign of its input wrong.** The NMOS mirror sinks current from the summing node;
+  the bench source that stands for the keep-alive's cancellation first drew 0.2 uA out of IIN as well: -1.4 uA at
+  full scale, which the deck's own check stopped. Fix: the source feeds the node, and the ammeter reads the current
+  out of IIN.
+- **The full-scale ramp never reached the 1.2 V trip point at ss_cold** (model_integ, STOP 5.2 us after RST): with
+  the MIM capacitor at its high corner (6.99 pF against 6.25 by design) VO reached 1.14 V, and the deck stopped at its
+  check. Fix: 6 us of integration (1.25 V at ss_cold). With the design value in place of the real capacitance the
+  start step read -97 mV there (the capacitor's corner); the deck now takes the capacitance from the ramp's slope
+  (charge over VO's rise from 2 to 5 us into integration) and the residuals against it: ramp -2.07 mV at ss_cold.
+- **The model's comparator never fired** (ERR in the first valid frame): the reference mirror's output was computed at
+  time 0 from empty tables (IREF never changes after), so it was not a number. Fix: mirror_rn recomputes when its
+  tables are filled.
+- **keepalive_dc's line at PWR 1.2 V was not found**: ngspice's echo drops the commas of the deck's text. Fix: the
+  bench reads the line with or without them.
+- **A 20 ns largest step read the transistors' gain low at ss_cold.** model_gain, copied from chan_mm with its 20 ns
+  largest step, gave +0.30 % at ss_cold against chan_conv's +0.52 %: the last frame's reference window was 23 ns
+  shorter than the frames before it (5.623 against 5.647 us), and HOLDN 1.7 mV lower. With chan_conv's 5 ns it
+  reads +0.52 % (model_gain, ss_cold, signoff sim, extracted core). chan_mm keeps 20 ns; whether its per-sample
+  gains (conv_mismatch) carry the same error was not run.
+- **ctrl_tb's residual check with unequal LSBs.** Around the model's amplifier (an LSB above code 32 and another
+  below, half a unit more in CAL) the conversion error at the final code lies in (-h, step - h], h = (lsb_up +
+  lsb_dn) / 4: the first check (half the larger LSB) failed six cases on code boundaries. The bound was wrong, not
+  the controller; mended.
+- **The planted fault's first form crashed a block run.** The OA cascodes at W 1 took the ratio to -6 % at 12 uA
+  (tt, -9 % at ss_cold) and the full-scale ramp under the trip point: model_integ stopped at its check, so the row
+  was not measured. At W 1.5 (narrow_oa_cascode.patch) the model measures the miss: inl 1.03 % FS at ss_cold (signoff
+  sim on a patched copy, before model_gain's step was mended), model_agree still met (0.07 %): the model follows the
+  transistors with the fault in.
+
+Results (make model-runs, 2026-12-24, nominal sample, extracted core in vgerr, trimdac_dc and model_gain, every
+other block run schematic): inl 0.0085 / 0.0190 / 0.0049 % FS at tt / ss_cold / ff_hot; model full-scale gain
++0.601 / +0.489 / +0.746 % against the transistors' +0.619 / +0.503 / +0.752 % (model_gain), gain_diff -0.018 /
+-0.013 / -0.006 %; the model's SAR ends at vgerr's codes (32 / 32 / 30) in 52 cycles. The gain's terms, from the
+parameters: the comparator's delay (td_ns 17.6 at tt over a 5.03 us window: +0.35 %) and the reference
+integrator's start step on the ramp (ramp_mv about -2.0: +0.25 %); the mirrors' ratios, the hold transfer and the
+end residuals move it by hundredths. The model's INL is that of its tables: the integrator's four levels and the
+mirror's fifteen points, linear between them.
+
 ## The drawn core: vgamp and trimdac (layout/vgcore.py, 2026-12-23)
 layout/vgcore.py (gdstk) reads the devices and nets from cells/vgamp.spice and cells/trimdac.spice and draws them
 as rows (its FLOORPLAN): each device with vertical gates, a gate pad at the poly bar's left end, source and drain
