@@ -21,12 +21,17 @@ xmb1 VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * VBP diode, 2 uA at 0.29 uA/um (L 4: gm/ID 10), same density and W bin as the folding sources (W 3.5 here
 * copied 26 % low into W 76)
 xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 1 uA sink feeding the VCP stack (0.94 / 0.79 / 1.09 uA: at ss_cold VCP is 0.23 V and the sink is near triode)
-xmb3 VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 uA sink feeding the VCP stack: W 2 L 4, the reference's W bin at half its W/L (a W 1 L 2 sink copied 0.94 /
+* 0.79 / 1.09 uA, and at ss_cold, with VCP 0.23 V, ran near triode: the folding sources kept 0.143 V at ss, -40 C,
+* 1.62 V with low passives, make crossings)
+xmb3 VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VCP = VDD - I R - VSG(replica of the PMOS cascode): the folding sources keep I R, about 0.2 V, plus the
-* replica's extra VSG at its higher density (1 uA/um against 0.5): 0.22 / 0.19 / 0.25 V of VSD (a bare L 4
-* diode gave 0.16 V, 0.21 with L 5 and 0.1 V of spread over corners). res_high_po W 0.35 L 260: about 260 kohm (the kit's fixed 0.35 um width, which Magic extracts by name)
-xrcp VDD VCR VSS sky130_fd_pr__res_high_po_0p35 l=260
+* replica's extra VSG at its higher density (1 uA/um against 0.5): 0.22 / 0.24 / 0.20 V of VSD at tt / ss_cold /
+* ff_hot (vgamp_dc, schematic), 0.19 V at ss, -40 C, 1.62 V with low passives; the same drop sets the output
+* branch's PMOS cascode (xmp4), which keeps 0.13 V at ff, 125 C, 1.98 V with high passives (L 260 left it 0.07 V:
+* make crossings, docs/design-notes.md). A bare L 4 diode gave 0.16 V, 0.21 with L 5 and 0.1 V of spread over
+* corners. res_high_po W 0.35 L 190: about 190 kohm (the kit's fixed 0.35 um width, which Magic extracts by name)
+xrcp VDD VCR VSS sky130_fd_pr__res_high_po_0p35 l=190
 * replica of the PMOS cascode (L 0.5, 1 uA at 1 uA/um: gm/ID 11), body on VDD as the cascode's
 xmb4 VCP VCP VCR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 uA source feeding the VCN diode (1.2 uA: W bin)
@@ -74,7 +79,7 @@ xmp2 TRN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.5
 * PMOS cascode, 12 uA (22 uA folding less 8 uA pair and about 1.3 uA trim; 10.9 / 9.8 / 12.3 uA) at 0.5 uA/um
 * (L 0.5: gm/ID 15); W 24 so its VSG is small and VCP stays 0.23 V above VSS at ss_cold
 xmp3 AL VCP TRP VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* PMOS cascode of the output branch; its VSD is VSG(xmop) less the folding source's: 0.14 V at ff_hot
+* PMOS cascode of the output branch; its VSD is VSG(xmop) less the folding source's: 0.19 V at ff_hot (schematic)
 xmp4 A VCP TRN VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * floating PMOS source of the left branch: carries the whole branch, 12 uA, at the class-AB PMOS's density
 * (W = 2 x xmabp: 0.22 uA/um, gm/ID 15), so AL sits at A. Its NMOS half is gone: with its gate on VBNAB it

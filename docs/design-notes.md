@@ -278,6 +278,25 @@ their figures only.
   (0.147 V). trimdac_dc (now res_high_po_0p69, L 77): replica step 30.6 mV at ss_cold with low passives and
   50.5 mV at ff_hot with high passives, both outside its 32 to 46 mV check; the bench stops there. Both listed.
 
+- **vgamp's VCP drop at the crossings (2026-12-24).** At ss, -40 C, 1.62 V with low passives the folding sources
+  kept 0.147 V (vgamp_dc's check is 0.15 V), and at ff, 125 C, 1.98 V with high passives the output branch's PMOS
+  cascode (xmp4) kept 0.068 V (check 0.1 V; not seen in the first crossings table): one drop, I R of the VCP stack,
+  sets both, and the stack's W 1 L 2 sink ran near triode at ss_cold (0.79 uA for 1). Tried on the schematic
+  (vgamp_dc at both crossings and the three corners, signoff sim): resistor L 290 (folding 0.160 V at the cold
+  crossing, but the cascode 0.055 V at the hot one and 0.112 V at ff_hot, A0 77.8 dB) and L 275 (0.151 / 0.063 V):
+  rejected; the sink at W 2 L 4 (the reference's W bin, half its W/L; 1 uA at every corner) with L 260: folding
+  0.246 V cold, cascode still 0.062 V hot; with L 215: 0.208 / 0.100 V; with L 190: 0.186 / 0.129 V, A0 97.9 /
+  105.8 / 80.9 dB at tt / ss_cold / ff_hot. Kept: W 2 L 4 and L 190. On the drawn core (make layout; signoff run
+  signoff/vgcore.toml: DRC and LVS clean, vg_pm 73.9 deg worst, was 72.6) vgamp_dc passes at all six crossings:
+  folding sources 0.19 to 0.26 V, output cascode 0.12 to 0.58 V, A0 78.0 to 105.7 dB (signoff sim
+  benches/crossings.toml vgamp_dc, nominal sample). crossing_fold_vsd is off the pending list.
+- **The trim LSB at the passive crossings (crossing_trim_dac) stays listed.** By analysis: LSB = dV c / 128 with dV
+  = IR R, IR a copy of IREF and R a poly resistor (325 ohm/sq +45 / -48, +-14 %): at the three corners the resistor's
+  corner and the replica's compression c partly cancel; at the crossings they add (0.217 and 0.422 mV). No poly or
+  diffusion resistor of the kit spreads less than +-10 %, so only a step that rests on no absolute resistor meets
+  0.25 to 0.35 mV there, e.g. a poly ratio across VREF - VCM, which gives the trim DAC two more ports and moves its
+  layout. Not simulated: no attempt is recorded yet.
+
 ### Rows still missed after this round (attempts recorded)
 - **hold_settle, 0.165 % FS at ss_cold** (chan_conv, CI run). At ss_cold the comparator's STOP came 23 ns later
   and earlier in alternate frames (6.642 / 6.618 us into the frame), so the three 100 % frames read 402.8, 402.3 and
