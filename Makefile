@@ -110,12 +110,12 @@ model-runs: build
 	  grep -E '^model ' build/model_$$c.log; done; exit $$status
 model-curves: model-runs
 	@for c in $(CORNERS); do d=build/model/$$c/spec/model/$$c; \
-	  iverilog -g2012 -I $$d -s model_tb -o $$d/fine.vvp $(MODEL_SV) model/model_tb.sv && \
+	  iverilog -g2012 -I $$d -I model -s model_tb -o $$d/fine.vvp $(MODEL_SV) model/model_tb.sv && \
 	  vvp -n $$d/fine.vvp +fine > $$d/fine.log && echo "== $$c (397 levels)" && \
 	  $(PYTHON) tools/inl.py --log $$d/fine.log || exit 1; done
 model-cal: model-runs
 	@for c in $(CORNERS); do d=build/model/$$c/spec/model/$$c; \
-	  iverilog -g2012 -I $$d -s cal_tb -o $$d/cal.vvp $(MODEL_SV) model/cal_tb.sv && \
+	  iverilog -g2012 -I $$d -I model -s cal_tb -o $$d/cal.vvp $(MODEL_SV) model/cal_tb.sv && \
 	  vvp -n $$d/cal.vvp > $$d/cal.log && grep -qx 'cal_tb complete' $$d/cal.log && echo "== $$c (200 offsets)" && \
 	  grep -E '^[a-z_]+ = ' $$d/cal.log || { echo "model-cal: $$c failed ($$d/cal.log)"; exit 1; }; done
 

@@ -193,7 +193,8 @@ def main():
     for tool in ("ngspice", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
-    for f in MODEL_FILES + ["build/ctrl/meisense_ctrl_cosim.spice", "build/ctrl/meisense_ctrl.vvp"]:
+    for f in MODEL_FILES + ["model/tb_channel.svh", "build/ctrl/meisense_ctrl_cosim.spice",
+                            "build/ctrl/meisense_ctrl.vvp"]:
         if not (ROOT / f).is_file():
             raise BenchError(f"missing {f} (make build)")
     out = Path(env["SIGNOFF_DIR"]).resolve()
@@ -233,7 +234,8 @@ def main():
     (out / "params.svh").write_text(params_svh(p, env["SIGNOFF_CORNER"]))
 
     vvp = out / "model.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", "-I", str(out), "-s", "model_tb", "-o", str(vvp)]
+    proc = subprocess.run(["iverilog", "-g2012", "-I", str(out), "-I", str(ROOT / "model"), "-s", "model_tb", "-o",
+                           str(vvp)]
                           + [str(ROOT / f) for f in MODEL_FILES], capture_output=True, text=True)
     if proc.returncode != 0:
         raise BenchError(f"iverilog failed: {proc.stderr.strip()[:500]}")

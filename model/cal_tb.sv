@@ -14,20 +14,8 @@
 module cal_tb;
     import vgamp_model::*;
 
-    logic CLK = 1'b0, EN = 1'b0;
-    real  isense = 1.0e-6, iref = 10.0e-6, vref = 1.2, vcm = 0.4, dv = 0.0;
-    wire  real holdp, holdn, verr;
-    wire  DONE, DRDY, ERR, RST, STOP, CAL;
-    wire  [5:0] TRIM;
-
-    meisense_rn dut (
-        .CLK(CLK), .EN(EN), .isense(isense), .iref(iref), .vref(vref), .vcm(vcm), .dv(dv),
-        .holdp(holdp), .holdn(holdn), .verr(verr), .DONE(DONE), .DRDY(DRDY), .ERR(ERR), .TRIM(TRIM),
-        .RST(RST), .STOP(STOP), .CAL(CAL)
-    );
-    table_rn dv_load ();   // filled by params.svh; not used here (the residual is read at its calibration point)
-
-    always #250 CLK = ~CLK;
+    real isense = 1.0e-6;   // A
+    `include "tb_channel.svh"
 
     int  seed = 20261223;
     real vos0, rmin = 1.0, rmax = -1.0;
@@ -41,12 +29,7 @@ module cal_tb;
             dut.vos = vos0 + $dist_normal(seed, 0, 2000) * 1.0e-6;
             repeat (4) @(posedge CLK);
             #100 EN = 1'b1;
-            cycles = 0;
-            while (DONE !== 1'b1 && cycles < 70) begin
-                @(posedge CLK);
-                cycles++;
-                #1;
-            end
+            wait_done(cycles);
             if (DONE !== 1'b1) begin
                 $display("cal_tb: case %0d: no DONE within 70 clock edges", k);
                 $finish;

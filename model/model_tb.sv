@@ -14,20 +14,8 @@
 `timescale 1ns / 1ps
 
 module model_tb;
-    logic CLK = 1'b0, EN = 1'b0;
-    real  isense = 0.0, iref = 10.0e-6, vref = 1.2, vcm = 0.4, dv = 0.0;
-    wire  real holdp, holdn, verr;
-    wire  DONE, DRDY, ERR, RST, STOP, CAL;
-    wire  [5:0] TRIM;
-
-    meisense_rn dut (
-        .CLK(CLK), .EN(EN), .isense(isense), .iref(iref), .vref(vref), .vcm(vcm), .dv(dv),
-        .holdp(holdp), .holdn(holdn), .verr(verr), .DONE(DONE), .DRDY(DRDY), .ERR(ERR), .TRIM(TRIM),
-        .RST(RST), .STOP(STOP), .CAL(CAL)
-    );
-    table_rn dv_load ();   // x: sense current (A), y: the amplifier error's change from its 10 % point (V)
-
-    always #250 CLK = ~CLK;
+    real isense = 0.0;   // A
+    `include "tb_channel.svh"
     always @(isense) dv = (dv_load.n > 0) ? dv_load.at(isense) : 0.0;
 
     real levels [0:499];
@@ -56,11 +44,7 @@ module model_tb;
         add(0.0);
 
         #1000 EN = 1'b1;
-        while (DONE !== 1'b1 && cycles < 70) begin
-            @(posedge CLK);
-            cycles++;
-            #1;
-        end
+        wait_done(cycles);
         if (DONE !== 1'b1) begin
             $display("model_tb: no DONE within 70 clock edges of EN");
             $finish;

@@ -12,7 +12,7 @@ Reads:
   CAL_RAW                                                a chan_cal.raw transient (trim bits, EN, DONE, IN, PWR);
   CI_DIR/spec/chan_conv/{ss_cold,ff_hot}/chan_conv.raw   the whole channel's conversion frames.
 Writes into OUT_DIR, at 100 dpi and at most 6.4 x 4 inches:
-  transfer_inl.png  held output against sense current, and endpoint-fit INL (source: model)
+  transfer_inl.png  held output's error against ideal, and endpoint-fit INL, against level (source: model)
   vg_error.png      virtual-ground error against PWR for three loads (source: extracted core)
   vg_loop.png       virtual-ground loop gain and phase (source: extracted core)
   calibration.png   trim code and V(IN) - V(PWR) through the calibration (source: whole channel, extracted core)
@@ -142,12 +142,13 @@ def transfer_inl(model_dir, run):
         worst = np.max(np.abs(dev))
         if abs(worst - told) > 1e-6:
             raise PlotError(f"{path}: INL {worst:.6g} % FS here but {told:.6g} % FS by tools/inl.py")
-        left.plot(isense, held, label=corner, lw=1)
+        ideal = np.array([f["ideal"] for f in span])
+        left.plot(level, 100.0 * (held - ideal) / FS, label=corner, lw=1)
         right.plot(level, dev, label=f"{corner}: max |INL| {worst:.3f} % FS", lw=1)
         inputs.append(path)
-    left.set_xlabel("sense current I (uA)")
-    left.set_ylabel("held output H (V)")
-    left.set_title("transfer, levels 1-100 % (0 % frames left out)", fontsize=8)
+    left.set_xlabel("level (% FS)")
+    left.set_ylabel("held - ideal (% of 0.8 V)")
+    left.set_title("transfer error against (VREF-VCM)(I/IREF-1/2), 1-100 %", fontsize=8)
     left.legend(fontsize=7)
     right.axhline(0, color="0.6", lw=0.5)
     right.set_xlabel("level (% FS)")

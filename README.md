@@ -36,69 +36,101 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
 Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR.
 
 ## Results
-Figures come from ngspice with the kit's models. Where a bench holds vgamp or trimdac (vgerr, vgloop, vgamp_dc,
-trimdac_dc, noise and the whole-channel benches chan_conv, chan_cal, chan_mm, badin) those two cells are their
-drawn layout, extracted by Magic (device parameters and wiring capacitance, no wire resistance), and every other
-block is its transistor schematic: such a figure is marked "extracted core". A figure marked "schematic" comes from
-a bench with no drawn cell in it (intloop, integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). No figure comes from a
-real-number model: it is not built yet. "Run" names what made each figure: "CI" is .ci/run on a fresh clone of the
-commit before the one that wrote these figures into this page (2026-12-23, 22:07 to 22:24; the later commit changed
-this page and the review table's run window and CI times only), which ran `signoff run signoff/meisense.toml` and `signoff run
-signoff/vgcore.toml`. In the whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim
-(Icarus) with kit cells as transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller
-as kit-cell transistors for comparison (below).
+Figures come from ngspice with the kit's models, or from the real-number model with the parameters of its own
+block runs. Where a bench holds vgamp or trimdac (vgerr, vgloop, vgamp_dc, trimdac_dc, noise and the whole-channel
+benches chan_conv, chan_cal, chan_mm, badin) those two cells are their drawn layout, extracted by Magic (device
+parameters and wiring capacitance, no wire resistance), and every other block is its transistor schematic: such a
+figure is marked "extracted core". A figure marked "schematic" comes from a bench with no drawn cell in it (intloop,
+integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-number model of model/ (benches/model.py:
+its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
+schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
+names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
+into this page (2026-12-24, 00:07 to 00:31; the later commit changed documents, the datasheet's generators and their
+tests, and moved the model testbenches' shared lines into model/tb_channel.svh, after which the model bench at tt
+gave CI's figures again: signoff sim, 2026-12-24), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
+whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
+transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
+for comparison (below).
 
-| row (limit) | figure | where | source, run |
-|---|---|---|---|
-| vg_error (+-2 mV, mean +- 3 sigma of 20 samples) | -0.54 to +0.39 mV | worst ff_hot, vd 0.9 V | extracted core, vgerr, CI |
-| vg_error_fine, stretch (+-0.75 mV) | -0.54 mV, met | ff_hot | extracted core, vgerr, CI |
-| vg_offset_untrimmed, stretch (reported) | -1.95 to +2.58 mV over 60 values (20 samples at each vd, tt) | tt | extracted core, vgerr, CI |
-| vg_error_cal (+-2 mV, every sample) | -0.52 to +0.37 mV | 9 samples, worst ss_cold | extracted core, chan_cal, CI |
-| cal_time (64 cycles) | 52 cycles in every sample | 9 samples | extracted core, chan_cal, CI |
-| main_tt, main_corners (2 % FS) | 0.31 % FS at tt (0.27 ss_cold, 0.38 ff_hot) | | extracted core, chan_conv, CI |
-| conv_gain (+-2 %) | +0.62 % (tt), +0.52 % (ss_cold), +0.71 % (ff_hot) | | extracted core, chan_conv, CI |
-| hold_settle (0.1 % FS, ss_cold) | 0.0016 % FS (tt 0.0002, ff_hot 0.0010) | ss_cold | extracted core, chan_conv, CI |
-| hold_droop (0.1 % FS, ff_hot) | 0.0010 % FS | ff_hot | extracted core, chan_conv, CI |
-| supply_current (200 uA, tt) | 131.1 uA (the controller's boundary cells only: its logic runs in d_cosim) | tt | extracted core, chan_conv, CI |
-| vsum_min, project (0.15 V, ff_hot) | 0.305 V | ff_hot | extracted core, chan_conv, CI |
-| zero_step, project (0.1 % FS) | 0.0024 (tt), 0.0011 (ss_cold), 0.019 % FS (ff_hot) | | extracted core, chan_conv, CI |
-| conv_mismatch, project (2 % FS, mean + 3 sigma of 5 samples) | 2.89 % FS, missed; per sample 0.77 to 2.17 % FS, gain error -1.36 to +3.01 % | tt | extracted core, chan_mm, CI |
-| badin_err, badin_hold, project (1; 0.5 % FS) | ERR high in both bad frames at every corner; hold change at most 0.00008 % FS | | extracted core, badin, CI |
-| vg_pm (55 deg) | 72.6 deg worst (27 points, 72.6 to 93.0) | ss_cold, PWR 0.9 V, 10 % FS | extracted core, vgloop, CI (both configurations) |
-| integrator_pm (55 deg) | 62.2 (tt), 69.9 (ss_cold), 63.1 (ff_hot) deg | | schematic, intloop, CI |
-| trim_lsb, project (0.25 to 0.35 mV) | 0.303 (tt), 0.282 (ss_cold), 0.332 (ff_hot) mV | | extracted core, trimdac_dc, CI |
-| trim_range_pos/neg, project (+-7.9 mV) | +9.68/-9.42 (tt), +9.00/-8.76 (ss_cold), +10.60/-10.32 (ff_hot) mV | | extracted core, trimdac_dc, CI |
-| keepalive_cancel, project (+-0.2 % FS) | -0.011 (tt), +0.106 (ss_cold), -0.011 (ff_hot) % FS | over PWR 0.9 to 1.5 V | schematic, keepalive_dc, CI |
-| hold_mid_down, hold_mid_up, project (+-0.1 % FS) | +0.0007 / -0.0004 % FS at ss_cold (tt 0 / -0.00001, ff_hot 0 / -0.0003) | a transfer onto mid-scale from 1.2 V / from 0.41 V | schematic, hold_mid, CI |
-| integ_reset_memory, project (+-0.1 % FS) | -0.00002 (tt), 0 (ss_cold), +0.00005 (ff_hot) % FS | | schematic, integ_reset, CI |
-| mirror_tau, project (1 us) | 0.053 (tt), 0.045 (ss_cold), 0.069 (ff_hot) us, at 0.1 uA of sense current and the 2 uA keep-alive | | schematic, mirror_dc, CI |
-| comp_delay, project (25 ns) | 17.6 (tt), 16.5 (ss_cold), 19.5 (ff_hot) ns | | schematic, comp_td, CI |
-| fb_off, project (10 nA) | 62.1 nA, missed | ff_hot at 1.62 V | extracted core, vgamp_dc, CI |
-| noise, stretch (3 nA) | 13.9 (tt), 12.2 (ss_cold), 16.3 (ff_hot) nA, missed (an estimate from .noise) | | extracted core, noise, CI |
-| ctrl_bench, ctrl_search_up/down, ctrl_reset | 0 failures, 34 up, 40 down, 0 unknown outputs | Icarus, synthesised netlist | ctrl_tb, ctrl_reset, CI |
-| flow_violations, flow slack (0) | 0 violations; setup 397.0/398.9 ns, hold 0.465/0.116 ns (slow/fast, 5 % derate) | stock OpenROAD flow, sky130hd | flow, CI |
-| vgcore: DRC, LVS | no violation (the kit's KLayout deck and Magic's rules); 55 devices and 11 ports (vgamp), 126 devices and 12 ports (trimdac) match | vgamp 23,199 um2, trimdac 26,765 um2 | layout, signoff/vgcore.toml, CI |
-| planted faults | inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (10.2 deg), mcon_pitch by trimdac's DRC (ct.2) | | CI |
+The table is the worst corner of each row; docs/datasheet.md has every row at every corner with its margin, from the
+same run. Both tables are written by tools/datasheet_table.py from that run's report.json and spec/values.csv
+(`--brief` for this one; generated, then pasted here).
+
+| row | limit | worst figure (corner) | verdict | source | run |
+|---|---|---|---|---|---|
+| vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.539 (ff_hot) | pass | extracted core | CI |
+| vg_error_cal (every one of 3 samples) | -2 to 2 mV | -0.556 (ss_cold) | pass | extracted core | CI |
+| conv_gain | -2 to 2 % | 0.7132 (ff_hot) | pass | extracted core | CI |
+| inl | <= 0.5 % FS | 0.01897 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
+| hold_settle | <= 0.1 % FS | 0.001577 (ss_cold) | pass | extracted core | CI |
+| hold_droop | <= 0.1 % FS | 0.001021 (ff_hot) | pass | extracted core | CI |
+| vg_pm | >= 55 deg | 73.91 (ss_cold) | pass | extracted core | CI |
+| cal_time (every one of 3 samples) | <= 64 cycles | 52 (tt) | pass | extracted core | CI |
+| supply_current | <= 200 uA | 131.4 (tt) | pass | extracted core | CI |
+| noise (stretch) | <= 3 nA | 16.35 (ff_hot) | stretch, missed | extracted core | CI |
+| vg_error_fine (stretch) (3sigma of 20 samples) | -0.75 to 0.75 mV | -0.539 (ff_hot) | stretch, met | extracted core | CI |
+| vg_offset_untrimmed (stretch) (every one of 20 samples) | reported | -2.127 to 4.509 (60 values) (tt) | stretch, measured | extracted core | CI |
+| main_tt | <= 2 % FS | 0.3147 (tt) | pass | extracted core | CI |
+| main_corners | <= 2 % FS | 0.3787 (ff_hot) | pass | extracted core | CI |
+| integrator_pm | >= 55 deg | 62.16 (tt) | pass | schematic | CI |
+| model_agree | -0.5 to 0.5 % | -0.01845 (tt) | pass | model (block runs: extracted core and schematic) | CI |
+| ctrl_bench | <= 0 failures | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
+| ctrl_search_up | >= 16 cases | 34 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
+| ctrl_search_down | >= 16 cases | 37 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
+| ctrl_reset | <= 0 outputs | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
+| flow_violations | <= 0 violations | 0 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_setup_slow | >= 0 ns | 397 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.465 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_setup_fast | >= 0 ns | 398.9 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.116 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| badin_err | >= 1 flag | 1 (tt) | pass | extracted core | CI |
+| badin_hold | <= 0.5 % FS | 6.25e-05 (ff_hot) | pass | extracted core | CI |
+| vsum_min | >= 0.15 V | 0.3045 (ff_hot) | pass | extracted core | CI |
+| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 2.841 (tt) | missed, pending | extracted core | CI |
+| keepalive_cancel | -0.2 to 0.2 % FS | 0.106 (ss_cold) | pass | schematic | CI |
+| integ_reset_memory | -0.1 to 0.1 % FS | 4.51e-05 (ff_hot) | pass | schematic | CI |
+| hold_mid_down | -0.1 to 0.1 % FS | 0.0006875 (ss_cold) | pass | schematic | CI |
+| hold_mid_up | -0.1 to 0.1 % FS | -0.0003625 (ss_cold) | pass | schematic | CI |
+| zero_step | <= 0.1 % FS | 0.01927 (ff_hot) | pass | extracted core | CI |
+| fb_off | <= 10 nA | 62.15 (ff_hot) | missed, pending | extracted core | CI |
+| trim_lsb | 0.25 to 0.35 mV | 0.3324 (ff_hot) | pass | extracted core | CI |
+| trim_range_pos | >= 7.9 mV | 8.988 (ss_cold) | pass | extracted core | CI |
+| trim_range_neg | <= -7.9 mV | -8.75 (ss_cold) | pass | extracted core | CI |
+| mirror_tau | <= 1 us | 0.06859 (ff_hot) | pass | schematic | CI |
+| comp_delay | <= 25 ns | 19.45 (ff_hot) | pass | schematic | CI |
+| vg_pm (vgcore) | >= 55 deg | 73.91 (ss_cold) | pass | extracted core | CI |
+
+Planted faults (CI): inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (10.2
+deg), narrow_oa_cascode by inl (0.72 to 1.03 % FS at the three corners; the model's block run model_mirror sees the
+data mirror's ratio fall with current), mcon_pitch by trimdac's DRC (ct.2, signoff/vgcore.toml). vgcore: DRC clean,
+LVS match (55 devices and 11 ports in vgamp, 126 devices and 12 ports in trimdac), vgamp 23,199 um2, trimdac 26,765
+um2.
 
 Listed in signoff/pending with their figures and three recorded attempts each (docs/design-notes.md): fb_off and
-conv_mismatch (the data and reference mirrors' ratio mismatch). Listed from the crossings: crossing_trim_dac and
-crossing_fold_vsd. Not built yet (also in signoff/pending): the real-number model and its rows inl and model_agree,
-and the circuit fault that must move a model figure. The datasheet closes later work.
+conv_mismatch (the data and reference mirrors' ratio mismatch). Listed from the crossings: crossing_trim_dac (the trim
+LSB follows the poly resistor at the passive crossings; analysis only, no attempt recorded). docs/datasheet.md says
+what each pending row would need.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
 sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). vgerr prints it at every point:
-within -0.85 to +1.58 % FS over the 20 samples at each corner and vd (extracted core, CI), the largest at ff_hot,
-PWR 1.5 V, 1 % FS, where the stage drops least.
+within -1.14 to +1.53 % FS over the 20 samples at each corner and vd (extracted core, CI), the largest where the
+stage drops least (PWR 1.5 V).
 
-Runs outside CI, recorded in docs/design-notes.md with their dates: `make chan-cal-transistor` (the same
-calibration with the controller as kit-cell transistors: cal_cycles 52 and codes 32 / 32 / 31 at tt / ss_cold /
-ff_hot, equal to the d_cosim runs'), `make crossings` (each block's shortest bench at the crossings of the ranges;
-re-run on the drawn core: the trim LSB follows the poly resistor, and at ss, -40 C, 1.62 V with low passives the
-folding sources keep 0.147 V; both listed in signoff/pending; hold_mid at most 0.0095 % FS there), `make spread` (2026-12-23, three fixed-seed mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36, +0.27 and +1.33 %, sigma 1.36 %; zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch).
+Runs outside CI, recorded in docs/design-notes.md with their dates: `make model-curves` and `make model-cal` (the
+model's transfer curve and INL at 397 levels, and 200 fixed-seed calibrations, at the three corners),
+`make chan-cal-transistor` (the same calibration with the controller as kit-cell transistors: cal_cycles 52 and
+codes 32 / 32 / 31 at tt / ss_cold / ff_hot, equal to the d_cosim runs'; run before this round's vgamp bias change),
+`make crossings` (each block's shortest bench at the crossings of the ranges; vgamp_dc re-run on this round's vgamp
+passes at all six; the trim LSB follows the poly resistor, listed), `make spread` (2026-12-23, three fixed-seed
+mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36, +0.27 and +1.33 %, sigma 1.36 %;
+zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch;
+run before this round's vgamp bias change).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,008 s (16.8 minutes), as it
-printed. The longest whole-channel run is chan_conv, 378 to 393 s of wall time in one ngspice thread (its CPU at
-most that: 128 us simulated, reltol 1e-4, a 5 ns largest step); chan_cal, chan_mm and badin take 98 to 214 s each.
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,443 s (24.1 minutes), as it
+printed: `signoff run signoff/meisense.toml` 863 s of rows and 490 s of planted faults (narrow_oa_cascode reruns the
+model bench at three corners), signoff/vgcore.toml about 80 s. The longest runs are chan_conv, 270 to 283 s of wall
+time a corner in one ngspice thread (128 us simulated, reltol 1e-4, a 5 ns largest step), and the model bench, 235 to
+261 s a corner (its seven block runs one after another, the whole-channel model_gain the longest).
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under
@@ -124,7 +156,9 @@ The two set-up commands, each doing everything on a fresh machine:
     make test     # the tests of the project's own tools (pytest)
 
 `make check` runs `signoff run` on every configuration in signoff/ (CI does the same in .ci/run). Outside CI:
-`make chan-cal-transistor`, `make crossings`, `make spread`.
+`make model-curves`, `make model-cal`, `make chan-cal-transistor`, `make crossings`, `make spread`. The datasheet
+(docs/datasheet.md) and its plots: `python3 tools/datasheet_table.py` and `python3 tools/datasheet_plots.py` on a
+CI run's build/signoff folders and make model-runs' build/model.
 
 ## Layout of the repository
 cells/ leaf blocks (one .subckt a file: vgamp, trimdac, mirror, integ_ota, comparator, bias, keepalive) · top/
@@ -132,9 +166,10 @@ parents (integrator, meisense) · rtl/ the controller (SystemVerilog) · layout/
 OpenROAD flow · benches/ ngspice decks (the whole-channel set-up in chan_setup.spice, the integrator benches' in integ_setup.spice, the trim search in
 sar_search.spice), the d_cosim wrapper of the controller and the logic benches · tools/ the gm/ID table builder
 (gmid.py), the gain extractor (gain.py), the raw-file reader and the netlist writer (v2spice.py, also the
-d_cosim form) · model/ the amplifier-decision model of the
-controller's bench · signoff/ the sign-off configuration, the locked limits' copy and the pending list ·
-tests/ pytest, synthetic cases, logic benches and planted faults · docs/ design notes and the review table.
+d_cosim form), the model's INL and the datasheet's table and plots (inl.py, datasheet_table.py, datasheet_plots.py) ·
+model/ the real-number model, one module a block (its bench benches/model.py) · signoff/ the sign-off configuration, the locked limits' copy and the pending list ·
+tests/ pytest, synthetic cases, logic benches and planted faults · docs/ the datasheet with its plots, design
+notes and the review table.
 
 Every device is sized from the project's own gm/ID tables (`make gmid` writes build/gmid/, made by
 tools/gmid.py with ngspice at tt, 27 C); the reason is in the comment beside it.

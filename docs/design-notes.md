@@ -40,12 +40,21 @@ building it:
   (tt, -9 % at ss_cold) and the full-scale ramp under the trip point: model_integ stopped at its check, so the row
   was not measured. At W 1.5 (narrow_oa_cascode.patch) the model measures the miss: inl 1.03 % FS at ss_cold (signoff
   sim on a patched copy, before model_gain's step was mended), model_agree still met (0.07 %): the model follows the
-  transistors with the fault in.
+  transistors with the fault in. In CI (2026-12-24) the fault is caught at all three corners: inl 0.72 to 1.03 % FS.
 
-Results (make model-runs, 2026-12-24, nominal sample, extracted core in vgerr, trimdac_dc and model_gain, every
-other block run schematic): inl 0.0085 / 0.0190 / 0.0049 % FS at tt / ss_cold / ff_hot; model full-scale gain
-+0.601 / +0.489 / +0.746 % against the transistors' +0.619 / +0.503 / +0.752 % (model_gain), gain_diff -0.018 /
--0.013 / -0.006 %; the model's SAR ends at vgerr's codes (32 / 32 / 30) in 52 cycles. The gain's terms, from the
+Results (CI of 2026-12-24 and make model-runs the same day, the same figures; nominal sample, extracted core in
+vgerr, trimdac_dc and model_gain, every other block run schematic): inl 0.0085 / 0.0190 / 0.0049 % FS at tt /
+ss_cold / ff_hot; model full-scale gain +0.601 / +0.489 / +0.746 % against the transistors' +0.619 / +0.503 /
++0.752 % (model_gain), gain_diff -0.018 / -0.013 / -0.006 %. The model's SAR ends at vgerr's codes at tt and
+ss_cold (32, 32) in 52 cycles; at ff_hot, since this round's vgamp bias change, one code lower (30 against 31): the
+transistors kept code 31 with the amplifier's open-loop output at 0.86 V (a decision within about 0.05 mV of its
+threshold), where the model's CAL error (os_mv, two LSBs, half a unit) is -0.043 mV; the model takes the
+conversion-mode offset for the CAL one, and the difference between the two is that small. Before the change the codes
+agreed at all three corners.
+`make model-curves` (2026-12-24, 397 levels from 1 % to 100 %): inl 0.0085 / 0.0190 / 0.0049 % FS, gain +0.601 /
++0.489 / +0.746 %, as the bench's 56 levels. `make model-cal` (2026-12-24, 200 fixed-seed offsets, sigma 2 mV
+about vgerr's os_mv at each corner): every search ends at vgamp_model::target_code, none at code 0 or 63, in 52
+cycles; conversion residual -0.150 to +0.155 / -0.145 to +0.151 / -0.162 to +0.169 mV. No failure in either. The gain's terms, from the
 parameters: the comparator's delay (td_ns 17.6 at tt over a 5.03 us window: +0.35 %) and the reference
 integrator's start step on the ramp (ramp_mv about -2.0: +0.25 %); the mirrors' ratios, the hold transfer and the
 end residuals move it by hundredths. The model's INL is that of its tables: the integrator's four levels and the

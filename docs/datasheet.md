@@ -1,0 +1,251 @@
+# meisense datasheet
+
+meisense is one load-current telemetry channel for a PMIC, on SKY130's 1.8 V devices. It holds the sense FET's
+drain (IN) at the power FET's drain (PWR) so that the sense device copies the power device's current at its
+design ratio, and converts the sense current, 0 to 10 uA, into a held differential voltage every 10 us (100 kS/s)
+by reference-timed current integration (after Genov and Cauwenberghs, "16-channel single-chip current-mode
+track-and-hold acquisition system with 100 dB dynamic range", sections 2 and 3.4). After EN rises a 6-bit SAR
+trims the virtual-ground amplifier's offset with its inputs shorted at the present drain voltage; then the channel
+converts without pause, and marks each valid result with DRDY.
+
+    V(HOLDP) - V(HOLDN) = (VREF - VCM) (Isense / IREF - 1/2)        full scale (FS) = VREF - VCM = 0.8 V
+
+The integrating capacitors and the clock drop out of the result; the comparator's delay enters as a gain of
+1 + td / T (T, about 5 us, the reference's integration time).
+
+Every figure on this page names its source and its run. **Sources:** "extracted core" is a simulation in which
+vgamp and trimdac are their drawn layout (layout/vgcore.py), extracted by Magic with device parameters and wiring
+capacitance (no wire resistance), and every other block its transistor schematic; "schematic" is a bench with no
+drawn cell; "model" is the real-number model of model/ with the block parameters of its own runs at the corner.
+**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-24, 00:07 to 00:31,
+1,443 s on 8 cores; README.md says what the later commit changed), which ran
+`signoff run signoff/meisense.toml` (every row at tt, ss_cold and ff_hot, the mismatch samples, the planted faults)
+and `signoff run signoff/vgcore.toml` (the drawn core's DRC, LVS and loop). "make model-runs" is the model bench run
+again outside CI (2026-12-24, 00:31 to 00:37) for the long records `make model-curves` and `make model-cal`; its
+figures equal CI's (the same deck, corner and nominal sample).
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; the channel draws about 130 uA at 1.8 V (row supply_current) |
+| IN | analog, current in | the sense FET's drain; held at PWR; 0 to 10 uA flow in (plus the channel's own 2 uA keep-alive, cancelled inside) |
+| PWR | analog, Kelvin | the power FET's drain, 0.9 to 1.5 V; high impedance (a MOS gate) |
+| IREF | analog, current in | 10 uA reference current (sets full scale) |
+| VREF | analog, voltage | 1.2 V; the comparator's trip point (a MOS gate) |
+| VCM | analog, voltage | 0.4 V; the integrators' common level (MOS gates and the reset switches' plates) |
+| CLK | logic in | 2 MHz |
+| EN | logic in | low: reset (TRIM 32, integrators reset, DONE low); rising: calibration, then conversion |
+| HOLDP, HOLDN | analog out | the held output, capacitive: 2 pF hold capacitors behind switches, for a MOS-gate load (the benches load each with an nfet gate W 4 L 1 and 50 fF) |
+| DONE | logic out | high once the calibration is done (52 clock cycles after EN) |
+| DRDY | logic out | high in cycle 19 of a frame whose result was transferred to the hold; the first frame after DONE has none |
+| ERR | logic out | high from cycle 17 of a frame in which the comparator did not fire by cycle 16 (no IREF, or VREF above the integrators' swing); that frame has no hold transfer and no DRDY, so the hold keeps its last value |
+
+## Operating conditions
+
+| quantity | range | where it is checked |
+|---|---|---|
+| supply VDD | 1.62 to 1.98 V | corners ss_cold (1.62 V) and ff_hot (1.98 V); fb_off at 1.62 V, ff, 125 C |
+| temperature | -40 to 125 C | corners ss_cold (-40 C, slow, high resistors and capacitors) and ff_hot (125 C, fast, low ones); tt is 27 C, 1.8 V |
+| PWR (drain voltage) | 0.9 to 1.5 V | vgerr, vgloop, chan_cal at 0.9, 1.2 and 1.5 V |
+| sense current | 0 to 10 uA (full scale) | chan_conv 0 to 100 %, vgerr and vgloop 1 to 100 %, the model 1 to 100 % |
+| IREF | 10 uA | every whole-channel bench, through a real source impedance |
+| VREF, VCM | 1.2 V, 0.4 V | idem |
+| CLK | 2 MHz, frames of 20 cycles | idem |
+| the sense stage | a PMIC's power switch with a 1:N sense copy in triode: the benches' stage drops 34 mV at 10 uA (tt, PWR 1.2 V) | benches/pmic_stage.spice |
+
+The crossings of these ranges that the three corners leave out (slow and hot, fast and cold, each process with
+the other passives) are run outside CI by `make crossings` (docs/design-notes.md): the trim DAC's LSB leaves its
+0.25 to 0.35 mV window at the passive crossings (pending, below).
+
+## Block diagram
+
+```
+ VIN ─┬─[power FET]── PWR ─────────────────────────────┐ (Kelvin, high-Z)
+      └─[sense FET]── IN ─┬─ SNS ┐ ◄─ keep-alive 2 uA     │
+          (bench)         │   ┌──▼──────────────────────▼──┐  TRP/TRN ┌─────────┐
+                          │   │ vgamp: NMOS folded cascode │◄─────────┤ trimdac │◄─ TRIM[5:0]
+                          └─FB┤ + floating class-AB output ├─ DEC ─┐   └─────────┘       ▲
+                              │ + PMOS feedback device     │       │                     │
+                              └────────────┬───────────────┘       │  ┌────────────────┐ │
+                                       OUT │ Iin                   └─►│ ctrl (SV, sc_hd)│─┘
+ IREF ──► mirror_ref ──┐             mirror_data                     │ sequencer + SAR │─ DONE DRDY ERR
+ (10 uA)   │1/10   │1/20                │1/10 + keep-alive copy (-) └─┬─────▲──────────┘
+           ▼       ▼                    ▼                   RST,HS,FSTOP│     │ STOP (synchronised)
+      integ_ref  integ_zero        integ_data   (3 x integ_ota + MIM)   ▼     │
+          │ VO        │ VH             │ VH ──────────────► HOLDP             │
+          ▼           └─────────────────────────────────► HOLDN             │
+      comparator (VREF) ── STOP latch (set by crossing or FSTOP, cleared in RST) ── steers all three
+```
+
+| block | file | what it does |
+|---|---|---|
+| vgamp | cells/vgamp.spice (drawn) | NMOS-input folded cascode, floating class-AB output, PMOS feedback device; holds IN at PWR; in CAL its open-loop decision DEC |
+| trimdac | cells/trimdac.spice (drawn) | 6-bit offset trim of vgamp, an LSB that follows the input pair's gm (about 0.3 mV) |
+| mirror | cells/mirror.spice | cascoded NMOS mirror, 1/10 and 1/20 outputs; one for data, one for the reference |
+| integ_ota, integrator | cells/integ_ota.spice, top/integrator.spice | two-stage class-AB OTA on a 6.25 pF MIM capacitor, offset-storing reset, steering and hold switches, 2 pF hold |
+| comparator | cells/comparator.spice | preamp, gain stage and STOP latch (set by the crossing or FSTOP, cleared by CLR) |
+| bias, keepalive | cells/bias.spice, cells/keepalive.spice | copies of IREF for every block; 2 uA into IN and its 1/10 copy cancelling it at the data integrator |
+| controller | rtl/meisense_ctrl.sv | sequencer, SAR (6 bits x 8 cycles from code 32), framing; synthesised on sky130_fd_sc_hd |
+
+Timing: EN rises; 52 cycles (26 us) later DONE rises and CAL falls; then frames of 20 cycles (10 us): RST and
+CLR in cycles 0 and 1, integration from cycle 2 until the comparator fires (about 5 us), the hold transfer HS in
+cycles 17 and 18, DRDY in cycle 19. A result is valid from DRDY until the next frame's HS.
+
+## Specification
+
+Every row of the specification (the locked rows of signoff/meisense.limits.toml and signoff/vgcore.limits.toml)
+and of the project (signoff/meisense.toml's own rows) at each corner: tt (typical, 1.8 V, 27 C), ss_cold (slow,
+1.62 V, -40 C, high resistors and capacitors), ff_hot (fast, 1.98 V, 125 C, low ones). A corner's figure is the
+worst there (the nearest its limit; for a sampled row the worst bound of mean +- 3 sigma, or the worst sample). The
+margin is the least distance to the limit in the row's unit (negative: missed). "-": the row does not name that
+corner. Logic and flow rows run once, with no analog corner (their column is tt). A stretch row is printed and gates
+nothing.
+
+The table between the two marks below is generated by `python3 tools/datasheet_table.py --run
+build/signoff/meisense --run build/signoff/vgcore --run-name CI`, run on the CI run's folders (generated; do not
+edit by hand).
+
+<!-- generated by tools/datasheet_table.py: begin -->
+| row | limit | tt | ss_cold | ff_hot | least margin | source | run |
+|---|---|---|---|---|---|---|---|
+| vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.3404 | 0.3923 | -0.539 | 1.461; pass | extracted core | CI |
+| vg_error_cal (every one of 3 samples) | -2 to 2 mV | -0.3658 | -0.556 | -0.174 | 1.444; pass | extracted core | CI |
+| conv_gain | -2 to 2 % | 0.6165 | 0.5212 | 0.7132 | 1.287; pass | extracted core | CI |
+| inl | <= 0.5 % FS | 0.008464 | 0.01897 | 0.004903 | 0.481; pass | model (block runs: extracted core and schematic) | CI |
+| hold_settle | <= 0.1 % FS | - | 0.001577 | - | 0.09842; pass | extracted core | CI |
+| hold_droop | <= 0.1 % FS | - | - | 0.001021 | 0.09898; pass | extracted core | CI |
+| vg_pm | >= 55 deg | 89.52 | 73.91 | 85.25 | 18.91; pass | extracted core | CI |
+| cal_time (every one of 3 samples) | <= 64 cycles | 52 | 52 | 52 | 12; pass | extracted core | CI |
+| supply_current | <= 200 uA | 131.4 | - | - | 68.62; pass | extracted core | CI |
+| noise (stretch) | <= 3 nA | 13.88 | 12.19 | 16.35 | -13.35; stretch, missed | extracted core | CI |
+| vg_error_fine (stretch) (3sigma of 20 samples) | -0.75 to 0.75 mV | -0.3404 | 0.3923 | -0.539 | 0.211; stretch, met | extracted core | CI |
+| vg_offset_untrimmed (stretch) (every one of 20 samples) | reported | -2.127 to 4.509 (60 values) | - | - | -; stretch, measured | extracted core | CI |
+| main_tt | <= 2 % FS | 0.3147 | - | - | 1.685; pass | extracted core | CI |
+| main_corners | <= 2 % FS | 0.3147 | 0.2675 | 0.3787 | 1.621; pass | extracted core | CI |
+| integrator_pm | >= 55 deg | 62.16 | 69.89 | 63.13 | 7.162; pass | schematic | CI |
+| model_agree | -0.5 to 0.5 % | -0.01845 | -0.01317 | -0.00562 | 0.4816; pass | model (block runs: extracted core and schematic) | CI |
+| ctrl_bench | <= 0 failures | 0 | - | - | 0; pass | logic (Icarus, synthesised netlist) | CI |
+| ctrl_search_up | >= 16 cases | 34 | - | - | 18; pass | logic (Icarus, synthesised netlist) | CI |
+| ctrl_search_down | >= 16 cases | 37 | - | - | 21; pass | logic (Icarus, synthesised netlist) | CI |
+| ctrl_reset | <= 0 outputs | 0 | - | - | 0; pass | logic (Icarus, synthesised netlist) | CI |
+| flow_violations | <= 0 violations | 0 | - | - | 0; pass | logic (Icarus, OpenROAD) | CI |
+| flow_setup_slow | >= 0 ns | 397 | - | - | 397; pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.465 | - | - | 0.465; pass | logic (Icarus, OpenROAD) | CI |
+| flow_setup_fast | >= 0 ns | 398.9 | - | - | 398.9; pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.116 | - | - | 0.116; pass | logic (Icarus, OpenROAD) | CI |
+| badin_err | >= 1 flag | 1 | 1 | 1 | 0; pass | extracted core | CI |
+| badin_hold | <= 0.5 % FS | 2.5e-05 | 0 | 6.25e-05 | 0.4999; pass | extracted core | CI |
+| vsum_min | >= 0.15 V | - | - | 0.3045 | 0.1545; pass | extracted core | CI |
+| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 2.841 | - | - | -0.8406; missed, pending | extracted core | CI |
+| keepalive_cancel | -0.2 to 0.2 % FS | -0.01086 | 0.106 | -0.0111 | 0.094; pass | schematic | CI |
+| integ_reset_memory | -0.1 to 0.1 % FS | -2e-05 | 0 | 4.51e-05 | 0.09995; pass | schematic | CI |
+| hold_mid_down | -0.1 to 0.1 % FS | 0 | 0.0006875 | 0 | 0.09931; pass | schematic | CI |
+| hold_mid_up | -0.1 to 0.1 % FS | -1.25e-05 | -0.0003625 | -0.00025 | 0.09964; pass | schematic | CI |
+| zero_step | <= 0.1 % FS | 0.002366 | 0.001418 | 0.01927 | 0.08073; pass | extracted core | CI |
+| fb_off | <= 10 nA | - | - | 62.15 | -52.15; missed, pending | extracted core | CI |
+| trim_lsb | 0.25 to 0.35 mV | 0.3033 | 0.2816 | 0.3324 | 0.01761; pass | extracted core | CI |
+| trim_range_pos | >= 7.9 mV | 9.683 | 8.988 | 10.61 | 1.088; pass | extracted core | CI |
+| trim_range_neg | <= -7.9 mV | -9.423 | -8.75 | -10.33 | 0.85; pass | extracted core | CI |
+| mirror_tau | <= 1 us | 0.05349 | 0.04546 | 0.06859 | 0.9314; pass | schematic | CI |
+| comp_delay | <= 25 ns | 17.59 | 16.48 | 19.45 | 5.549; pass | schematic | CI |
+| vg_pm (vgcore) | >= 55 deg | 89.52 | 73.91 | 85.25 | 18.91; pass | extracted core | CI |
+<!-- generated by tools/datasheet_table.py: end -->
+
+Read with it:
+- **Full-scale gain (conv_gain) and model_agree.** The transistors' gain is +0.62 / +0.52 / +0.71 % (chan_conv, CI).
+  The model gives +0.60 / +0.49 / +0.75 % against model_gain's +0.62 / +0.50 / +0.75 % (model, CI): the
+  comparator's delay (17.6 ns at tt over a 5.03 us window, +0.35 %) and the reference integrator's start step on
+  its ramp (-2.0 mV, +0.25 %) make it; the mirrors' ratios, the hold transfer and the end residuals move it by
+  hundredths of a per cent.
+- **INL** is the model's (row inl; model, CI): 0.008 / 0.019 / 0.005 % FS, endpoint fit over 1 % to 100 % at 56
+  levels. `make model-curves` (397 levels, 2026-12-24) gives 0.0085 / 0.0190 / 0.0049 % FS. The model's INL comes
+  from its tables (the integrator's end residual and hold transfer at 0, 10, 50 and 100 %, the mirror's ratio at 15
+  currents), linear between their points: a curvature between those points is not in it.
+- **Calibration.** 52 cycles of 64 at every corner and sample (chan_cal, CI). The model's SAR ends at vgerr's codes
+  at tt and ss_cold (32, 32) and one code lower at ff_hot (30 against 31: the transistors' decision at code 31 lay
+  within about 0.05 mV of its threshold, the amplifier's open-loop output at 0.86 V, where the model's CAL error is
+  -0.04 mV). `make model-cal` (200 fixed-seed offsets, sigma 2 mV about vgerr's os_mv, 2026-12-24): every search
+  ends at its target code, none at a rail, in 52 cycles; conversion residual -0.150 to +0.155 mV (tt), -0.145 to
+  +0.151 (ss_cold), -0.162 to +0.169 mV (ff_hot): within (-h, step - h], h = (lsb_up + lsb_dn) / 4, about
+  half an LSB (model).
+- **Untrimmed offset** (vg_offset_untrimmed, reported): -2.13 to +4.51 mV over 60 values (20 samples at each vd, tt;
+  sigma 1.84 mV, the plan's budget 2 mV; extracted core, CI), inside the trim range of +-8.75 mV or more.
+
+## Pending, and why
+
+Two rows of the specification are missed and listed in signoff/pending, each after three recorded attempts
+(docs/design-notes.md, "Rows still missed"); one crossing finding is listed without attempts:
+- **fb_off** (project row of design review R5, at most 10 nA): 62.1 nA at ff_hot, 1.62 V (vgamp_dc, extracted
+  core, CI). The feedback device is L 1 W 120 (2,490 nA at L 0.35 W 40); a longer channel again costs the loop's
+  phase margin and was not simulated. With the keep-alive the loop no longer needs the device off in conversion: at
+  the ff, 125 C, 1.62 V crossing the loop no longer rests on its rail.
+- **conv_mismatch** (project row of design review F3, mean + 3 sigma of five samples at most 2 % FS): 2.84 % FS
+  (chan_mm, extracted core, CI; per sample 0.77 to 2.14 % FS, gain error -1.36 to +3.01 %). The cause is the data
+  and reference mirrors' ratio mismatch (design review R11): a 6/6 um unit has 0.56 mV of VT sigma. Larger units
+  fixed it (11/11: 1.75 % FS) but lost zero_step at ff_hot (0.155 % FS), so the unit stays 6/6; gain trimming is the
+  plan's later work. The specification judges conv_gain on the nominal sample (met).
+- **crossing_trim_dac** (a crossing, not a corner of the specification): the trim DAC's LSB follows its poly
+  resistor (+-14 %), so at the passive crossings (ss, -40 C, 1.62 V with low passives; ff, 125 C, 1.98 V with high)
+  it leaves 0.25 to 0.35 mV (0.217 and 0.422 mV) and trimdac_dc stops at its own check of the replica step. What it
+  would take: a step that rests on no absolute resistor, such as a poly ratio across VREF - VCM, which gives the trim
+  DAC two more ports. Analysis only; no attempt recorded. The calibration itself is unharmed there (the range stays
+  about +-6.9 mV, several sigma of the untrimmed offset).
+Nothing of the specification is unbuilt: every row, cell and planted fault exists (signoff/pending has no other
+key).
+
+## Noise (an estimate)
+
+The stretch row noise (at most 3 nA rms, input-referred) is missed: 13.9 / 12.2 / 16.3 nA rms at tt / ss_cold /
+ff_hot (noise, extracted core, CI), that is 0.14 / 0.12 / 0.16 % of full scale rms in one conversion. **This is an
+estimate:** ngspice's small-signal .noise of the front end (the bench's sense stage, vgamp with its trim DAC at the
+code the controller's search finds, the data mirror, bias and keep-alive) at full-scale current, referred to the
+input through a current source at IN and integrated from 10 Hz to 1/(2T) = 100 kHz (T = 5 us, the integration
+window, whose noise bandwidth that is). ngspice has no periodic noise analysis and its devices are silent in
+transient, so the switched parts are not in it: the reset and hold switches' kT/C, the integrators' OTAs during the
+ramp, the comparator's timing jitter, and the integrator's folding of noise above 1/(2T). By ngspice's per-device
+summary the flicker noise of vgamp's devices dominates (docs/design-notes.md, vgamp).
+
+## Copy error against the PMIC's full-scale drop
+
+The sense device copies the power device's current at its design ratio only while its drain sits at the power
+device's drain. The channel holds IN at PWR within the virtual-ground error Verr (rows vg_error and vg_error_cal).
+With the sense device in triode, as a PMIC's power switch is, an error Verr moves the sense current by
+Verr / Rsense = Verr x (10 uA) / Vdrop,FS, where Vdrop,FS is the power switch's drop at full-scale load: an offset
+of 100 Verr / Vdrop,FS % of full scale, the same at every load.
+
+| Vdrop,FS (the PMIC's switch at full load) | Verr 0.56 mV (the worst measured, vg_error_cal) | Verr 2 mV (the locked limit) |
+|---|---|---|
+| 34 mV (the benches' stage at tt, PWR 1.2 V) | 1.6 % FS | 5.9 % FS |
+| 100 mV | 0.56 % FS | 2.0 % FS |
+| 200 mV | 0.28 % FS | 1.0 % FS |
+
+Measured on the benches' stage, point by point as the sense current less the current the same device carries with
+its drain at PWR: -1.14 to +1.53 % FS over the 20 samples at each corner and vd (vgerr, extracted core, CI), the
+largest at PWR 1.5 V, where the stage drops least; -0.90 to +1.46 % FS after the real calibration (chan_cal, 9
+samples, extracted core, CI). The held output is judged against the current that flowed (main_tt, main_corners,
+conv_gain), so this error belongs to the virtual-ground rows alone, and a user adds it for a given power switch.
+
+## Curves
+
+Made by `python3 tools/datasheet_plots.py` (it names its inputs and the run in each figure's footnote; generated):
+- docs/transfer_inl.png: the held output's error against ideal and the endpoint INL over 1 % to 100 %, at the three
+  corners (model, `make model-curves`, 397 levels).
+- docs/vg_error.png: the virtual-ground error over the drain span, at 1 %, 10 % and 100 % of full scale, trimmed
+  (extracted core, the model bench's vgerr run at each corner, nominal sample, make model-runs).
+- docs/vg_loop.png: the virtual-ground loop's gain and phase at its worst point, ss_cold, PWR 0.9 V, 10 % FS, in both
+  stage configurations (extracted core, vgloop, CI): 73.9 deg at 8.3 MHz.
+- docs/calibration.png: a calibration of the whole channel, tt, mismatch sample 1: the trim code's search and
+  V(IN) - V(PWR) (extracted core, chan_cal, CI). During CAL the loop is open (the feedback device is held off), so
+  IN sits about 7 mV above PWR; the spikes after DONE are the bench's steps of PWR and load.
+- docs/hold.png: the hold transfer of the first 100 % frame after a 1 % frame at ss_cold, and the droop over one
+  cycle at ff_hot (extracted core, chan_conv, CI).
+- docs/vgamp_layout.png, docs/trimdac_layout.png: the drawn core (`make layout-png`).
+
+![transfer and INL](transfer_inl.png)
+![virtual-ground error](vg_error.png)
+![loop gain](vg_loop.png)
+![calibration](calibration.png)
+![hold](hold.png)
+![vgamp layout](vgamp_layout.png)
+![trimdac layout](trimdac_layout.png)
