@@ -36,7 +36,12 @@ vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 0
 xvg in in pwr mind cal dec trp trn ibvg vdd 0 vgamp
-xtr d0 d1 d2 d3 d4 d5 cal trp trn ibtr vdd 0 trimdac
+* the trim DAC's replica step is a poly ratio across VREF - VCM: the bench's 1.2 V and 0.4 V through 1 kohm each
+vtrefs trefs 0 1.2
+rtrefs trefs tref 1k
+vtcms tcms 0 0.4
+rtcms tcms tcm 1k
+xtr d0 d1 d2 d3 d4 d5 cal trp trn ibtr vdd 0 tref tcm trimdac
 xka iref vcn in iod vdd 0 keepalive
 xmd mind iod vdd vcn 0 mirror
 xmr iref ior ioz vcn 0 mirror

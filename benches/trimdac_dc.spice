@@ -39,7 +39,12 @@ xvg in in pwr out cal dec trp trn ib1 vdd 0 vgamp
 * zero-volt ammeters on the DAC's pins: the current each side takes (units on TRP = the code)
 vitp trp trpd 0
 vitn trn trnd 0
-xtr d0 d1 d2 d3 d4 d5 cal trpd trnd ib2 vdd 0 trimdac
+* the trim DAC's replica step is a poly ratio across VREF - VCM: the bench's 1.2 V and 0.4 V through 1 kohm each
+vtrefs trefs 0 1.2
+rtrefs trefs tref 1k
+vtcms tcms 0 0.4
+rtcms tcms tcm 1k
+xtr d0 d1 d2 d3 d4 d5 cal trpd trnd ib2 vdd 0 tref tcm trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the

@@ -47,7 +47,12 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 xvg sns fb pwr out cal dec trp trn ib1 vddg 0 vgamp
-xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 trimdac
+* the trim DAC's replica step is a poly ratio across VREF - VCM: the bench's 1.2 V and 0.4 V through 1 kohm each
+vtrefs trefs 0 1.2
+rtrefs trefs tref 1k
+vtcms tcms 0 0.4
+rtcms tcms tcm 1k
+xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 tref tcm trimdac
 * DEC loaded by a kit inverter (the controller's synchroniser input)
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * OUT: zero-volt ammeter, then the data mirror's input (cells/mirror.spice), OA and OB at 0.4 V (the

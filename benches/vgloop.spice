@@ -52,7 +52,12 @@ vsense ins in 0
 * loop break: T = -v(in)/v(sns); DC 0, so the loop is closed for the operating point
 vinj sns in dc 0 ac 1
 xvg sns in pwr out cal dec trp trn ib1 vdd 0 vgamp
-xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 trimdac
+* the trim DAC's replica step is a poly ratio across VREF - VCM: the bench's 1.2 V and 0.4 V through 1 kohm each
+vtrefs trefs 0 1.2
+rtrefs trefs tref 1k
+vtcms tcms 0 0.4
+rtcms tcms tcm 1k
+xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 tref tcm trimdac
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * keep-alive into IN, its copy into the data mirror's output; OUT through an ammeter into the data mirror, OA and OB
 * at 0.4 V (the integrators' summing nodes)
@@ -69,7 +74,7 @@ xpb vinb pwr insb pmic_stiff
 vsenseb insb inb 0
 vinjb snsb inb dc 0 ac 1
 xvgb snsb inb pwr outb cal decb trpb trnb ib1b vdd 0 vgamp
-xtrb d0 d1 d2 d3 d4 d5 cal trpb trnb ib2b vdd 0 trimdac
+xtrb d0 d1 d2 d3 d4 d5 cal trpb trnb ib2b vdd 0 tref tcm trimdac
 xdlb decb 0 0 vdd vdd declb sky130_fd_sc_hd__inv_1
 xkab gref vcn inb moab vdd 0 keepalive
 vmeasb outb outmb 0

@@ -5,52 +5,45 @@
 * How the LSB follows the pair's gm: a code step changes I(TRP) - I(TRN) by 2 Iu, which the input pair cancels
 * with LSB = 2 Iu / gm_side (gm_side: one side of vgamp's pair, two W 16 L 1 low-VT devices at 4 uA). The unit
 * is Iu = (I2 - I1)/16, the output of a replica pair (low VT, W 16 L 8, 0.5 uA a side: the pair's width and I*L/W,
-* so the same gm/ID, and gm_rep = gm_side/16) whose gates differ by dV = IR * R = 1 uA x 37 kohm = 37 mV:
+* so the same gm/ID, and gm_rep = gm_side/16) whose gates differ by dV:
 * I2 - I1 = gm_rep * dV * c, with c = tanh(x)/x, x = dV/(2 n UT), the replica's compression (0.92 ss_cold,
 * 0.94 tt, 0.96 ff_hot). So LSB = 2 dV c / (16 x 16) = dV c / 128, about 0.3 mV: gm cancels, and the LSB is set by
-* dV (an IB copy times a poly resistor; the resistor's corners, +10 % ss_cold and -9 % ff_hot, are partly offset by
-* c) and by device ratios. Left uncancelled: vgamp's tail is 8.7 / 9.4 / 8.0 x IB at tt / ss_cold / ff_hot (its W 2
-* reference against its W 16 tail), which the replica's IB/2 tail does not follow.
-* Simulated (trimdac_dc, signoff sim, vgamp and trimdac drawn and extracted): LSB 0.303 / 0.282 / 0.332 mV at tt /
-* ss_cold / ff_hot, range +9.7 -9.4 mV at tt, +9.0 -8.8 mV at ss_cold, +10.6 -10.3 mV at ff_hot. On the schematics
-* (reworked vgamp, W 1 L 112 resistor): LSB 0.300 / 0.280 / 0.327 mV, range +9.6 -9.3 mV at tt, +8.9 -8.7 mV at
-* ss_cold, +10.4 -10.2 mV at ff_hot; 40 kohm gave 0.353 mV at ff_hot on that vgamp. Earlier, on the
-* first vgamp, at 40 kohm: LSB 0.293 / 0.272 / 0.320 mV, range +9.3 -9.1 mV at tt, +8.7 -8.5 mV at
-* ss_cold; monotonic; 5 mismatch samples at tt: LSB 0.276 to 0.314 mV (sigma 0.014 mV).
+* dV and by device ratios. dV is a poly ratio across the bench's VREF - VCM (0.8 V): R_a 10 units, R_b 1, R_c 10
+* (one unit length, so heads and width error cancel in the ratio), dV = 0.8 V / 21 = 38.1 mV at every corner. The
+* first design's dV = IR * R (an IB copy times one resistor) followed the poly's +-14 %: inside the window at the
+* three corners, where the resistor's corner partly offset c, but 0.217 and 0.422 mV at the passive crossings (ss
+* with low, ff with high passives; make crossings). Left uncancelled: c, and vgamp's tail, 8.7 / 9.4 / 8.0 x IB at
+* tt / ss_cold / ff_hot (its W 2 reference against its W 16 tail), which the replica's IB/2 tail does not follow:
+* the LSB runs 0.267 (ss) to 0.340 mV (ff) at dV 38.9 mV on the schematic (trimdac_dc, signoff sim, 2026-12-24, at
+* the corners and both passive crossings alike). Drawn and extracted (trimdac_dc, signoff sim, 2026-12-24): dV 37.9 mV,
+* LSB 0.293 / 0.261 / 0.332 mV at tt / ss_cold / ff_hot and 0.261 / 0.332 mV at the passive crossings, range at least
+* +8.33 / -8.11 mV, monotonic.
 * The residual of the SAR (keep the trial bit when DEC = 1) lies in 0 to +1 LSB whatever fixed offset this DAC adds:
 * the final code is the last kept trial, whose error was positive. So one more unit sinks from TRN in CAL only (a
 * half LSB: a code step moves a unit from TRN to TRP, two units of difference), and is dumped to VDD in conversion:
 * the search then ends with the conversion's error within -0.5 to +0.5 LSB (design review F1: residual centred).
-* Current from VDD 4 uA (bias diode 1, IR 1, replica 1, the two copies 1); IB's 2 uA is the bias block's, and the
-* units (about 1.9 uA tt) come out of vgamp's folding sources.
+* Current from VDD 2 uA (replica 1, the two copies 1); IB's 2 uA is the bias block's, the divider's 1 uA flows from VREF
+* into VCM (pins of the channel), and the units (about 1.9 uA tt) come out of vgamp's folding sources.
 * Sizes from build/gmid (tt, 27 C, |VDS| 0.9 V; L 16 read from the L 8 column at equal I*L/W); IB = 2 uA typical.
-.subckt trimdac D0 D1 D2 D3 D4 D5 CAL TRP TRN IB VDD VSS
-* ---- bias: IB reference and its 1 uA copies (NMOS unit W 1.5 L 6: 1 uA is 0.67 uA/um, gm/ID 11 from the L 8
-* column at equal I*L/W, VGS about 0.71 V; L 6, not 3: at L 3 IR rose 7 % at ff_hot from the copies' VDS) ----
+.subckt trimdac D0 D1 D2 D3 D4 D5 CAL TRP TRN IB VDD VSS VREF VCM
+* ---- bias: IB reference and its 1 uA copy, the replica's tail (NMOS unit W 1.5 L 6: 1 uA is 0.67 uA/um, gm/ID 11
+* from the L 8 column at equal I*L/W, VGS about 0.71 V) ----
 * IB reference diode, half A: 1 uA (two unit instances carry IB = 2 uA)
 xmb0a IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * IB reference diode, half B
 xmb0b IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 1 uA sink into the PMOS bias diode
-xmb1 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* PMOS bias diode, 1 uA at 0.17 uA/um (low VT, L 8: gm/ID 8, VSG 0.71 V tt): low VT leaves the sink xmb1 about 0.8 V at 1.62 V, -40 C
-xmb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---- replica step dV = IR * R on the replica gates ----
-* IR = 1 uA source, a copy of xmb2 (same size and about the same VSD)
-xmr0 G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 37 kohm of res_high_po (325 ohm/sq, 112 squares and the head): dV = 1 uA x 37 kohm = 37 mV; the replica's
-* tanh compression at 37 mV (8 % at ss_cold, 4 % at ff_hot) works against the resistor's corners (+10 %, -9 %).
-* The kit's fixed 0.69 um width (Magic extracts only the fixed widths by name), L 77: 36.79 kohm at tt, as
-* W 1 L 112 gave 36.76 kohm
-xr1 G2 G1 VSS sky130_fd_pr__res_high_po_0p69 l=77
-* common mode of the replica gates: 1 uA at 2.4 uA/um (L 4: gm/ID 7, VGS 0.82 V tt), so G1 follows the NMOS VT and
-* leaves the replica tail 0.3 V or more at every corner
-xmr1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- replica step dV = (VREF - VCM) R_b / (R_a + R_b + R_c) on the replica gates ----
+* res_high_po at the kit's fixed 0.35 um width (Magic extracts the fixed widths by name), 38 um a unit (about
+* 38 kohm): R_a and R_c 10 units each (drawn as 10 bodies of 38 um in series), R_b one: 800 kohm, 1 uA from VREF;
+* G1 = VCM + 0.8 V x 10/21 = 0.78 V, a common mode that leaves the replica tail 0.26 V at ss_cold (0.39 ff_hot)
+xra VREF G2 VSS sky130_fd_pr__res_high_po_0p35 l=380
+xrb G2 G1 VSS sky130_fd_pr__res_high_po_0p35 l=38
+xrc G1 VCM VSS sky130_fd_pr__res_high_po_0p35 l=380
 * ---- replica of the input pair: one side of it is 1/16 of a pair side at the pair's I*L/W ----
 * replica tail, 1 uA = IB/2 (one IB unit), as the pair's tail is 8 x IB
 xmt RT IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * replica side 1: 0.5 uA in W 16 L 8 = 0.25 uA x L/W as the pair's 4 uA in W 16 L 1 (gm/ID 22 for both, tt; the
-* two agree within 1 % at every corner); the pair's width bin; 128 um2 a side: sigma(Vos) 0.7 mV against 37 mV
+* two agree within 1 % at every corner); the pair's width bin; 128 um2 a side: sigma(Vos) 0.7 mV against 38 mV
 xmq1 DA G1 RT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * replica side 2, gate dV higher: carries gm_rep*dV (times the tanh compression) more than side 1
 xmq2 DB G2 RT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -549,11 +549,13 @@ FLOORPLAN["trimdac"] = [
                                       "xsn4", "xsp5", "xsn5", "xsn6", "xsc7", "xsd7", "xin0", "xin1", "xin2",
                                       "xin3", "xin4", "xin5", "xinc"]),
 ] + unit_array() + [
-    dict(kind="n", body="VSS", items=["xmb0a", "xmb0b", "xmb1", "xmt", "xmr1", "xmna", "xmnc"]),
+    dict(kind="n", body="VSS", items=["xmb0a", "xmb0b", "xmt", "xmna", "xmnc"]),
     dict(kind="n", body="VSS", items=["dummy:xmq1/2", "xmq1/2", "xmq2/2", "xmq2/2", "xmq1/2", "dummy:xmq1/2"]),
-    dict(kind="p", body="VDD", items=["xmla", "xmlb", "xmca", "xmcb", "xmb2", "xmr0"]),
+    dict(kind="p", body="VDD", items=["xmla", "xmlb", "xmca", "xmcb"]),
     dict(kind="p", body="VDD", items=["xip0", "xip1", "xip2", "xip3", "xip4", "xip5", "xipc"]),
-    dict(kind="res", body="VSS", nseg=2, items=["xr1"]),
+    # the replica step's divider: R_a and R_c as 10 bodies of 38 um each, R_b one, so the ratio is a count of units
+    dict(kind="res", body="VSS", nseg=10, items=["xra", "xrc"]),
+    dict(kind="res", body="VSS", nseg=1, items=["xrb"]),
 ]
 
 

@@ -10,7 +10,7 @@
 .subckt meisense VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR
 * virtual-ground amplifier (SNS and FB both on IN; PWR is the Kelvin reference) and its offset trim
 xvg IN IN PWR MIND CAL DEC TRP TRN IBVG VDD VSS vgamp
-xtr TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 CAL TRP TRN IBTR VDD VSS trimdac
+xtr TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 CAL TRP TRN IBTR VDD VSS VREF VCM trimdac
 * mirrors: data (OB dumped to VDD) and reference (OB to the zero integrator)
 xmd MIND IOD VDD VCN VSS mirror
 xmr IREF IOR IOZ VCN VSS mirror

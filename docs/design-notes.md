@@ -299,12 +299,20 @@ their figures only.
   signoff/vgcore.toml: DRC and LVS clean, vg_pm 73.9 deg worst, was 72.6) vgamp_dc passes at all six crossings:
   folding sources 0.19 to 0.26 V, output cascode 0.12 to 0.58 V, A0 78.0 to 105.7 dB (signoff sim
   benches/crossings.toml vgamp_dc, nominal sample). crossing_fold_vsd is off the pending list.
-- **The trim LSB at the passive crossings (crossing_trim_dac) stays listed.** By analysis: LSB = dV c / 128 with dV
-  = IR R, IR a copy of IREF and R a poly resistor (325 ohm/sq +45 / -48, +-14 %): at the three corners the resistor's
-  corner and the replica's compression c partly cancel; at the crossings they add (0.217 and 0.422 mV). No poly or
-  diffusion resistor of the kit spreads less than +-10 %, so only a step that rests on no absolute resistor meets
-  0.25 to 0.35 mV there, e.g. a poly ratio across VREF - VCM, which gives the trim DAC two more ports and moves its
-  layout. Not simulated: no attempt is recorded yet.
+- **The trim LSB at the passive crossings (crossing_trim_dac), 2026-12-24.** LSB = dV c / 128 with dV = IR R, IR a
+  copy of IREF and R a poly resistor (325 ohm/sq +45 / -48, +-14 %): at the three corners the resistor's corner and
+  the replica's compression c partly cancel; at the passive crossings they add (0.217 and 0.422 mV). Tried on the
+  schematic (trimdac_dc at both crossings and the three corners, signoff sim, the bench's step and unit-current
+  checks opened for the trial): 1, n-diffusion (res_generic_nd, +-10 %) in place of the poly: its temperature
+  coefficient adds to the spread, 0.206 / 0.446 mV at the crossings and 0.246 / 0.374 mV at ss_cold / ff_hot:
+  rejected; 2, dV as a poly ratio across VREF - VCM (0.8 V): dV 38.9 mV at every corner and crossing, LSB 0.267 (ss)
+  to 0.340 mV (ff), what is left being c and vgamp's tail ratio. Kept, with the ratio drawn as units: R_a and R_c
+  10 bodies of 38 um, R_b one (dV = 0.8 V / 21), and the IR source, its bias and the common-mode diode removed; the
+  trim DAC gains the ports VREF and VCM (1 uA from VREF into VCM). On the drawn core (signoff run
+  signoff/vgcore.toml: DRC clean, LVS 124 devices and 14 ports, trimdac 29,126 um2, vg_pm 73.9 deg) trimdac_dc reads
+  dV 37.8 to 37.9 mV, LSB 0.293 / 0.261 / 0.332 mV at tt / ss_cold / ff_hot and 0.261 / 0.332 mV at the two passive
+  crossings, ranges at least +8.33 / -8.11 mV, monotonic (signoff sim, extracted core). The ss_cold margin to 0.25 mV
+  is now 0.011 mV (it was 0.032). crossing_trim_dac is off the pending list.
 
 ### Rows still missed after this round (attempts recorded)
 - **hold_settle, 0.165 % FS at ss_cold** (chan_conv, CI run). At ss_cold the comparator's STOP came 23 ns later
