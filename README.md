@@ -45,9 +45,8 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-24, 00:07 to 00:31; the later commit changed documents, the datasheet's generators and their
-tests, and moved the model testbenches' shared lines into model/tb_channel.svh, after which the model bench at tt
-gave CI's figures again: signoff sim, 2026-12-24), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
+into this page (2026-12-24, 00:51 to 01:15; the later commit changed documents and signoff/pending's wording only),
+which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
 for comparison (below).
@@ -58,22 +57,22 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 
 | row | limit | worst figure (corner) | verdict | source | run |
 |---|---|---|---|---|---|
-| vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.539 (ff_hot) | pass | extracted core | CI |
-| vg_error_cal (every one of 3 samples) | -2 to 2 mV | -0.556 (ss_cold) | pass | extracted core | CI |
-| conv_gain | -2 to 2 % | 0.7132 (ff_hot) | pass | extracted core | CI |
+| vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.5126 (ff_hot) | pass | extracted core | CI |
+| vg_error_cal (every one of 3 samples) | -2 to 2 mV | -0.452 (ss_cold) | pass | extracted core | CI |
+| conv_gain | -2 to 2 % | 0.7144 (ff_hot) | pass | extracted core | CI |
 | inl | <= 0.5 % FS | 0.01897 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
-| hold_settle | <= 0.1 % FS | 0.001577 (ss_cold) | pass | extracted core | CI |
-| hold_droop | <= 0.1 % FS | 0.001021 (ff_hot) | pass | extracted core | CI |
-| vg_pm | >= 55 deg | 73.91 (ss_cold) | pass | extracted core | CI |
+| hold_settle | <= 0.1 % FS | 0.001699 (ss_cold) | pass | extracted core | CI |
+| hold_droop | <= 0.1 % FS | 0.001023 (ff_hot) | pass | extracted core | CI |
+| vg_pm | >= 55 deg | 73.87 (ss_cold) | pass | extracted core | CI |
 | cal_time (every one of 3 samples) | <= 64 cycles | 52 (tt) | pass | extracted core | CI |
-| supply_current | <= 200 uA | 131.4 (tt) | pass | extracted core | CI |
+| supply_current | <= 200 uA | 129.3 (tt) | pass | extracted core | CI |
 | noise (stretch) | <= 3 nA | 16.35 (ff_hot) | stretch, missed | extracted core | CI |
-| vg_error_fine (stretch) (3sigma of 20 samples) | -0.75 to 0.75 mV | -0.539 (ff_hot) | stretch, met | extracted core | CI |
-| vg_offset_untrimmed (stretch) (every one of 20 samples) | reported | -2.127 to 4.509 (60 values) (tt) | stretch, measured | extracted core | CI |
-| main_tt | <= 2 % FS | 0.3147 (tt) | pass | extracted core | CI |
-| main_corners | <= 2 % FS | 0.3787 (ff_hot) | pass | extracted core | CI |
+| vg_error_fine (stretch) (3sigma of 20 samples) | -0.75 to 0.75 mV | -0.5126 (ff_hot) | stretch, met | extracted core | CI |
+| vg_offset_untrimmed (stretch) (every one of 20 samples) | reported | -2.185 to 4.509 (60 values) (tt) | stretch, measured | extracted core | CI |
+| main_tt | <= 2 % FS | 0.3157 (tt) | pass | extracted core | CI |
+| main_corners | <= 2 % FS | 0.3795 (ff_hot) | pass | extracted core | CI |
 | integrator_pm | >= 55 deg | 62.16 (tt) | pass | schematic | CI |
-| model_agree | -0.5 to 0.5 % | -0.01845 (tt) | pass | model (block runs: extracted core and schematic) | CI |
+| model_agree | -0.5 to 0.5 % | -0.02015 (tt) | pass | model (block runs: extracted core and schematic) | CI |
 | ctrl_bench | <= 0 failures | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_up | >= 16 cases | 34 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_down | >= 16 cases | 37 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
@@ -84,53 +83,54 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 | flow_setup_fast | >= 0 ns | 398.9 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | flow_hold_fast | >= 0 ns | 0.116 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | badin_err | >= 1 flag | 1 (tt) | pass | extracted core | CI |
-| badin_hold | <= 0.5 % FS | 6.25e-05 (ff_hot) | pass | extracted core | CI |
-| vsum_min | >= 0.15 V | 0.3045 (ff_hot) | pass | extracted core | CI |
-| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 2.841 (tt) | missed, pending | extracted core | CI |
+| badin_hold | <= 0.5 % FS | 5e-05 (ff_hot) | pass | extracted core | CI |
+| vsum_min | >= 0.15 V | 0.3046 (ff_hot) | pass | extracted core | CI |
+| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 2.02 (tt) | missed, pending | extracted core | CI |
 | keepalive_cancel | -0.2 to 0.2 % FS | 0.106 (ss_cold) | pass | schematic | CI |
 | integ_reset_memory | -0.1 to 0.1 % FS | 4.51e-05 (ff_hot) | pass | schematic | CI |
 | hold_mid_down | -0.1 to 0.1 % FS | 0.0006875 (ss_cold) | pass | schematic | CI |
 | hold_mid_up | -0.1 to 0.1 % FS | -0.0003625 (ss_cold) | pass | schematic | CI |
-| zero_step | <= 0.1 % FS | 0.01927 (ff_hot) | pass | extracted core | CI |
-| fb_off | <= 10 nA | 62.15 (ff_hot) | missed, pending | extracted core | CI |
-| trim_lsb | 0.25 to 0.35 mV | 0.3324 (ff_hot) | pass | extracted core | CI |
-| trim_range_pos | >= 7.9 mV | 8.988 (ss_cold) | pass | extracted core | CI |
-| trim_range_neg | <= -7.9 mV | -8.75 (ss_cold) | pass | extracted core | CI |
+| zero_step | <= 0.1 % FS | 0.01932 (ff_hot) | pass | extracted core | CI |
+| fb_off | <= 10 nA | 62.14 (ff_hot) | missed, pending | extracted core | CI |
+| trim_lsb | 0.25 to 0.35 mV | 0.261 (ss_cold) | pass | extracted core | CI |
+| trim_range_pos | >= 7.9 mV | 8.332 (ss_cold) | pass | extracted core | CI |
+| trim_range_neg | <= -7.9 mV | -8.112 (ss_cold) | pass | extracted core | CI |
 | mirror_tau | <= 1 us | 0.06859 (ff_hot) | pass | schematic | CI |
 | comp_delay | <= 25 ns | 19.45 (ff_hot) | pass | schematic | CI |
-| vg_pm (vgcore) | >= 55 deg | 73.91 (ss_cold) | pass | extracted core | CI |
+| vg_pm (vgcore) | >= 55 deg | 73.87 (ss_cold) | pass | extracted core | CI |
 
 Planted faults (CI): inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (10.2
 deg), narrow_oa_cascode by inl (0.72 to 1.03 % FS at the three corners; the model's block run model_mirror sees the
 data mirror's ratio fall with current), mcon_pitch by trimdac's DRC (ct.2, signoff/vgcore.toml). vgcore: DRC clean,
-LVS match (55 devices and 11 ports in vgamp, 126 devices and 12 ports in trimdac), vgamp 23,199 um2, trimdac 26,765
+LVS match (55 devices and 11 ports in vgamp, 124 devices and 14 ports in trimdac), vgamp 23,199 um2, trimdac 29,126
 um2.
 
 Listed in signoff/pending with their figures and three recorded attempts each (docs/design-notes.md): fb_off and
-conv_mismatch (the data and reference mirrors' ratio mismatch). Listed from the crossings: crossing_trim_dac (the trim
-LSB follows the poly resistor at the passive crossings; analysis only, no attempt recorded). docs/datasheet.md says
-what each pending row would need.
+conv_mismatch (the data and reference mirrors' ratio mismatch). Nothing else is pending: the two crossing findings
+(the folding sources' headroom at ss, -40 C, 1.62 V with low passives, and the trim LSB at the passive crossings)
+are mended this round (vgamp's VCP stack; the trim DAC's step as a poly ratio across VREF - VCM).
+docs/datasheet.md says what each pending row would need.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
 sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). vgerr prints it at every point:
-within -1.14 to +1.53 % FS over the 20 samples at each corner and vd (extracted core, CI), the largest where the
-stage drops least (PWR 1.5 V).
+within -1.02 to +1.60 % FS over the 20 samples at each corner and vd (extracted core, CI), the largest where the
+stage drops least (PWR 1.5 V); after the real calibration -0.76 to +0.87 % FS (chan_cal, 9 samples, CI).
 
 Runs outside CI, recorded in docs/design-notes.md with their dates: `make model-curves` and `make model-cal` (the
 model's transfer curve and INL at 397 levels, and 200 fixed-seed calibrations, at the three corners),
 `make chan-cal-transistor` (the same calibration with the controller as kit-cell transistors: cal_cycles 52 and
 codes 32 / 32 / 31 at tt / ss_cold / ff_hot, equal to the d_cosim runs'; run before this round's vgamp bias change),
-`make crossings` (each block's shortest bench at the crossings of the ranges; vgamp_dc re-run on this round's vgamp
-passes at all six; the trim LSB follows the poly resistor, listed), `make spread` (2026-12-23, three fixed-seed
+`make crossings` (each block's shortest bench at the six crossings of the ranges, re-run 2026-12-24 on this round's core: every row
+met but fb_off at the two fast crossings with 1.62 V, 62.1 nA as at ff_hot), `make spread` (2026-12-23, three fixed-seed
 mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36, +0.27 and +1.33 %, sigma 1.36 %;
 zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch;
 run before this round's vgamp bias change).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,443 s (24.1 minutes), as it
-printed: `signoff run signoff/meisense.toml` 863 s of rows and 490 s of planted faults (narrow_oa_cascode reruns the
-model bench at three corners), signoff/vgcore.toml about 80 s. The longest runs are chan_conv, 270 to 283 s of wall
-time a corner in one ngspice thread (128 us simulated, reltol 1e-4, a 5 ns largest step), and the model bench, 235 to
-261 s a corner (its seven block runs one after another, the whole-channel model_gain the longest).
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,473 s (24.6 minutes), as it
+printed: `signoff run signoff/meisense.toml` 858 s of rows and 514 s of planted faults (narrow_oa_cascode reruns the
+model bench at three corners), signoff/vgcore.toml about 90 s. The longest runs are chan_conv, 280 to 311 s of wall
+time a corner in one ngspice thread (128 us simulated, reltol 1e-4, a 5 ns largest step), and the model bench, 243 to
+267 s a corner (its seven block runs one after another, the whole-channel model_gain the longest).
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under

@@ -42,19 +42,23 @@ building it:
   sim on a patched copy, before model_gain's step was mended), model_agree still met (0.07 %): the model follows the
   transistors with the fault in. In CI (2026-12-24) the fault is caught at all three corners: inl 0.72 to 1.03 % FS.
 
-Results (CI of 2026-12-24 and make model-runs the same day, the same figures; nominal sample, extracted core in
-vgerr, trimdac_dc and model_gain, every other block run schematic): inl 0.0085 / 0.0190 / 0.0049 % FS at tt /
-ss_cold / ff_hot; model full-scale gain +0.601 / +0.489 / +0.746 % against the transistors' +0.619 / +0.503 /
-+0.752 % (model_gain), gain_diff -0.018 / -0.013 / -0.006 %. The model's SAR ends at vgerr's codes at tt and
+Results (the last CI run of 2026-12-24, 00:51 to 01:15, with the trim DAC's ratio step; nominal sample, extracted
+core in vgerr, trimdac_dc and model_gain, every other block run schematic): inl 0.0085 / 0.0190 / 0.0049 % FS at tt
+/ ss_cold / ff_hot; model full-scale gain +0.601 / +0.489 / +0.746 % against the transistors' +0.621 / +0.504 /
++0.754 % (model_gain), gain_diff -0.020 / -0.015 / -0.007 % (the CI run before the trim DAC's change: -0.018 /
+-0.013 / -0.006 %). The model's SAR ends at vgerr's codes at tt and
 ss_cold (32, 32) in 52 cycles; at ff_hot, since this round's vgamp bias change, one code lower (30 against 31): the
-transistors kept code 31 with the amplifier's open-loop output at 0.86 V (a decision within about 0.05 mV of its
-threshold), where the model's CAL error (os_mv, two LSBs, half a unit) is -0.043 mV; the model takes the
+transistors kept code 31 with the amplifier's open-loop output at 0.86 V (0.92 V with the ratio step: a decision
+within about 0.05 mV of its threshold), where the model's CAL error (os_mv, two LSBs, half a unit) is -0.043 mV
+(-0.036 mV with the ratio step); the model takes the
 conversion-mode offset for the CAL one, and the difference between the two is that small. Before the change the codes
 agreed at all three corners.
-`make model-curves` (2026-12-24, 397 levels from 1 % to 100 %): inl 0.0085 / 0.0190 / 0.0049 % FS, gain +0.601 /
-+0.489 / +0.746 %, as the bench's 56 levels. `make model-cal` (2026-12-24, 200 fixed-seed offsets, sigma 2 mV
-about vgerr's os_mv at each corner): every search ends at vgamp_model::target_code, none at code 0 or 63, in 52
-cycles; conversion residual -0.150 to +0.155 / -0.145 to +0.151 / -0.162 to +0.169 mV. No failure in either. The gain's terms, from the
+`make model-curves` (2026-12-24, 01:19 to 01:27, with the trim DAC's ratio step; 397 levels from 1 % to 100 %): inl
+0.0085 / 0.0190 / 0.0049 % FS, gain +0.601 / +0.489 / +0.746 %, as the bench's 56 levels. `make model-cal` (the same
+run, 200 fixed-seed offsets, sigma 2 mV about vgerr's os_mv at each corner): every search ends at
+vgamp_model::target_code, none at code 0 or 63, in 52 cycles; conversion residual -0.144 to +0.153 / -0.133 to
++0.139 / -0.163 to +0.174 mV (before the trim DAC's change, 00:31 the same day: -0.150 to +0.155 / -0.145 to +0.151 /
+-0.162 to +0.169 mV). No failure in either. The gain's terms, from the
 parameters: the comparator's delay (td_ns 17.6 at tt over a 5.03 us window: +0.35 %) and the reference
 integrator's start step on the ramp (ramp_mv about -2.0: +0.25 %); the mirrors' ratios, the hold transfer and the
 end residuals move it by hundredths. The model's INL is that of its tables: the integrator's four levels and the
@@ -314,6 +318,23 @@ their figures only.
   crossings, ranges at least +8.33 / -8.11 mV, monotonic (signoff sim, extracted core). The ss_cold margin to 0.25 mV
   is now 0.011 mV (it was 0.032). crossing_trim_dac is off the pending list.
 
+- **make crossings re-run (2026-12-24, 01:28 to 01:48, nominal sample, vgamp and trimdac drawn and extracted, with
+  this round's VCP stack and ratio step):** every row its benches print is met at all six crossings but fb_off at
+  the two fast crossings with the 1.62 V supply (62.1 nA, as at ff_hot: pending); vgamp_dc's and trimdac_dc's own
+  checks pass everywhere.
+
+| crossing | comp_delay (25 ns) | integrator_pm (55 deg) | mirror_tau (1 us) | trim_lsb (0.25-0.35 mV) | range (+-7.9 mV) | fb_off (10 nA) | vgerr err_mv | folding / output cascode VSD (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | 16.3 | 69.4 | 0.045 | 0.269 | +8.59 / -8.36 | 0.011 | -0.040 | 0.249 / 0.526 |
+| ss, 125 C, 1.62 V | 19.9 | 64.5 | 0.068 | 0.298 | +9.51 / -9.25 | 1.87 | -0.015 | 0.257 / 0.271 |
+| ff, -40 C, 1.98 V | 15.9 | 57.7 | 0.046 | 0.298 | +9.51 / -9.26 | 0.011 | -0.102 | 0.197 / 0.418 |
+| ff, 125 C, 1.62 V | 18.8 | 61.6 | 0.068 | 0.325 | +10.37 / -10.10 | **62.1** | -0.297 | 0.203 / 0.184 |
+| ss_cold, low passives | 15.0 | 62.3 | 0.045 | 0.261 | +8.34 / -8.12 | 0.011 | -0.045 | 0.193 / 0.584 |
+| ff_hot, high passives | 20.9 | 67.7 | 0.069 | 0.332 | +10.59 / -10.31 | **62.1** | +0.111 | 0.263 / 0.120 |
+
+hold_mid at the crossings: at most 0.0078 % FS (ss_cold with low passives). vgamp_dc's fb_off runs at 1.62 V
+wherever the crossing's supply is (the row's own condition), so "1.98 V" crossings read it at 1.62 V too.
+
 ### Rows still missed after this round (attempts recorded)
 - **hold_settle, 0.165 % FS at ss_cold** (chan_conv, CI run). At ss_cold the comparator's STOP came 23 ns later
   and earlier in alternate frames (6.642 / 6.618 us into the frame), so the three 100 % frames read 402.8, 402.3 and
@@ -365,10 +386,12 @@ their figures only.
   lost zero_step (0.155 % FS): the larger gates on the data mirror's input left the 0 % frame after 50 % unsettled
   (the front-end step deck of the zero_step trace: 0.147 % FS with 11/11, 0.016 with 6/6, the feedback device's
   change no part of it). Attempt 3 rejected; the unit stays 6/6. With no mismatch chan_mm reads -0.44 % FS at the
-  0 % frame and +0.61 % gain (at 6/6 and 8/8 alike), a systematic part not traced, which the mean carries into the
-  3-sigma figure. Pending, with the CI run's figure: on the drawn core with the 6/6 units 2.89 % FS (per sample 0.77 to
-  2.17 % FS, gain error -1.36 to +3.01 %; chan_mm, last CI run of 2026-12-23; 2.87 % FS before the hold gate's
-  NMOS was widened).
+  0 % frame and +0.61 % gain (at 6/6 and 8/8 alike), a systematic part which the mean carries into the 3-sigma
+  figure; the real-number model traces the gain to the comparator's delay (+0.35 %) and the reference integrator's
+  start step on its ramp (+0.25 %) (the model section above). Pending, with the CI run's figure: 2.02 % FS (per sample
+  0.88 to 1.58 % FS, gain error -2.22 to +0.36 %; chan_mm, extracted core, CI run of 2026-12-24 after this round's
+  trim DAC and vgamp changes, which presumably gave the samples other draws); 2.89 % FS on 2026-12-23 (per sample 0.77
+  to 2.17 % FS, gain error -1.36 to +3.01 %; 2.87 % FS before the hold gate's NMOS was widened).
 - **mirror_tau was judged at the wrong current** (mirror_dc, first cut): the 10 Mohm across the bench's source adds
   (VDD - V(IN)) / 10 Mohm, 0.14 to 0.15 uA, so the "1 % FS" time constant ran at 0.24 to 0.27 uA and the ratio
   points labelled 0.1 / 1 / 10 uA were 0.24 / 1.14 / 10.1 uA. Fix: every point trims its source until the current
