@@ -2,7 +2,7 @@
 """The datasheet's table of rows: every row of signoff/meisense.toml (the locked limits and the project's rows) at
 every corner, from one `signoff run`'s outputs.
 
-    python3 tools/datasheet_table.py --run build/signoff/meisense [--run build/signoff/vgcore] --run-name "CI" [--brief]
+    python3 tools/datasheet_table.py --run build/signoff/meisense [--run build/signoff/vgcore] --run-name "CI" [--worst]
 
 Reads each run folder's report.json (the verdict of each row, with the statistic of a sampled row) and
 spec/values.csv (every value with its corner, point and netlist), and the configurations' rows (through
@@ -13,7 +13,7 @@ to the limit in the row's unit, the verdict (a stretch row's from its note), the
 extracted core) and the run; a failed row on signoff/pending reads "missed, pending". A row with no value
 at a corner it names prints "not measured" there. Anything missing or unreadable is an error (exit 1): a run folder
 without report.json or values.csv, a values.csv line that does not parse, a row of the configuration that the
-report does not list. With --brief, one figure a row: the worst corner's (README.md's table, the same figures).
+report does not list. With --worst, one figure a row: the worst corner's (README.md's table, the same figures).
 """
 
 import argparse
@@ -127,9 +127,9 @@ def pending_keys(path="signoff/pending"):
     return {ln.split()[0] for ln in Path(path).read_text().splitlines() if ln.strip()}
 
 
-def table(configs_runs, run_name, brief=False):
+def table(configs_runs, run_name, worst_only=False):
     pending = pending_keys()
-    if brief:
+    if worst_only:
         lines = ["| row | limit | worst figure (corner) | verdict | source | run |", "|---|---|---|---|---|---|"]
     else:
         lines = ["| row | limit | tt | ss_cold | ff_hot | least margin | source | run |",
@@ -170,7 +170,7 @@ def table(configs_runs, run_name, brief=False):
                 status = "missed, pending"
             tag = " (stretch)" if row.get("stretch") else ""
             label = name if config.endswith("meisense.toml") else f"{name} ({Path(config).stem})"
-            if brief:
+            if worst_only:
                 measured = [(cell, c) for cell, c in zip(cells, CORNERS) if cell not in ("-", "not measured")]
                 if row.get("min") is None and row.get("max") is None:
                     pick = [f"{cell} ({c})" for cell, c in measured]
@@ -192,14 +192,14 @@ def main(argv=None):
     parser.add_argument("--run", action="append", required=True, help="a signoff run folder (build/signoff/NAME)")
     parser.add_argument("--config", action="append", help="its configuration (default signoff/NAME.toml)")
     parser.add_argument("--run-name", required=True)
-    parser.add_argument("--brief", action="store_true", help="one figure a row, the worst corner's (README's table)")
+    parser.add_argument("--worst", action="store_true", help="one figure a row, the worst corner's (README's table)")
     args = parser.parse_args(argv)
     configs = args.config or [f"signoff/{Path(r).name}.toml" for r in args.run]
     if len(configs) != len(args.run):
         print("datasheet_table: give one --config for each --run", file=sys.stderr)
         return 1
     try:
-        print(table(list(zip(configs, args.run)), args.run_name, args.brief))
+        print(table(list(zip(configs, args.run)), args.run_name, args.worst))
     except (TableError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as exc:
         print(f"datasheet_table: {exc}", file=sys.stderr)
         return 1

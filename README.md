@@ -53,7 +53,7 @@ for comparison (below).
 
 The table is the worst corner of each row; docs/datasheet.md has every row at every corner with its margin, from the
 same run. Both tables are written by tools/datasheet_table.py from that run's report.json and spec/values.csv
-(`--brief` for this one; generated, then pasted here).
+(`--worst` for this one; generated, then pasted here).
 
 | row | limit | worst figure (corner) | verdict | source | run |
 |---|---|---|---|---|---|
