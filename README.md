@@ -45,8 +45,8 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-24, 00:51 to 01:15; the later commit changed documents and signoff/pending's wording only),
-which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
+into this page (2026-12-24, 00:51 to 01:15; the later commits changed documents, signoff/pending's wording and the
+name of an option of tools/datasheet_table.py only), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
 for comparison (below).
