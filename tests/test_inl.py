@@ -9,6 +9,9 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import inl  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -57,3 +60,23 @@ def test_bad_input_fails(name):
     assert code != 0
     assert fig == {}
     assert err.startswith("inl:")
+
+
+def test_deviations_of_a_straight_line_and_a_bow_in_either_order():
+    xs = [0.1 + 0.2475 * k for k in range(41)]                     # 0.1 to 10 uA
+    line = [(x, -0.5 + 0.1 * x) for x in xs]
+    assert all(abs(d) < 1e-12 for _, d in inl.deviations(line))
+    bow = [(x, y + 0.005 * 4 * ((x - 0.1) / 9.9) * (1 - (x - 0.1) / 9.9)) for x, y in line]
+    for pts in (bow, bow[::-1]):
+        devs = inl.deviations(pts)
+        assert [x for x, _ in devs] == sorted(xs)                    # x rising, whatever the input's order
+        assert devs[0][1] == pytest.approx(0.0, abs=1e-12) and devs[-1][1] == pytest.approx(0.0, abs=1e-12)
+        assert max(d for _, d in devs) == pytest.approx(0.005, abs=1e-6)   # the bow's peak, not twice it
+        assert inl.endpoint_inl(pts) == pytest.approx((0.005, 5.05), abs=1e-6)
+
+
+def test_deviations_need_three_distinct_ends():
+    with pytest.raises(inl.InlError):
+        inl.deviations([(1.0, 0.1), (2.0, 0.2)])
+    with pytest.raises(inl.InlError):
+        inl.deviations([(1.0, 0.1), (1.0, 0.2), (1.0, 0.3)])

@@ -105,19 +105,6 @@ def finish(fig, inputs, run, source):
     footnote(fig, inputs, run, source)
 
 
-def endpoint_inl_pct(isense, held):
-    """Deviation (% FS, signed: above the line positive) of each held output from the line through the held
-    outputs at the lowest and the highest sense current."""
-    x, y = np.asarray(isense, float), np.asarray(held, float)
-    if len(x) < 3:
-        raise PlotError(f"{len(x)} levels in the INL span; the fit needs at least three")
-    lo, hi = np.argmin(x), np.argmax(x)
-    if x[hi] == x[lo]:
-        raise PlotError("the INL span's ends are the same sense current")
-    line = y[lo] + (y[hi] - y[lo]) * (x - x[lo]) / (x[hi] - x[lo])
-    return 100.0 * (y - line) / FS
-
-
 # 1. transfer and INL (model)
 
 def model_log(model_dir, corner, *tail):
@@ -131,17 +118,13 @@ def transfer_inl(model_dir, run):
         path = model_log(model_dir, corner, "fine.log")
         try:
             frames = inl.read_frames(read_text(path))
-            told = inl.figures(frames)["inl_pct_fs"]
+            worst = inl.figures(frames)["inl_pct_fs"]
+            span = sorted((f for f in frames if 1.0 <= f["level"] <= 100.0), key=lambda f: f["isense"])
+            dev = 100.0 * np.array([d for _, d in inl.deviations([(f["isense"], f["held"] / FS) for f in span])])
         except inl.InlError as exc:
             raise PlotError(f"{path}: {exc}") from None
-        span = sorted((f for f in frames if 1.0 <= f["level"] <= 100.0), key=lambda f: f["isense"])
-        isense = np.array([f["isense"] for f in span])
         held = np.array([f["held"] for f in span])
         level = np.array([f["level"] for f in span])
-        dev = endpoint_inl_pct(isense, held)
-        worst = np.max(np.abs(dev))
-        if abs(worst - told) > 1e-6:
-            raise PlotError(f"{path}: INL {worst:.6g} % FS here but {told:.6g} % FS by tools/inl.py")
         ideal = np.array([f["ideal"] for f in span])
         left.plot(level, 100.0 * (held - ideal) / FS, label=corner, lw=1)
         right.plot(level, dev, label=f"{corner}: max |INL| {worst:.3f} % FS", lw=1)

@@ -52,20 +52,21 @@ def read_frames(text):
     return frames
 
 
-def endpoint_inl(points):
-    """points: (x, y) pairs. Returns (deviation, x) of the largest |y - line| in FS units, the line through the
-    points at the lowest and highest x; the deviation is signed (y above the line: positive)."""
+def deviations(points):
+    """points: (x, y) pairs, in any order. Returns (x, y - line(x)) for each, x rising, the line through the points
+    at the lowest and highest x (endpoint fit); a deviation is signed (y above the line: positive)."""
     pts = sorted(points)
     if len(pts) < 3:
         raise InlError(f"{len(pts)} levels in the span; the fit needs at least three")
     (x0, y0), (x1, y1) = pts[0], pts[-1]
     if x1 == x0:
         raise InlError("the span's ends are the same level")
-    worst, at = 0.0, x0
-    for x, y in pts:
-        dev = y - (y0 + (y1 - y0) * (x - x0) / (x1 - x0))
-        if abs(dev) > abs(worst):
-            worst, at = dev, x
+    return [(x, y - (y0 + (y1 - y0) * (x - x0) / (x1 - x0))) for x, y in pts]
+
+
+def endpoint_inl(points):
+    """points: (x, y) pairs. Returns (deviation, x) of the largest |y - line| (deviations(): signed, in y's units)."""
+    at, worst = max(deviations(points), key=lambda p: abs(p[1]))
     return worst, at
 
 
