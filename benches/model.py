@@ -11,7 +11,8 @@ supply) and $SIGNOFF_NETLIST (the cells, vgamp and trimdac extracted), each in i
   model_integ    the integrator: its capacitance and start step on the full-scale ramp, the end residual, leak and
                  hold transfer against voltage at 0, 10, 50 and 100 % of full scale
   comp_td        the comparator: delay and offset on the real ramp
-  model_gain     the transistors' full-scale gain (whole channel, a 0 % and a 100 % frame), by tools/gain.py
+  model_gain     the transistors' full-scale gain (whole channel, a 0 % and a 100 % frame), by tools/gain.py;
+                 the bench fails unless those frames carry 0 and 1 of the reference's charge (within 2 and 5 %)
 
 It writes the parameters into params.svh (each line naming its run and figure), compiles model/*.sv with the
 controller's RTL in Icarus, runs model/model_tb.sv (1 % to 100 % of full scale, 56 levels) and prints, as
@@ -145,6 +146,16 @@ def mirror_table(log):
     return sorted(pts)
 
 
+def check_levels(text):
+    """model_gain's frames as tools/gain.py --frames prints them: the 0 % frame after the invalid one must carry under
+    2 % of the reference's charge and the 100 % frame 95 to 105 %, or the gain is not the full-scale one."""
+    ratio = {int(k): float(r) for k, r in re.findall(r"^# frame (\d+): level \S+ %, Qin/Qref (\S+),", text, re.M)}
+    if 1 not in ratio or 2 not in ratio:
+        raise BenchError("tools/gain.py printed no 0 % or 100 % frame of model_gain")
+    if not (abs(ratio[1]) < 0.02 and 0.95 <= ratio[2] <= 1.05):
+        raise BenchError(f"model_gain's frames carry Qin/Qref {ratio[1]:.4f} and {ratio[2]:.4f}, not 0 and 1")
+
+
 def gain_diff_pct(model_pct, transistors_pct):
     """The model's full-scale gain against the transistors', in %: (1 + g_model) / (1 + g_transistors) - 1."""
     return 100.0 * ((1 + model_pct / 100) / (1 + transistors_pct / 100) - 1)
@@ -205,9 +216,10 @@ def main():
     # the transistors' full-scale gain
     raw = folder / "model_gain.raw"
     proc = subprocess.run([sys.executable, str(ROOT / "tools/gain.py"), "--raw", str(raw), "--levels", "0,0,100",
-                           "--figures", "gain_err_pct"], capture_output=True, text=True)
+                           "--figures", "gain_err_pct", "--frames"], capture_output=True, text=True)
     if proc.returncode != 0:
         raise BenchError(f"tools/gain.py on model_gain failed: {proc.stderr.strip()}")
+    check_levels(proc.stdout)
     (tr_gain,) = need(figures_of(proc.stdout, "gain.py"), "gain.py", "gain_err_pct")
 
     p = {}

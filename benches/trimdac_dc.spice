@@ -2,7 +2,7 @@
 * loop closed through the bench PMIC stage (PWR 1.2 V, VIN - PWR 20 mV: above the trim range, so IN stays under VIN at code 0), V(SNS) - V(PWR) at all 64 codes.
 * The bench checks the operating point it means and prints an Error line (which voids the run) when it is not there:
 * at code 32, the replica pair's VDS (both sides >= 0.25 V) and its tail's (>= 0.2 V), the replica gate step
-* (32 to 46 mV: the 35 to 50 mV window of the 40 mV step, moved with the step to 37 mV) and the unit current read at the DAC's pins (20 to 45 nA); at every code, the units on TRP equal the
+* (32 to 46 mV: the 35 to 50 mV window of the 40 mV step, moved to the ratio's 38.1 mV step) and the unit current read at the DAC's pins (20 to 45 nA); at every code, the units on TRP equal the
 * code (within half a unit: the code is set) and the loop is closed (feedback current over 0.5 uA, error inside
 * +-(VIN - PWR - 2 mV)), so no error figure is taken from a railed loop.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

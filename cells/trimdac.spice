@@ -34,7 +34,9 @@ xmb0a IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 
 xmb0b IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- replica step dV = (VREF - VCM) R_b / (R_a + R_b + R_c) on the replica gates ----
 * res_high_po at the kit's fixed 0.35 um width (Magic extracts the fixed widths by name), 38 um a unit (about
-* 38 kohm): R_a and R_c 10 units each (drawn as 10 bodies of 38 um in series), R_b one: 800 kohm, 1 uA from VREF;
+* 38 kohm): R_a and R_c 10 units each (drawn as 10 bodies of 38 um in series, so the drawn ratio counts heads too;
+* written here as one device each, whose two heads give the schematic 38.9 mV against the drawn 37.9), R_b one:
+* 800 kohm, 1 uA from VREF;
 * G1 = VCM + 0.8 V x 10/21 = 0.78 V, a common mode that leaves the replica tail 0.26 V at ss_cold (0.39 ff_hot)
 xra VREF G2 VSS sky130_fd_pr__res_high_po_0p35 l=380
 xrb G2 G1 VSS sky130_fd_pr__res_high_po_0p35 l=38

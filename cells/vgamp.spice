@@ -21,18 +21,19 @@ xmb1 VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 * VBP diode, 2 uA at 0.29 uA/um (L 4: gm/ID 10), same density and W bin as the folding sources (W 3.5 here
 * copied 26 % low into W 76)
 xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 1 uA sink feeding the VCP stack: W 2 L 4, the reference's W bin at half its W/L (a W 1 L 2 sink copied 0.94 /
-* 0.79 / 1.09 uA, and at ss_cold, with VCP 0.23 V, ran near triode: the folding sources kept 0.143 V at ss, -40 C,
-* 1.62 V with low passives, make crossings)
+* sink feeding the VCP stack: W 2 L 4, the reference's W bin at half its W/L: 1.19 / 1.21 / 1.16 uA at tt / ss_cold /
+* ff_hot (the longer channel copies about 20 % over 1 uA; schematic, vgamp_dc's operating point at 1.62 V), still
+* 1.21 uA at ss_cold with its VDS (VCP) at 0.17 V. The W 1 L 2 sink it replaces copied 0.94 / 0.79 / 1.09 uA and ran
+* near triode at ss_cold: the folding sources kept 0.143 V at ss, -40 C, 1.62 V with low passives (make crossings)
 xmb3 VCP IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VCP = VDD - I R - VSG(replica of the PMOS cascode): the folding sources keep I R, about 0.2 V, plus the
-* replica's extra VSG at its higher density (1 uA/um against 0.5): 0.22 / 0.24 / 0.20 V of VSD at tt / ss_cold /
+* replica's extra VSG at its higher density (1.2 uA/um against 0.5): 0.22 / 0.24 / 0.20 V of VSD at tt / ss_cold /
 * ff_hot (vgamp_dc, schematic), 0.19 V at ss, -40 C, 1.62 V with low passives; the same drop sets the output
 * branch's PMOS cascode (xmp4), which keeps 0.13 V at ff, 125 C, 1.98 V with high passives (L 260 left it 0.07 V:
 * make crossings, docs/design-notes.md). A bare L 4 diode gave 0.16 V, 0.21 with L 5 and 0.1 V of spread over
 * corners. res_high_po W 0.35 L 190: about 190 kohm (the kit's fixed 0.35 um width, which Magic extracts by name)
 xrcp VDD VCR VSS sky130_fd_pr__res_high_po_0p35 l=190
-* replica of the PMOS cascode (L 0.5, 1 uA at 1 uA/um: gm/ID 11), body on VDD as the cascode's
+* replica of the PMOS cascode (L 0.5, about 1.2 uA at 1.2 uA/um: gm/ID 11), body on VDD as the cascode's
 xmb4 VCP VCP VCR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 uA source feeding the VCN diode (1.2 uA: W bin)
 xmb5 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -77,7 +78,7 @@ xmp1 TRP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.5
 * PWR-side folding source, same
 xmp2 TRN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=76 l=4 ad=22.04 as=22.04 pd=152.58 ps=152.58
 * PMOS cascode, 12 uA (22 uA folding less 8 uA pair and about 1.3 uA trim; 10.9 / 9.8 / 12.3 uA) at 0.5 uA/um
-* (L 0.5: gm/ID 15); W 24 so its VSG is small and VCP stays 0.23 V above VSS at ss_cold
+* (L 0.5: gm/ID 15); W 24 so its VSG is small and VCP stays 0.17 V above VSS at ss_cold (0.32 tt, 0.53 ff_hot)
 xmp3 AL VCP TRP VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * PMOS cascode of the output branch; its VSD is VSG(xmop) less the folding source's: 0.19 V at ff_hot (schematic)
 xmp4 A VCP TRN VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58

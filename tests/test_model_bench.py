@@ -75,3 +75,15 @@ def test_deck_body_drops_cells_and_inlines_the_rest(tmp_path, monkeypatch):
     deck.write_text("* title\n.include missing.spice\n")
     with pytest.raises(model.BenchError):
         model.deck_body(deck)
+
+
+def test_model_gain_levels_are_checked():
+    good = ("# frame 0: level 0 %, Qin/Qref 0.00067, ideal -0.39955 V, held none V\n"
+            "# frame 1: level 0 %, Qin/Qref 0.00067, ideal -0.39955 V, held -0.40159 V\n"
+            "# frame 2: level 100 %, Qin/Qref 1.00386, ideal 0.40309 V, held 0.40348 V\n")
+    model.check_levels(good)
+    for bad in (good.replace("1.00386", "0.50193"), good.replace("# frame 1: level 0 %, Qin/Qref 0.00067",
+                                                                 "# frame 1: level 0 %, Qin/Qref 0.05000"),
+                good.split("# frame 2")[0]):
+        with pytest.raises(model.BenchError):
+            model.check_levels(bad)

@@ -297,7 +297,8 @@ their figures only.
   sets both, and the stack's W 1 L 2 sink ran near triode at ss_cold (0.79 uA for 1). Tried on the schematic
   (vgamp_dc at both crossings and the three corners, signoff sim): resistor L 290 (folding 0.160 V at the cold
   crossing, but the cascode 0.055 V at the hot one and 0.112 V at ff_hot, A0 77.8 dB) and L 275 (0.151 / 0.063 V):
-  rejected; the sink at W 2 L 4 (the reference's W bin, half its W/L; 1 uA at every corner) with L 260: folding
+  rejected; the sink at W 2 L 4 (the reference's W bin, half its W/L: 1.16 to 1.21 uA at the three corners, where the W 1 L 2
+  sink gave 0.79 uA at ss_cold) with L 260: folding
   0.246 V cold, cascode still 0.062 V hot; with L 215: 0.208 / 0.100 V; with L 190: 0.186 / 0.129 V, A0 97.9 /
   105.8 / 80.9 dB at tt / ss_cold / ff_hot. Kept: W 2 L 4 and L 190. On the drawn core (make layout; signoff run
   signoff/vgcore.toml: DRC and LVS clean, vg_pm 73.9 deg worst, was 72.6) vgamp_dc passes at all six crossings:
