@@ -45,8 +45,7 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-24, 00:51 to 01:15; the later commits changed documents, signoff/pending's wording and the
-name of an option of tools/datasheet_table.py only), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
+into this page (2026-12-24, 02:00 to 02:26; the later commit changed documents only), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
 for comparison (below).
@@ -126,11 +125,11 @@ mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36
 zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch;
 run before this round's vgamp bias change).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,473 s (24.6 minutes), as it
-printed: `signoff run signoff/meisense.toml` 858 s of rows and 514 s of planted faults (narrow_oa_cascode reruns the
-model bench at three corners), signoff/vgcore.toml about 90 s. The longest runs are chan_conv, 280 to 311 s of wall
-time a corner in one ngspice thread (128 us simulated, reltol 1e-4, a 5 ns largest step), and the model bench, 243 to
-267 s a corner (its seven block runs one after another, the whole-channel model_gain the longest).
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,568 s (26.1 minutes), as it
+printed: `signoff run signoff/meisense.toml` 903 s of rows and 565 s of planted faults (narrow_oa_cascode reruns the
+model bench at three corners), signoff/vgcore.toml about 90 s. The longest runs are chan_conv, 297 to 316 s of wall
+time a corner in one ngspice thread (128 us simulated, reltol 1e-4, a 5 ns largest step), and the model bench, 247 to
+287 s a corner (its seven block runs one after another, the whole-channel model_gain the longest).
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under

@@ -17,8 +17,8 @@ Every figure on this page names its source and its run. **Sources:** "extracted 
 vgamp and trimdac are their drawn layout (layout/vgcore.py), extracted by Magic with device parameters and wiring
 capacitance (no wire resistance), and every other block its transistor schematic; "schematic" is a bench with no
 drawn cell; "model" is the real-number model of model/ with the block parameters of its own runs at the corner.
-**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-24, 00:51 to 01:15,
-1,473 s on 8 cores; README.md says what the later commits changed), which ran
+**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-24, 02:00 to 02:26,
+1,568 s on 8 cores; the later commit changed documents only), which ran
 `signoff run signoff/meisense.toml` (every row at tt, ss_cold and ff_hot, the mismatch samples, the planted faults)
 and `signoff run signoff/vgcore.toml` (the drawn core's DRC, LVS and loop). "make model-runs" is the model bench run
 again outside CI (2026-12-24, 01:19 to 01:27) for the long records `make model-curves` and `make model-cal`; its

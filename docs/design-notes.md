@@ -32,6 +32,9 @@ building it:
   shorter than the frames before it (5.623 against 5.647 us), and HOLDN 1.7 mV lower. With chan_conv's 5 ns it
   reads +0.52 % (model_gain, ss_cold, signoff sim, extracted core). chan_mm keeps 20 ns; whether its per-sample
   gains (conv_mismatch) carry the same error was not run.
+- **The model bench did not check model_gain's levels.** It took the transistors' gain from whatever the 0 % and
+  100 % frames carried. It now fails unless tools/gain.py's frames show Qin/Qref under 0.02 and 0.95 to 1.05 (at
+  ss_cold 0.0007 and 1.0039).
 - **ctrl_tb's residual check with unequal LSBs.** Around the model's amplifier (an LSB above code 32 and another
   below, half a unit more in CAL) the conversion error at the final code lies in (-h, step - h], h = (lsb_up +
   lsb_dn) / 4: the first check (half the larger LSB) failed six cases on code boundaries. The bound was wrong, not
@@ -42,7 +45,7 @@ building it:
   sim on a patched copy, before model_gain's step was mended), model_agree still met (0.07 %): the model follows the
   transistors with the fault in. In CI (2026-12-24) the fault is caught at all three corners: inl 0.72 to 1.03 % FS.
 
-Results (the last CI run of 2026-12-24, 00:51 to 01:15, with the trim DAC's ratio step; nominal sample, extracted
+Results (the CI runs of 2026-12-24 at 00:51 and 02:00, the same figures, with the ratio step; nominal sample, extracted
 core in vgerr, trimdac_dc and model_gain, every other block run schematic): inl 0.0085 / 0.0190 / 0.0049 % FS at tt
 / ss_cold / ff_hot; model full-scale gain +0.601 / +0.489 / +0.746 % against the transistors' +0.621 / +0.504 /
 +0.754 % (model_gain), gain_diff -0.020 / -0.015 / -0.007 % (the CI run before the trim DAC's change: -0.018 /
