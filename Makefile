@@ -3,7 +3,8 @@
 #   make test     the tests of the project's own tools (pytest)
 #   make check    signoff run on every configuration in signoff/ (minutes; the verdict is its last line)
 PYTHON ?= python3
-PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
+PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR \
+          DEM_0 DEM_1 DEM_2 DEM_3 DEM_4 DEM_5 DEM_6 DEM_7 DEM_8 DEM_9 DEM_10
 SIMDIR := build/signoff/meisense.sim.chan_conv/spec/chan_conv/tt
 
 .PHONY: all setup build gmid ctrl layout layout-png test conv spread chan-cal-transistor crossings model-runs model-curves \
@@ -84,7 +85,7 @@ chan-cal-transistor: build
 # nominal sample, outside CI; the rows' verdicts at each crossing are collected in build/crossings/table.txt and
 # written into docs/design-notes.md with the date of the run.
 XCORNERS := ss_m40_1v98 ss_125_1v62 ff_m40_1v98 ff_125_1v62 ss_cold_plow ff_hot_phigh
-XBENCHES := vgerr vgamp_dc trimdac_dc mirror_dc integ_tran hold_mid intloop comp_td bias_op
+XBENCHES := vgerr vgamp_dc trimdac_dc mirror_dc mirror_mm keepalive_dc integ_tran hold_mid intloop comp_td bias_op
 crossings: build
 	@mkdir -p build/crossings; for c in $(XCORNERS); do for b in $(XBENCHES); do \
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 -j 1 --out build/crossings/$$c.$$b \

@@ -10,7 +10,7 @@
 
 .param vdd=1.8 tr=2n
 * frame k starts at tf0 + k * tfr (see chan_conv); frame 1 is valid, frames 2 and 3 are bad
-.param tf0=28.25u tfr=10u
+.param tf0=32.25u tfr=10u
 
 vpwr pwr 0 pwl(0 0 1u 1.2)
 * 50 % of full scale from the start
@@ -24,15 +24,15 @@ vvref vref_s 0 pwl(0 0 1u 1.2 {tf0+3*tfr+0.25u} 1.2 {tf0+3*tfr+0.25u+tr} {vdd-0.
 .save v(vdd) v(done) v(holdp) v(holdn) v(err) v(drdy) v(xch.stop)
 
 .control
-tran 1n 68.5u 0 20n
+tran 1n 72.5u 0 20n
 * the valid frame's result, in its DRDY cycle (cycle 19 of frame 1)
-meas tran h1p find v(holdp) at=48.0u
-meas tran h1n find v(holdn) at=48.0u
+meas tran h1p find v(holdp) at=52.0u
+meas tran h1n find v(holdn) at=52.0u
 * ERR at the end of each bad frame, and the hold at the end of the second
-meas tran e2 find v(err) at=58.1u
-meas tran e3 find v(err) at=68.1u
-meas tran h3p find v(holdp) at=68.1u
-meas tran h3n find v(holdn) at=68.1u
+meas tran e2 find v(err) at=62.1u
+meas tran e3 find v(err) at=72.1u
+meas tran h3p find v(holdp) at=72.1u
+meas tran h3n find v(holdn) at=72.1u
 let half = v(vdd)[length(v(vdd))-1] / 2
 let err_flag = (e2 gt half) * (e3 gt half)
 let hold_change_pct_fs = 100 * abs((h3p - h3n) - (h1p - h1n)) / 0.8

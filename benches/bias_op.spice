@@ -8,22 +8,22 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vdb vdb 0 {vdd}
 iref vdb gref pwl(0 0 1u 0 1.02u 10u)
 rref vdb gref 10meg
 * reference mirror: IN is the IREF pin
-xmref gref roa rob vcn 0 mirror
+xmref gref roa rob vcnr 0 mirror_ref
 vroa roa 0 0.4
 vrob rob 0 0.4
 * data mirror at half scale
 idat vdb din 5u
 rdat vdb din 10meg
-xmdat din doa dob vcn 0 mirror
+xmdat din doa vdd 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 mirror
 vdoa doa 0 0.4
-vdob dob 0 {vdd}
-xdut gref vcn ibvg ibtr ibid ibir ibiz ibcmp vdd 0 bias
+xdut gref vcn vcnr ibvg ibtr ibid ibir ibiz ibcmp vdd 0 bias
 * loads: the blocks' IB diodes, each behind an ammeter
 vmvg ibvg lvg 0
 xlvg lvg lvg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,8 +3,11 @@
 .include chan_setup.spice
 
 .param vdd=1.8 tr=2n
-* after DONE (about 27.3 us) nine points of 3 us each: PWR 1.2, 0.9, 1.5 V, each at 1 %, 10 %, 100 % FS
-.param ta=29u tp=3u
+* nine points of 3 us each, PWR 1.2, 0.9, 1.5 V, each at 1 %, 10 %, 100 % FS, from the first frame that carries
+* DRDY (42.25 us): the loop closes from off after DONE (the release from calibration), which takes up to 5.5 us at
+* ff_hot with no sense current, inside the frame that has no DRDY
+.param ta=42.5u tp=3u
+.csparam ta_c = {ta}
 
 * PWR stiff; calibration at 1.2 V, then 1.2, 0.9, 1.5 V
 vpwr pwr 0 pwl(0 0 1u 1.2 {ta+3*tp} 1.2 {ta+3*tp+tr} 0.9 {ta+6*tp} 0.9 {ta+6*tp+tr} 1.5)
@@ -21,7 +24,7 @@ vvref vref_s 0 pwl(0 0 1u 1.2)
 .save v(vdd) v(done) v(in) v(pwr) v(vin) v(en) v(tgt) i(vsense) v(xch.xvg.vg) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
 
 .control
-tran 1n 56u 0 20n
+tran 1n 69.6u 0 20n
 * the calibration's waveforms for the datasheet's plot (tools/datasheet_plots.py)
 write chan_cal.raw v(en) v(done) v(in) v(pwr) v(xch.xvg.vg) v(xch.trim_0) v(xch.trim_1) v(xch.trim_2) v(xch.trim_3) v(xch.trim_4) v(xch.trim_5)
 meas tran t_en when v(en)=0.9 rise=1
@@ -43,7 +46,7 @@ let worst = 0
 let worstcp = 0
 let k = 1
 while k < 10
-  let tk = 29u + k * 3u - 20n
+  let tk = ta_c + k * 3u - 20n
   meas tran in_pt find v(in) at=$&tk
   meas tran pwr_pt find v(pwr) at=$&tk
   meas tran is_pt find i(vsense) at=$&tk

@@ -9,7 +9,7 @@
 
 .param vdd=1.8 tr=2n
 * frame k starts at tf0 + k * tfr (see chan_conv); the sense current steps 0.25 us into a frame, inside RST
-.param tf0=28.25u tstep=0.25u tfr=10u
+.param tf0=32.25u tstep=0.25u tfr=10u
 vpwr pwr 0 pwl(0 0 1u 1.2)
 * levels 0, 0, 50, 100 % of 10 uA in frames 0 (the invalid frame) to 3
 vtgt tgt 0 pwl(0 0 {tf0+2*tfr+tstep} 0 {tf0+2*tfr+tstep+tr} 5 {tf0+3*tfr+tstep} 5 {tf0+3*tfr+tstep+tr} 10)
@@ -20,7 +20,7 @@ vvref vref_s 0 pwl(0 0 1u 1.2)
 .save v(xch.rst) v(xch.stop) v(xch.hs) v(xch.xid.sum) v(xch.xir.sum) v(xch.xiz.sum)
 
 .control
-tran 1n 68.2u 0 20n
+tran 1n 72.2u 0 20n
 let rst = v(xch.rst)
 let stop = v(xch.stop)
 let hs = v(xch.hs)

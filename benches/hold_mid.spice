@@ -29,8 +29,7 @@
 * ---- input: data mirror (50 fF on its input), OA to IIN; 10, 5, 5, 0.1, 5, 5 uA in frames 1 to 6 ----
 iind vbr min pwl(0 10u 10.25u 10u 10.26u 5u 30.25u 5u 30.26u 0.1u 40.25u 0.1u 40.26u 5u)
 cmin min 0 50f
-xmin min moa mob vcn 0 mirror
-vmob vbr mob 0
+xmin min moa vbr 0 0 0 0 0 0 0 0 0 0 vcn vbr 0 mirror
 * the current into IIN is read here; 10 fF of wire from the mirror to the integrator, as in the channel
 vmiin iin moa 0
 cw_iin iin 0 10f

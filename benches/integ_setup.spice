@@ -5,6 +5,7 @@
 * VCM 0.4 V through 1 kohm (node vcm).
 .include ../cells/integ_ota.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .include ../top/integrator.spice
 
@@ -16,10 +17,10 @@ vbr vbr 0 {vdd}
 * ---- reference mirror and bias block, as in the channel: VCN and the OTA's IB ----
 irf vbr gref 10u
 rrf vbr gref 10meg
-xmref gref roa rob vcn 0 mirror
+xmref gref roa rob vcnr 0 mirror_ref
 vroa roa 0 0.4
 vrob rob 0 0.4
-xbias gref vcn b1 b2 ibs b4 b5 b6 vbr 0 bias
+xbias gref vcn vcnr b1 b2 ibs b4 b5 b6 vbr 0 bias
 xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -49,8 +49,7 @@
 * ---- input: data mirror, 10 uA or 0 into its input (with 50 fF: feedback device's drain and wire), OA to IIN ----
 iind vbr min pwl(0 10u 10.5u 10u 10.51u 0 20.5u 0 20.51u 10u 30.5u 10u 30.51u 0)
 cmin min 0 50f
-xmin min moa mob vcn 0 mirror
-vmob vbr mob 0
+xmin min moa vbr 0 0 0 0 0 0 0 0 0 0 vcn vbr 0 mirror
 * the current into IIN is read here; 10 fF of wire from the mirror to the integrator, as in the channel
 vmiin iin moa 0
 cw_iin iin 0 10f

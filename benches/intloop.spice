@@ -20,6 +20,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/integ_ota.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .include ../top/integrator.spice
 .param vdd=1.8
@@ -31,10 +32,10 @@ vbr vbr 0 {vdd}
 * ---- reference mirror and bias block, as in the channel: VCN and the OTAs' IB ----
 irf vbr gref 10u
 rrf vbr gref 10meg
-xmref gref roa rob vcn 0 mirror
+xmref gref roa rob vcnr 0 mirror_ref
 vroa roa 0 0.4
 vrob rob 0 0.4
-xbias gref vcn b1 b2 ibs1 ibs2 b5 b6 vbr 0 bias
+xbias gref vcn vcnr b1 b2 ibs1 ibs2 b5 b6 vbr 0 bias
 xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,8 +52,7 @@ rcm vcms vcm 1k
 * input: data mirror, 10 uA in (50 fF on its input), 1 uA out of OA (steered to VDD in this phase)
 iind VBR min 10u
 cmin min 0 50f
-xmin min moa mob VCN 0 mirror
-vmob VBR mob 0
+xmin min moa vbr 0 0 0 0 0 0 0 0 0 0 vcn vbr 0 mirror
 * the current from IIN into the mirror is read here; 10 fF of wire as in the channel
 vmiin iin moa 0
 cw_iin iin 0 10f

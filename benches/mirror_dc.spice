@@ -1,59 +1,78 @@
-* mirror_dc: the cascoded NMOS mirror alone, DC ratios, input voltage, output compliance and input time constant
-* IN is fed by a current source with 10 Mohm across it (the output resistance of the PMOS that feeds it:
-* the bench IREF, or the virtual-ground amplifier's feedback device); the current really entering IN is
-* read by a zero-volt source, so the ratio is OA/IN as the mirror sees it. OA and OB sit at 0.4 V, the
-* integrators' summing nodes (a virtual ground held by each integrator OTA: here a source behind an
-* ammeter). VCN comes from the bias block, run from a second (reference) mirror as in the channel.
-* IN also carries 50 fF for the feedback device's drain and the wire to it (data mirror).
-* The 10 Mohm across the source adds (VDD - V(IN)) / 10 Mohm, 0.14 to 0.15 uA, to the current entering IN, so
-* every point first sets the source until the current entering IN (vmin) is the point's own current, and a
-* point whose entering current is more than 0.5 % off it is an error (an `Error:` line, exit 1, no figures).
-* Time constants: tau_us, the data mirror at 1 % FS as it runs in the channel, where the keep-alive's 2 uA also
-* flows (2.1 uA entering IN: the row mirror_tau, design review R11's 1 % FS point); tau_alone_us, the mirror alone
-* at 0.1 uA entering IN (printed: no channel runs it there since the keep-alive, design review F1). Both take a
-* 5 nA step (5 % of 1 % FS) at 2 us.
+* mirror_dc: the data and reference mirrors, DC ratios, input voltages, output compliance, input time constant
+* The data mirror's IN is fed by a current source with 10 Mohm across it (the feedback device's output resistance)
+* and 50 fF (its drain and wire); every point first sets the source until the current entering IN (vmin) is the
+* point's own, and a point more than 0.5 % off is an error. OA of both mirrors and OB of the reference mirror sit at
+* 0.4 V behind ammeters (the integrators' summing nodes). The reference mirror takes 10 uA from a source with
+* 10 Mohm across it, read by vmref; VCN and VCNR come from the bias block that it feeds, as in the channel.
+* The data mirror's output pair is set by the parameter pair (0 to 10); every pair's select inverter is checked.
+* Prints ratio_a_err_pct (pair 0, largest magnitude over 2, 5 and 12 uA: the keep-alive alone to full scale with it), ratio_avg_err_pct (pairs 0 to 9
+* averaged at 12 uA, what one integration sees), vin_v (at 12 uA), oa_compliance_pct (OA at 0.3 V against VDD), ref_a_err_pct,
+* ref_b_err_pct, ref_vin_v, and the input time constants at 1 % FS as in the channel (2.1 uA entering IN with the
+* keep-alive: tau_us, the row mirror_tau) and alone (0.1 uA: tau_alone_us), each from a 5 nA step.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .param vdd=1.8
 .param iin=10u
 .param istep=0
+.param pair=0
 vdd vdd 0 {vdd}
-* input current: source with 10 Mohm across it, a 1 ns step of istep at 2 us for the time-constant run
+
+* ---- data mirror input ----
 iref vdd nin pwl(0 {iin} 2u {iin} 2.001u {iin+istep})
 rref vdd nin 10meg
 vmin nin in 0
 cfb in 0 50f
-* cascode bias: VCN from the bias block, itself fed by the reference mirror (IREF 10 uA, OA/OB at 0.4 V);
-* the bias block's IB outputs each feed a diode-connected nfet W/L=2/2 (the blocks' IB reference devices)
+
+* ---- reference mirror and bias ----
 vdb vdb 0 {vdd}
-irf vdb gref 10u
-rrf vdb gref 10meg
-xref gref roa rob vcn 0 mirror
-vroa roa 0 0.4
-vrob rob 0 0.4
-xbias gref vcn b1 b2 b3 b4 b5 b6 vdb 0 bias
+irf vdb grefs 10u
+rrf vdb grefs 10meg
+vmref grefs gref 0
+xref gref roa rob vcnr 0 mirror_ref
+vmroa roa_s roa 0
+vroa roa_s 0 0.4
+vmrob rob_s rob 0
+vrob rob_s 0 0.4
+xbias gref vcn vcnr b1 b2 b3 b4 b5 b6 vdb 0 bias
 xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* outputs at the integrator summing-node voltage
+
+* ---- data mirror, OA at the summing-node voltage (or at VDD for compliance) ----
 .param voa=0.4
 .param vsel=0
 vma oa_s 0 {vsel*vdd + (1-vsel)*voa}
 vmoa oa_s oa 0
-vmob ob_s ob 0
-vob ob_s 0 0.4
-xdut in oa ob vcn 0 mirror
+* one-hot pair select from the parameter pair, through 1 kohm as from the controller's drivers
+.param s0v={vdd*(1-min(abs(pair-0),1))} s1v={vdd*(1-min(abs(pair-1),1))} s2v={vdd*(1-min(abs(pair-2),1))}
+.param s3v={vdd*(1-min(abs(pair-3),1))} s4v={vdd*(1-min(abs(pair-4),1))} s5v={vdd*(1-min(abs(pair-5),1))}
+.param s6v={vdd*(1-min(abs(pair-6),1))} s7v={vdd*(1-min(abs(pair-7),1))} s8v={vdd*(1-min(abs(pair-8),1))}
+.param s9v={vdd*(1-min(abs(pair-9),1))} s10v={vdd*(1-min(abs(pair-10),1))}
+vs0 s0 0 {s0v}
+vs1 s1 0 {s1v}
+vs2 s2 0 {s2v}
+vs3 s3 0 {s3v}
+vs4 s4 0 {s4v}
+vs5 s5 0 {s5v}
+vs6 s6 0 {s6v}
+vs7 s7 0 {s7v}
+vs8 s8 0 {s8v}
+vs9 s9 0 {s9v}
+vs10 s10 0 {s10v}
+xdut in oa s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 vcn vdb 0 mirror
+
 .control
 set num_threads=1
 set fail = 0
+
+* ---- pair 0: ratio at 2, 5 and 12 uA entering IN ----
 set ea = 0
-set eb = 0
-* set_src: the source value that makes the current entering IN equal to $tgt (two corrections of the 10 Mohm's share)
-foreach tgt 1e-7 1e-6 1e-5
+foreach tgt 2e-6 5e-6 1.2e-5
   set isrc = $tgt
   repeat 2
     alterparam iin = $isrc
@@ -71,40 +90,70 @@ foreach tgt 1e-7 1e-6 1e-5
     echo "Error: $&iinp A enters IN, not $tgt A"
     set fail = 1
   end
-  let ia = i(vmoa)
-  let ib = i(vmob)
-  let ra = 100*(ia/iinp/0.1 - 1)
-  let rb = 100*(ib/iinp/0.05 - 1)
-  echo "at $tgt A entering IN (source $isrc): ra_err $&ra % rb_err $&rb % vin $&v(in) vni $&v(xdut.ni) vna $&v(xdut.na)"
+  let ra = 100*(i(vmoa)/iinp/0.1 - 1)
+  echo "at $tgt A entering IN (source $isrc): ra_err $&ra % vin $&v(in) ci $&v(xdut.ci) co $&v(xdut.co)"
   let ea = $ea
-  let eb = $eb
   if abs(ra) gt abs(ea)
     set ea = "$&ra"
   end
-  if abs(rb) gt abs(eb)
-    set eb = "$&rb"
+end
+set vinv = "$&v(in)"
+
+* ---- reference mirror at 10 uA ----
+let iref_in = i(vmref)
+let rra = 100*(i(vmroa)/iref_in/0.1 - 1)
+let rrb = 100*(i(vmrob)/iref_in/0.05 - 1)
+set rra_s = "$&rra"
+set rrb_s = "$&rrb"
+set rvin = "$&v(gref)"
+echo "reference mirror: $&iref_in A in, OA $&rra %, OB $&rrb %, gref $&v(gref) V, vcnr $&v(vcnr) V"
+if (iref_in lt 9.9e-6) or (iref_in gt 10.3e-6)
+  echo "Error: $&iref_in A enters the reference mirror, not 10 uA"
+  set fail = 1
+end
+
+* ---- pairs 0 to 9 at 12 uA: the average over one integration ----
+set asum = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  alterparam pair = $k
+  reset
+  op
+  let vddv = v(vdd)
+  let rk = i(vmoa)/i(vmin)/0.1
+  echo "pair $k: ratio $&rk of 1/10"
+  if $k lt 10
+    let asum_n = $asum + rk
+    set asum = "$&asum_n"
+  end
+  if v(xdut.sb$k) gt vddv/2
+    echo "Error: pair $k is selected but its select inverter reads $&v(xdut.sb$k) V"
+    set fail = 1
+  end
+  if $k gt 0
+    if v(xdut.sb0) lt vddv/2
+      echo "Error: pair 0 is still selected while pair $k is"
+      set fail = 1
+    end
   end
 end
-* input voltage at 10 uA (the last point)
-set vinv = "$&v(in)"
-set isrc10 = $isrc
-* compliance: OA current at 0.3 V and at VDD, at 10 uA in
+let ravg = 100*($asum/10 - 1)
+set ravg_s = "$&ravg"
+alterparam pair = 0
+
+* ---- compliance: OA at 0.3 V and at VDD, 12 uA in ----
 alterparam voa = 0.3
 reset
 op
 set ia03 = "$&i(vmoa)"
-echo "oa at 0.3 V: vna $&v(xdut.na) entering IN $&i(vmin)"
 alterparam vsel = 1
 reset
 op
 let comp = 100*abs(i(vmoa) - $ia03)/$ia03
-echo "ia03 $ia03 iavdd $&i(vmoa)"
 set comps = "$&comp"
-* time constants of the input node: 1 % FS alone (0.1 uA entering IN) and with the keep-alive (2.1 uA)
+
+* ---- input time constants: 2.1 uA (1 % FS with the keep-alive) and 0.1 uA alone ----
 alterparam voa = 0.4
 alterparam vsel = 0
-alterparam istep = 0
-* taus: a list whose first word is a placeholder, then tau at 0.1 uA, then at 2.1 uA
 set taus = ( taus )
 foreach tgt 1e-7 2.1e-6
   set isrc = $tgt
@@ -127,21 +176,24 @@ foreach tgt 1e-7 2.1e-6
   end
   meas tran vi0 find v(in) at=1.99u
   meas tran vi1 find v(in) at=12u
-  meas tran ie1 avg i(vmin) from=11u to=12u
   let v63 = vi0 + 0.632*(vi1 - vi0)
   meas tran t63 when v(in)=v63 rise=1 from=2u
   let tau = (t63 - 2.0005e-6)*1e6
-  echo "tau at $tgt A entering IN (source $isrc): $&tau us, step entering $&ie1 - $&ient A"
+  echo "tau at $tgt A entering IN: $&tau us"
   set taus = ( $taus "$&tau" )
   alterparam istep = 0
 end
+
 if $fail = 1
   quit 1
 end
 echo "ratio_a_err_pct = $ea"
-echo "ratio_b_err_pct = $eb"
+echo "ratio_avg_err_pct = $ravg_s"
 echo "vin_v = $vinv"
 echo "oa_compliance_pct = $comps"
+echo "ref_a_err_pct = $rra_s"
+echo "ref_b_err_pct = $rrb_s"
+echo "ref_vin_v = $rvin"
 echo "tau_alone_us = $taus[2]"
 echo "tau_us = $taus[3]"
 .endc

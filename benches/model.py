@@ -7,7 +7,8 @@ supply) and $SIGNOFF_NETLIST (the cells, vgamp and trimdac extracted), each in i
   vgerr          the amplifier: os_mv (untrimmed offset), its search's code, the error against load at PWR 1.2 V
   trimdac_dc     the trim DAC: range_pos_mv / 31 and -range_neg_mv / 32 as the LSB above and below code 32
   keepalive_dc   the keep-alive: its current and cancellation at PWR 1.2 V
-  model_mirror   the mirror's OA and OB ratio against the input current, 2 to 12 uA
+  model_mirror   the data mirror's ratio against its input current, 2 to 12 uA, and the reference mirror's
+                 OA and OB ratios at 9.5 to 10.5 uA
   model_integ    the integrator: its capacitance and start step on the full-scale ramp, the end residual, leak and
                  hold transfer against voltage at 0, 10, 50 and 100 % of full scale
   comp_td        the comparator: delay and offset on the real ramp
@@ -139,10 +140,19 @@ def keepalive_at(log, pwr=1.2):
 
 
 def mirror_table(log):
-    pts = [(float(a) * 1e-6, float(b), float(c)) for a, b, c in
-           re.findall(r"^mirror_point i_ua (\S+) ra_pct (\S+) rb_pct (\S+)", log, re.M)]
+    """The data mirror's points (A, %): (current, OA ratio error)."""
+    pts = [(float(a) * 1e-6, float(b)) for a, b in re.findall(r"^mirror_point i_ua (\S+) ra_pct (\S+)\s*$", log, re.M)]
     if len(pts) < 2:
-        raise BenchError(f"model_mirror printed {len(pts)} points")
+        raise BenchError(f"model_mirror printed {len(pts)} data mirror points")
+    return sorted(pts)
+
+
+def mirror_ref_table(log):
+    """The reference mirror's points (A, %, %): (current, OA ratio error, OB ratio error)."""
+    pts = [(float(a) * 1e-6, float(b), float(c)) for a, b, c in
+           re.findall(r"^mirror_ref_point i_ua (\S+) ra_pct (\S+) rb_pct (\S+)", log, re.M)]
+    if len(pts) < 2:
+        raise BenchError(f"model_mirror printed {len(pts)} reference mirror points")
     return sorted(pts)
 
 
@@ -184,9 +194,13 @@ def params_svh(p, corner):
              f"dut.xcmp.offset = {p['offset']:.9e};   // comp_td: offset_mv"]
     lines += table("dv_load", [x for x, _ in p["dv"]], [y for _, y in p["dv"]],
                    "vgerr: err_mv at PWR 1.2 V against isense_ua, less its 10 % point")
-    for mir in ("dut.xmd", "dut.xmr"):
-        lines += table(f"{mir}.ra", [r[0] for r in p["mirror"]], [r[1] for r in p["mirror"]], "model_mirror: ra_pct")
-        lines += table(f"{mir}.rb", [r[0] for r in p["mirror"]], [r[2] for r in p["mirror"]], "model_mirror: rb_pct")
+    lines += table("dut.xmd.ra", [r[0] for r in p["mirror"]], [r[1] for r in p["mirror"]],
+                   "model_mirror: mirror_point ra_pct (output pair 0; every pair alike on the nominal sample)")
+    lines += table("dut.xmd.rb", [0.0], [0.0], "the data mirror has no OB: its ib is not used")
+    lines += table("dut.xmr.ra", [r[0] for r in p["mirror_ref"]], [r[1] for r in p["mirror_ref"]],
+                   "model_mirror: mirror_ref_point ra_pct")
+    lines += table("dut.xmr.rb", [r[0] for r in p["mirror_ref"]], [r[2] for r in p["mirror_ref"]],
+                   "model_mirror: mirror_ref_point rb_pct")
     for integ in ("dut.xid", "dut.xir", "dut.xiz"):
         lines.append(f"{integ}.c = {p['c']:.9e}; {integ}.ramp = {p['ramp']:.9e}; {integ}.i_ramp = {p['i_ramp']:.9e};"
                      "   // model_integ: c_pf, ramp_mv, ifs_ua")
@@ -201,6 +215,9 @@ def main():
         env = {k: os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
     except KeyError as exc:
         raise BenchError(f"{exc.args[0]} is not set (the bench runs under signoff)") from None
+    range_ua = os.environ.get("SIGNOFF_RANGE_UA", "10")
+    if float(range_ua) != 10:
+        raise BenchError(f"range_ua = {range_ua} asked for; only the 10 uA range is built")
     for tool in ("ngspice", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
@@ -233,6 +250,7 @@ def main():
         raise BenchError(f"trimdac_dc's ranges {rpos} / {rneg} mV give no positive LSB")
     p["ika"], p["cancel"] = keepalive_at(logs["keepalive_dc"])
     p["mirror"] = mirror_table(logs["model_mirror"])
+    p["mirror_ref"] = mirror_ref_table(logs["model_mirror"])
     mi = figs["model_integ"]
     p["c"], p["ramp"], p["i_ramp"] = (v * s for v, s in zip(need(mi, "model_integ", "c_pf", "ramp_mv", "ifs_ua"),
                                                              (1e-12, 1e-3, 1e-6)))

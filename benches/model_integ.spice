@@ -32,8 +32,7 @@
 * ---- input: data mirror with the keep-alive's 2 uA and the sense current; 0.2 uA fed into IIN ----
 iind vbr min pwl(0 12u 20.5u 12u 20.51u 2u 40.5u 2u 40.51u 7u 60.5u 7u 60.51u 3u)
 cmin min 0 50f
-xmin min moa mob vcn 0 mirror
-vmob vbr mob 0
+xmin min moa vbr 0 0 0 0 0 0 0 0 0 0 vcn vbr 0 mirror
 ikc vbr moa 0.2u
 * the current out of IIN into the mirror (the NMOS mirror sinks it) is read here; 10 fF of wire from the mirror to
 * the integrator, as in the channel

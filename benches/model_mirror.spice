@@ -1,17 +1,19 @@
-* model_mirror: the mirror's ratio against its input current for the real-number model (model/mirror_rn.sv).
-* One mirror (cells/mirror.spice), OA and OB at 0.4 V (the integrators' summing nodes, held by their OTAs: here a
-* source behind an ammeter), VCN from the bias block run from a reference mirror at IREF 10 uA, as in mirror_dc.
-* IN is fed by a current source with 10 Mohm across it (the feeding PMOS's output resistance) and 50 fF; every
-* point first sets the source until the current entering IN (vmin) is the point's own (two corrections of the
-* 10 Mohm's share) and is an error (an `Error:` line, exit 1, no figures) when it is more than 0.5 % off.
-* Points: 2 to 12 uA entering IN, the data mirror's span in conversion (the 2 uA keep-alive plus 0 to 10 uA of
-* sense current); the reference mirror runs at the 10 uA point. Each point prints a line
-*   mirror_point i_ua I ra_pct A rb_pct B
-* with A = 100 (I(OA) / (I / 10) - 1) and B = 100 (I(OB) / (I / 20) - 1), which benches/model.py reads as the
-* model's table, and the figures ra_pct_2u, ra_pct_12u (the data mirror's ends), ra_pct_10u and rb_pct_10u (the
-* reference mirror's outputs to the reference and zero integrators).
+* model_mirror: the two mirrors' ratios against their input current, for the real-number model (model/mirror_rn.sv)
+* The data mirror (cells/mirror.spice, output pair 0) has IN fed by a current source with 10 Mohm across it (the
+* feeding PMOS's output resistance) and 50 fF; every point first sets the source until the current entering IN
+* (vmin) is the point's own (two corrections of the 10 Mohm's share), and a point more than 0.5 % off is an error
+* (an `Error:` line, exit 1, no figures). Points: 2 to 12 uA, the data mirror's span in conversion (the 2 uA
+* keep-alive plus 0 to 10 uA of sense current), each a line
+*   mirror_point i_ua I ra_pct A          A = 100 (I(OA) / (I / 10) - 1)
+* The reference mirror (cells/mirror_ref.spice), fed through vmref and setting VCN and VCNR through the bias block,
+* runs 9.5, 10 and 10.5 uA (IREF's span for the model), each a line
+*   mirror_ref_point i_ua I ra_pct A rb_pct B        B = 100 (I(OB) / (I / 20) - 1)
+* Outputs sit at 0.4 V behind ammeters (the integrators' summing nodes). benches/model.py reads the lines as the
+* model's tables; the figures ra_pct_2u, ra_pct_12u (the data mirror's ends), ra_pct_10u and rb_pct_10u (the
+* reference mirror's outputs to the reference and zero integrators) are printed too.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .param vdd=1.8
 .param iin=10u
@@ -23,12 +25,15 @@ cfb in 0 50f
 * cascode bias: VCN from the bias block, fed by the reference mirror (IREF 10 uA, OA/OB at 0.4 V); the bias
 * block's IB outputs each feed a diode-connected nfet W/L=2/2 (the blocks' IB reference devices)
 vdb vdb 0 {vdd}
-irf vdb gref 10u
-rrf vdb gref 10meg
-xref gref roa rob vcn 0 mirror
-vroa roa 0 0.4
-vrob rob 0 0.4
-xbias gref vcn b1 b2 b3 b4 b5 b6 vdb 0 bias
+.param iref=10u
+irf vdb grefs {iref}
+vmref grefs gref 0
+xref gref roa rob vcnr 0 mirror_ref
+vmroa roa_s roa 0
+vroa roa_s 0 0.4
+vmrob rob_s rob 0
+vrob rob_s 0 0.4
+xbias gref vcn vcnr b1 b2 b3 b4 b5 b6 vdb 0 bias
 xl1 b1 b1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2 b2 b2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -38,9 +43,7 @@ xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * outputs at the summing-node voltage
 vmoa oa_s oa 0
 voa oa_s 0 0.4
-vmob ob_s ob 0
-vob ob_s 0 0.4
-xdut in oa ob vcn 0 mirror
+xdut in oa vdb 0 0 0 0 0 0 0 0 0 0 vcn vdb 0 mirror
 .control
 set num_threads=1
 set fail = 0
@@ -63,18 +66,31 @@ foreach tgt 2e-6 2.1e-6 2.25e-6 2.5e-6 3e-6 3.5e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6
     set fail = 1
   end
   let ra = 100*(i(vmoa)/iinp/0.1 - 1)
-  let rb = 100*(i(vmob)/iinp/0.05 - 1)
   let iua = iinp * 1e6
-  echo "mirror_point i_ua $&iua ra_pct $&ra rb_pct $&rb"
+  echo "mirror_point i_ua $&iua ra_pct $&ra"
   if $tgt = 2e-6
     set ra2 = "$&ra"
   end
-  if $tgt = 10e-6
-    set ra10 = "$&ra"
-    set rb10 = "$&rb"
-  end
   if $tgt = 12e-6
     set ra12 = "$&ra"
+  end
+end
+foreach iw 9.5e-6 10e-6 10.5e-6
+  alterparam iref = $iw
+  reset
+  op
+  let irin = i(vmref)
+  if abs(irin/$iw - 1) gt 0.005
+    echo "Error: $&irin A enters the reference mirror, not $iw A"
+    set fail = 1
+  end
+  let ra = 100*(i(vmroa)/irin/0.1 - 1)
+  let rb = 100*(i(vmrob)/irin/0.05 - 1)
+  let iua = irin * 1e6
+  echo "mirror_ref_point i_ua $&iua ra_pct $&ra rb_pct $&rb"
+  if $iw = 10e-6
+    set ra10 = "$&ra"
+    set rb10 = "$&rb"
   end
 end
 if $fail = 1

@@ -9,6 +9,7 @@
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .include ../cells/keepalive.spice
 .include pmic_stage.spice
@@ -42,10 +43,10 @@ rtrefs trefs tref 1k
 vtcms tcms 0 0.4
 rtcms tcms tcm 1k
 xtr d0 d1 d2 d3 d4 d5 cal trp trn ibtr vdd 0 tref tcm trimdac
-xka iref vcn in iod vdd 0 keepalive
-xmd mind iod vdd vcn 0 mirror
-xmr iref ior ioz vcn 0 mirror
-xbias iref vcn ibvg ibtr ibid ibir ibiz ibcmp vdd 0 bias
+xka iref vcnr in iod vdd 0 keepalive
+xmd mind iod vdd 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 mirror
+xmr iref ior ioz vcnr 0 mirror_ref
+xbias iref vcn vcnr ibvg ibtr ibid ibir ibiz ibcmp vdd 0 bias
 * next stages: the integrator summing nodes at VCM through 1 kohm; the unused bias outputs into diodes
 vcm vcm 0 0.4
 rod iod vcm 1k

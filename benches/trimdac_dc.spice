@@ -9,6 +9,7 @@
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .include pmic_stage.spice
 .param vdd=1.8 code=32
@@ -52,15 +53,14 @@ xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * the channel; the bias block's IBVG and IBTR outputs feed vgamp's and trimdac's IB pins (2 uA each), its
 * other outputs feed diode-connected nfet W/L=2/2 (the other blocks' IB reference devices).
 vmeas out outm 0
-xmir outm moa mob vcn 0 mirror
+xmir outm moa vdd 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 mirror
 vmoa moa 0 0.4
-vmob mob 0 0.4
 irf vdd gref 10u
 rrf vdd gref 10meg
-xref gref roa rob vcn 0 mirror
+xref gref roa rob vcnr 0 mirror_ref
 vroa roa 0 0.4
 vrob rob 0 0.4
-xbias gref vcn ib1 ib2 b3 b4 b5 b6 vdd 0 bias
+xbias gref vcn vcnr ib1 ib2 b3 b4 b5 b6 vdd 0 bias
 xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,17 +7,22 @@
 * too) is not the channel's. A point where the loop rests on a rail (the
 * feedback gate within 50 mV of a rail, or less than half the 2 uA keep-alive through the feedback device) is an
 * error, and voids the run. Prints err_mv (signed, largest magnitude), os_mv (code 32, 10 % FS, CAL low, before
-* trim), code, copy_pct_fs (signed, largest magnitude, % FS).
+* trim), code, copy_pct_fs (signed, largest magnitude, % FS), and fb0_ua: the lowest feedback current at 0 % of full
+* scale over PWR 0.9, 1.2 and 1.5 V after the search (the keep-alive's 2 uA alone; design review F11).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .include ../cells/keepalive.spice
 .include pmic_stage.spice
 .param vdd=1.8 vd=1.2 code=32
 * itg: the target sense current in uA; calp: CAL level (both altered by the control section)
 .param itg=0 calp=1
+* full scale of the range in uA (10: low range)
+.param range_ua=10
+.csparam range_c = {range_ua}
 vdd vdd 0 {vdd}
 * bench PMIC stage: PWR driven stiffly, at vd for the search (vd straight in the source: a .param set from vd
 * would keep the deck's own default, since signoff's value of vd comes later). VIN from vin_program (a replica of
@@ -57,23 +62,27 @@ xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * the channel; the bias block's IBVG and IBTR outputs feed vgamp's and trimdac's IB pins (2 uA each), its
 * other outputs feed diode-connected nfet W/L=2/2 (the other blocks' IB reference devices).
 vmeas out outm 0
-xmir outm moa mob vcn 0 mirror
+xmir outm moa vdd 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 mirror
 vmoa moa 0 0.4
-vmob mob 0 0.4
 irf vdd gref 10u
 rrf vdd gref 10meg
-xref gref roa rob vcn 0 mirror
+xref gref roa rob vcnr 0 mirror_ref
 vroa roa 0 0.4
 vrob rob 0 0.4
-xbias gref vcn ib1 ib2 b3 b4 b5 b6 vdd 0 bias
+xbias gref vcn vcnr ib1 ib2 b3 b4 b5 b6 vdd 0 bias
 * keep-alive: 2 uA into IN, its 1/10 copy into the data mirror's output node (as in the channel)
-xka gref vcn in moa vdd 0 keepalive
+xka gref vcnr in moa vdd 0 keepalive
 xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .csparam vddc = {vdd}
 .control
+* the 100 uA range is not built: a run asked for it fails here, before any analysis
+if range_c ne 10
+  echo "Error: range_ua = $&range_c asked for; only the 10 uA range is built"
+  quit 1
+end
 set num_threads=1
 * Sources are altered between operating points (no reset, so the circuit is not read again); state is kept in
 * control variables, since each op opens a new plot.
@@ -115,7 +124,25 @@ foreach pw 0.9 1.2 1.5
     end
   end
 end
+
+* ---- feedback current at 0 % of full scale: the keep-alive alone holds the loop ----
+set fb0 = 1e3
+foreach pw 0.9 1.2 1.5
+  alter vpwr dc = $pw
+  alter vtgt dc = 0
+  op
+  let ifb0 = i(vmeas)*1e6
+  let e0 = (v(in) - v(pwr))*1e3
+  echo zero_point pwr $pw ifb_ua $&ifb0 err_mv $&e0 vg $&v(xvg.vg)
+  if v(xvg.vg) lt 0.05 or v(xvg.vg) gt v(vdd) - 0.05
+    echo Error: the loop rests on a rail at PWR $pw V, 0 % of full scale: feedback gate $&v(xvg.vg) V, feedback current $&ifb0 uA
+  end
+  if ifb0 lt $fb0
+    set fb0 = "$&ifb0"
+  end
+end
 echo err_mv = $errs
+echo fb0_ua = $fb0
 echo os_mv = $os_mv
 echo code = $c
 echo vdd_v = $vddl

@@ -10,10 +10,14 @@
 .include ../cells/vgamp.spice
 .include ../cells/trimdac.spice
 .include ../cells/mirror.spice
+.include ../cells/mirror_ref.spice
 .include ../cells/bias.spice
 .include ../cells/keepalive.spice
 .include pmic_stage.spice
 .param vdd=1.8 vd=1.2 ifrac=1
+* full scale of the range in uA (10: low range)
+.param range_ua=10
+.csparam range_c = {range_ua}
 vdd vdd 0 {vdd}
 * PWR driven stiffly; the target sense current in uA (the search runs at zero, then ifrac x 10 uA)
 vpwr pwr 0 {vd}
@@ -37,10 +41,10 @@ rd5 d5s d5 1k
 * IBTR to copy A, IBID and IBIR to copy B); its other outputs feed diode-connected nfet W/L=2/2
 irf vdd gref 10u
 rrf vdd gref 10meg
-xref gref roa rob vcn 0 mirror
+xref gref roa rob vcnr 0 mirror_ref
 vroa roa 0 0.4
 vrob rob 0 0.4
-xbias gref vcn ib1 ib2 ib1b ib2b b5 b6 vdd 0 bias
+xbias gref vcn vcnr ib1 ib2 ib1b ib2b b5 b6 vdd 0 bias
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -61,11 +65,10 @@ xtr d0 d1 d2 d3 d4 d5 cal trp trn ib2 vdd 0 tref tcm trimdac
 xdl dec 0 0 vdd vdd decl sky130_fd_sc_hd__inv_1
 * keep-alive into IN, its copy into the data mirror's output; OUT through an ammeter into the data mirror, OA and OB
 * at 0.4 V (the integrators' summing nodes)
-xka gref vcn in moa vdd 0 keepalive
+xka gref vcnr in moa vdd 0 keepalive
 vmeas out outm 0
-xmir outm moa mob vcn 0 mirror
+xmir outm moa vdd 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 mirror
 vmoa moa 0 0.4
-vmob mob 0 0.4
 
 * ---- copy B: the stiff extreme ----
 xvpb tgt pwr vinb0 vin_program_stiff
@@ -76,15 +79,19 @@ vinjb snsb inb dc 0 ac 1
 xvgb snsb inb pwr outb cal decb trpb trnb ib1b vdd 0 vgamp
 xtrb d0 d1 d2 d3 d4 d5 cal trpb trnb ib2b vdd 0 tref tcm trimdac
 xdlb decb 0 0 vdd vdd declb sky130_fd_sc_hd__inv_1
-xkab gref vcn inb moab vdd 0 keepalive
+xkab gref vcnr inb moab vdd 0 keepalive
 vmeasb outb outmb 0
-xmirb outmb moab mobb vcn 0 mirror
+xmirb outmb moab vdd 0 0 0 0 0 0 0 0 0 0 vcn vdd 0 mirror
 vmoab moab 0 0.4
-vmobb mobb 0 0.4
 
 .csparam vddc = {vdd}
 .csparam itgt = {ifrac*10}
 .control
+* the 100 uA range is not built: a run asked for it fails here, before any analysis
+if range_c ne 10
+  echo "Error: range_ua = $&range_c asked for; only the 10 uA range is built"
+  quit 1
+end
 set num_threads=1
 let vddv = vddc
 set vddl = "$&vddv"

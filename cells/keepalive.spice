@@ -1,77 +1,100 @@
-* keepalive: the virtual-ground loop's keep-alive current and its cancelling copy (design review F1).
-* The one-quadrant loop (vgamp's PMOS feedback device can only carry current out of IN) has no operating point
-* when the sense current is below Verr / Rsense: it rests on its rail, the data mirror's input discharges, and a
-* step from zero reads wrong for frames. IKA sources 2 uA into IN, so the feedback device and the data mirror
-* always carry the sense current plus 2 uA; IKC sources a matched 1/10 copy (0.2 uA) into the data mirror's 1/10
-* output (the data integrator's IIN, before the steering switches), so the integrated current is Isense / 10
-* again, whatever the keep-alive. Both come from one PMOS diode of the same unit devices, fed by two cascoded copies
-* of the reference mirror's input unit (GREF, VCN as in cells/bias.spice): every current is a copy of IREF.
-* Why 2 uA and not 0.5 (row zero_step; benches/zs_step.spice): the loop's crossover is about vgamp's unity-gain
-* frequency times gm(feedback device) / g(sense device), and at light load the feedback device is in weak inversion,
-* gm = I / (n UT), as are the data mirror's units, whose input pole goes with the same current. With 0.5 uA, at
-* ff_hot, the loop and the mirror settled with time constants of 0.45 to 0.65 us, so the first 3 % frame after 0 %
-* and a 0 % frame after 50 % carried 0.14 and 0.23 % FS of unsettled charge; with 2 uA the sense current settles
-* with about 0.2 us (chan_conv, ff_hot) and they carry 0.005 and 0.015 % FS (zero_step 0.014 % FS at ff_hot).
-* Why the servo on IKC: IKA's units see VSD = VDD - V(IN), 0.12 to 1.08 V over the span, and a copy at the summing
-* node (0.4 V) would see 1.2 V or more; at 2 uA the difference (channel-length modulation, and the edge of
-* saturation at 1.62 V, PWR 1.5 V) left 0.4 to 2.6 % FS of zero offset (zs_ka_dc). A small amplifier holds the
-* copy's drain x at V(IN) through the cascode xpc: 10 IKC - IKA is within 0.02 % FS over PWR 0.9 to 1.5 V at tt,
-* ss_cold and ff_hot, and 0.11 % FS at ss_cold, PWR 1.5 V (the amplifier's input device near triode there, x 5 mV
-* under IN); the 0.5 uA cut without a servo left 0.07 to 0.50 % FS.
-* Residual of the cancellation: the data mirror's ratio error times 2 uA; the units' mismatch (about 1.5 % of the
-* 0.2 uA copy, 0.03 % FS, one sigma); the servo's offset (about 1.7 mV sigma, which moves the copy by under 0.01 %
-* FS in saturation and about 0.03 % FS at ss_cold, PWR 1.5 V).
-* Static current at IREF = 10 uA: 1 (diode) + 2 (IKA) + 0.2 (IKC) + 0.5 (servo) = 3.7 uA.
+* keepalive: 2 uA into the sense drain, and its matched 1/10 copy into the data integrator's input
 .subckt keepalive GREF VCN IKA IKC VDD VSS
-* NMOS units as in the mirror: nfet W/L=6/6, 0.5 uA each at IREF 10 uA (gm/ID about 22); gates on GREF; two feed the diode 1 uA
-xnk1 nk GREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnk2 nk GREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* cascode units as in the mirror (nfet lvt W/L=4/1, gate on VCN), so the copies see the mirror's own VDS
-xnkc1 pk VCN nk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnkc2 pk VCN nk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS diode: five keep-alive units in parallel carry the 1 uA, 0.2 uA each
-* unit: pfet lvt W/L=6/4, 0.2 uA is 0.033 uA/um at L 4, gm/ID about 15, VSG about 0.5 tt, VSDsat about 0.13 V;
-* 24 um2 for about 1.5 % sigma (as the 0.5 uA cut's W 3 L 8 units, at four times their current); L 4, not 8: the
-* servo below gives the copy IKA's own VSD, so the higher gm/gds of L 8 is no longer needed
-xpk1 pk pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpk2 pk pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpk3 pk pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpk4 pk pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpk5 pk pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* IKA: ten units, 2 uA into IN (the sense drain, 0.9 to 1.5 V)
-xka1 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka2 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka3 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka4 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka5 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka6 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka7 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka8 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka9 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xka10 IKA pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* IKC: one unit, 0.2 uA; its drain x is servoed to IN's voltage (xpc and the amplifier below), so that it sees the
-* IKA units' own VSD, VDD - V(IN), over the whole drain span, in saturation or at its edge alike
-xkc1 x pk VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* cascode of the copy, into the data mirror's 1/10 output (the data integrator's summing node, about 0.4 V):
-* pfet lvt W/L=20/0.5, 0.2 uA is 0.01 uA/um (deep weak inversion: VSG 0.23 tt, 0.48 ss_cold, -0.07 ff_hot at
-* PWR 1.2 V, zs_ka_dc) so that its gate VKC = V(IN) - VSG stays above the amplifier's tail; body on its source
-xpc IKC vkc x x sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* servo amplifier: NMOS pair, IN against x, PMOS mirror load, output VKC on the x side (x above IN pulls VKC down,
-* which lowers x). It loads IN with a gate only. Pair: nfet lvt W/L=8/2, 0.25 uA each (0.031 uA/um, weak inversion,
-* gm/ID about 24; low VT so the tail keeps 0.37 V at PWR 0.9 V, ss_cold); 16 um2 a side, about 1.2 mV sigma
-xsa1 ya IKA ts VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsa2 vkc x ts VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* load: pfet lvt W/L=4/2, 0.25 uA each (0.06 uA/um, gm/ID about 17; VSG 0.48 tt, 0.68 ss_cold): low VT for the
-* pair's VDS at PWR 1.5 V, VDD 1.62 V (still only 0.05 V on the IN side at ss_cold, whence x 5 mV under IN there)
-xsl1 ya ya VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsl2 vkc ya VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: one NMOS unit as in the mirror, 0.5 uA, gate on GREF
-xst ts GREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* compensation: the servo's pole at VKC (gm 6 uS into 0.2 pF, about 5 MHz) well under the pole at x
-* (gm of xpc, about 6 uS, into some 30 fF)
-xcs vkc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-cw_pk pk VSS 5f  ; estimated wire load (gate line of 16 units)
-cw_nk nk VSS 1f  ; estimated wire load
-cw_x x VSS 2f  ; estimated wire load
-cw_vkc vkc VSS 2f  ; estimated wire load
+
+* NMOS feed into the PMOS diode
+xnk1l nk1m1 GREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; the reference mirror's unit, 0.5 uA at IREF 10 uA; uncascoded, its drain at pk (0.33 V or more) keeps it saturated
+xnk1m nk1m2 GREF nk1m1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk1mx nk1m2x GREF nk1m2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk1u pk GREF nk1m2x VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk2l nk2m1 GREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk2m nk2m2 GREF nk2m1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk2mx nk2m2x GREF nk2m2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk2u pk GREF nk2m2x VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* KEEP-ALIVE UNITS
+* Each unit is three pfet_01v8_hvt in series on the gate line pk: W/L 40/20 twice, which set the current and its
+* matching, and W/L 20/1 at the drain, a cascode inside the unit. The short device keeps the long channels' charge
+* off IN and holds the unit's current down to the 0.12 V of VSD left at PWR 1.5 V, VDD 1.62 V.
+
+* diode, five units at 1 uA
+* The diode's units are 3 % wider than the others, so that IKA sits at 1.94 uA, the middle of its 1.5 to 2.5 uA
+* window when the feed current is anywhere from 0.8 to 1.25 of its nominal value.
+xpk1a pk1_1 pk VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20.6 l=20 ad=5.974 as=5.974 pd=41.78 ps=41.78 m=5 mult=5
+xpk1b pk1_2 pk pk1_1 VDD sky130_fd_pr__pfet_01v8_hvt w=20.6 l=20 ad=5.974 as=5.974 pd=41.78 ps=41.78 m=5 mult=5
+xpk1c pk pk pk1_2 VDD sky130_fd_pr__pfet_01v8_hvt w=10.3 l=1 ad=2.987 as=2.987 pd=21.18 ps=21.18 m=5 mult=5
+
+* IKA, ten units into IN
+xka1a ka1_1 pk VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10 mult=10  ; 800 um2 a unit sets the copy's match: 10 IKC - IKA sigma 0.04 to 0.11 % FS over the corners
+xka1b ka1_2 pk ka1_1 VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10 mult=10
+xka1c IKA pk ka1_2 VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10  ; VSD 0.12 V at PWR 1.5 V, 1.62 V
+
+* IKC, one unit, drain x held at V(IN)
+xkc1a kc1_1 pk VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; the copy: same unit, same VSD as IKA
+xkc1b kc1_2 pk kc1_1 VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xkc1c x pk kc1_2 VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* copy's cascode
+xpc cascode vkc x x sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; lvt: VSG 0.16 V (ff, 125 C) to 0.66 V (ss_cold), VKC 0.23 V or more from either rail; L 3 for low DIBL
+
+* SERVO: TWO-STAGE AMPLIFIER HOLDING x AT V(IN)
+* first stage
+xstl tailm1 GREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; reference unit, 0.5 uA
+xstm tailm2 GREF tailm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstmx tailm2x GREF tailm2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst tail GREF tailm2x VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa1 stage IKA tail VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; regular VT for matching; narrow: VGS 0.75 V at ss_cold leaves the pair 0.26 V at PWR 1.5 V, 1.62 V
+xsa2 mirror x tail VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; low VT for the pair's headroom; small, so the mirror pole stays well above the crossover
+xsl1 stage mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output stage: 0.5 uA, two copies of the load, so that the first stage balances at the mirror's own voltage
+xso1 vkc stage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xso2 vkc stage VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xskl vkcm1 GREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; reference unit, 0.5 uA
+xskm vkcm2 GREF vkcm1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xskmx vkcm2x GREF vkcm2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsk vkc GREF vkcm2x VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Miller compensation
+xrz vkc miller VSS sky130_fd_pr__res_high_po_0p35 l=150  ; about 150 kohm, above 1/gm of the output stage: no right-half-plane zero
+xcc miller stage sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; about 1 pF: crossover 0.7 MHz, under the follower pole at x
+
+* STEERING
+* After STOP the data integrator steers IKC to VDD, which would lift x to VDD and leave the copy's long channels
+* recovering for microseconds into the next frame. An inverter on IKC (it trips at 0.6 to 0.74 V) then routes the
+* cascode's current to VSS, so x and VKC hold their values through the steering.
+xdp live IKC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long pair: trips 0.2 V or more above VCM
+xdn live IKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip stopped live VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin stopped live VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb IKC live cascode VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; on while IKC is at the summing node
+xov cascode stopped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; on while IKC is steered away; L 4 for low leakage
+
+* START-UP
+* The gate line pk carries about 100 pF, which the 1 uA feed alone would take tens of microseconds to pull down
+* from VDD at power-up. A quarter unit compares its current with about 31 nA, and below that xbb pulls pk down.
+* It lets go late, so IKA overshoots and then settles with the line's own time constant, while 10 IKC - IKA stays
+* cancelled.
+xbsa sense_1 pk VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; quarter unit, 49 nA at the operating point
+xbsb sense_2 pk sense_1 VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbsc sense pk sense_2 VDD sky130_fd_pr__pfet_01v8_hvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbr1 sense_r1 GREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; about 31 nA: the reference unit's density at W/L 1/16 (four W 0.5 L 20 in series; the kit's W 0.42 L 20 bin is invalid at ss)
+xbr2 sense_r2 GREF sense_r1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbr3 sense_r3 GREF sense_r2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbr4 sense GREF sense_r3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbip start sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbin start sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbb pk start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; pulls pk down at 0.15 to 0.25 V/us
+
+* estimated wire loads
+cw_pk pk VSS 100f
+cw_ika IKA VSS 30f
+cw_x x VSS 10f
+cw_vkc vkc VSS 5f
+cw_tail tail VSS 2f
+cw_mirror mirror VSS 2f
+cw_stage stage VSS 2f
+cw_cascode cascode VSS 2f
+cw_live live VSS 2f
+cw_stopped stopped VSS 2f
+cw_sense sense VSS 2f
+cw_start start VSS 2f
 .ends keepalive

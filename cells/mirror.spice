@@ -1,70 +1,78 @@
-* mirror: cascoded NMOS mirror of unit cells (bottom + cascode), 20 in : 2 to OA (1/10) : 1 to OB (1/20).
-* Low-voltage cascode: IN carries the bottom gates and the input cascode drains, so a copy is a unit
-* with its gate on IN and its cascode gate on VCN (the bias block makes both). Unit current 0.5 uA at
-* 10 uA in. Every unit is its own instance so each draws its own mismatch; the outputs see the same
-* current density, VDS and VGS as the input, so the ratio is set by the unit count alone.
-* Ratio sigma (design review R11, F3): the kit's mismatch is a VT draw alone, 3.356 mV um / sqrt(W L) for
-* nfet_01v8, so a unit's current sigma is (gm/ID) x sigma(VT): about 1.1 % for the 6/6 unit at 0.5 uA (1.1 to
-* 1.4 % from 10 uA down to 0.1 uA in, tt). The 2-unit OA and the 1-unit OB set the data/reference spread (the
-* 20 inputs average out): full-scale gain sigma 1.05 x, zero level (the reference mirror's OB/OA) 0.61 x the
-* unit sigma in % FS, 100 % frame error 0.99 x. The cascodes' mismatch moves the bottoms' VDS only: 1 sigma (3
-* mV) is 0.02 to 0.08 % of current. Area is what lowers it; the gm/ID is held by the 0.7 V input budget at
-* ss_cold and by the copies of this unit in the bias block and the keep-alive; the area is held by the data
-* mirror's input pole at light load (gate area on IN against I / (n UT)): with 11/11 units (chan_mm 1.75 % FS mean
-* + 3 sigma) the 0 % frame after 50 % had not settled at ff_hot (zero_step 0.155 % FS in chan_conv, against 0.017
-* with 6/6), so the unit stays 6/6 and conv_mismatch stays pending (docs/design-notes.md).
-.subckt mirror IN OA OB VCN VSS
-* input side: 20 units; bottoms' drains on ni, cascodes from ni to IN
-xmi1 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; bottom unit, nfet_01v8 W/L=6/6: 0.5 uA at 10 uA in is 0.083 uA/um, gm/ID about 20 (weak to moderate inversion: 1 sigma of VT moves a unit's current 1.1 % tt, 1.3 % ss_cold, 0.9 % ff_hot at 10 uA), VGS 0.575 tt and 0.64 ss_cold (mirror_dc), under the 0.7 V input budget; regular VT keeps IN above the input cascode's source at 1 % FS; L=6 for gm/gds near 300 (VDS error); 36 um2 each, sigma(VT) 0.56 mV, for about 1.2 % sigma of the data/reference gain ratio (1.8 % at 16 um2, 40-sample probe; chan_mm: 3.11 % FS mean + 3 sigma); the 23 gates give an input time constant at 1 % FS as in the channel (0.1 uA and the keep-alive's 2 uA entering IN) of 0.045 to 0.069 us, and 0.66 to 1.36 us with 0.1 uA alone, which no channel point runs since the keep-alive (mirror_dc)
-xmi2 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi3 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi4 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi5 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi6 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi7 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi8 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi9 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi10 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi11 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi12 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi13 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi14 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi15 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi16 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi17 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi18 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi19 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmi20 ni IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xci1 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; cascode unit, nfet_01v8_lvt W/L=4/1: 0.125 uA/um, gm/ID about 23 (weak inversion), VGS about 0.45 tt: low VT and wide so VCN - VGS leaves the bottom about 0.16 V of VDS at 10 uA (0.135 V ss_cold) and OA/OB keep working to 0.3 V
-xci2 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci3 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci4 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci5 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci6 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci7 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci8 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci9 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci10 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci11 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci12 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci13 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci14 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci15 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci16 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci17 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci18 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci19 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci20 IN VCN ni VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* OA: 2 units (1/10)
-xma1 na IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same unit as the input
-xma2 na IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xca1 OA VCN na VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; same cascode unit as the input
-xca2 OA VCN na VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* OB: 1 unit (1/20)
-xmb1 nb IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same unit as the input
-xcb1 OB VCN nb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; same cascode unit as the input
-cw_in IN VSS 5f  ; estimated wire load (gate bus of 23 units)
-cw_ni ni VSS 3f  ; estimated wire load
-cw_na na VSS 1f  ; estimated wire load
-cw_nb nb VSS 1f  ; estimated wire load
+* mirror: the data mirror, a cascoded NMOS mirror of 11 equal pairs, one of which feeds OA in turn
+.subckt mirror IN OA S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 VCN VDD VSS
+* Pair k feeds OA while Sk is high and the other ten feed IN, so the ratio is 1/10 in every state. The
+* controller moves the output pair once a cycle, which averages the pairs' 1.2 % current mismatch over an
+* integration. The switches sit under two shared cascodes whose sources stand at the same voltage, so a swap
+* moves no node and puts no charge into OA.
+
+* ---- PAIR BOTTOMS AND THEIR SWITCHES ----
+xm0 n0 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 1 uA at 10 uA in, gm/ID about 20: IN stays under 0.7 V at ss_cold and its pole fast at 1 % FS
+xa0 n0 S0 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum switch at about 0.15 V: 2 kohm, 2 mV at 1 uA, alike in every pair
+xb0 n0 sb0 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1 n1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa1 n1 S1 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1 n1 sb1 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 n2 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa2 n2 S2 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2 n2 sb2 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 n3 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa3 n3 S3 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb3 n3 sb3 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 n4 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa4 n4 S4 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb4 n4 sb4 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm5 n5 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa5 n5 S5 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb5 n5 sb5 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 n6 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa6 n6 S6 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb6 n6 sb6 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm7 n7 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa7 n7 S7 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb7 n7 sb7 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm8 n8 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa8 n8 S8 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb8 n8 sb8 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9 n9 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa9 n9 S9 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb9 n9 sb9 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm10 n10 IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xa10 n10 S10 co VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb10 n10 sb10 ci VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- SHARED CASCODES: TEN PAIRS' WORTH FROM IN, ONE TO OA ----
+* low-voltage cascode: IN carries the bottom gates and the input cascode drains
+xci IN VCN ci VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10  ; low VT, weak inversion: the bottoms keep about 0.15 V and OA works to 0.3 V; ten pairs' worth
+xca OA VCN co VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- SELECT INVERTERS ----
+* B switches take the complement; a make-before-break overlap of one gate delay only joins ci and co
+xin0 sb0 S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
+xip0 sb0 S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin1 sb1 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip1 sb1 S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin2 sb2 S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip2 sb2 S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin3 sb3 S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip3 sb3 S3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin4 sb4 S4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip4 sb4 S4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin5 sb5 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip5 sb5 S5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin6 sb6 S6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip6 sb6 S6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin7 sb7 S7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip7 sb7 S7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin8 sb8 S8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip8 sb8 S8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin9 sb9 S9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip9 sb9 S9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xin10 sb10 S10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip10 sb10 S10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- WIRE LOADS (estimated) ----
+cw_in IN VSS 8f  ; gate bus of 11 pairs
+cw_ci ci VSS 5f
+cw_co co VSS 5f
+cw_oa OA VSS 2f
 .ends mirror

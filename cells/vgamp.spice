@@ -5,8 +5,10 @@
 * Polarity: SNS above PWR makes the output fall and the feedback device conduct more.
 * CAL high: SNS-side input switched from SNS to PWR, feedback device held off (gate to VDD, output
 * switch open), Miller capacitor opened; DEC = 1 when the output is high (virtual-ground error at the
-* present code would be positive). DEC = 0 while CAL is low. TRP is the SNS-side folding node (more
-* trim current there makes the settled error more negative), TRN the PWR-side folding node.
+* present code would be positive). DEC = 0 while CAL is low. For a window of 0.8 to 1.6 us after CAL falls (ACAL
+* still high) the feedback device stays off and the output is driven to VDD, so the loop closes from off.
+* TRP is the SNS-side folding node (more trim current there makes the settled error more negative), TRN the
+* PWR-side folding node.
 * Sizes from build/gmid (tt, 27 C, |VDS| 0.9 V); currents are typical (IB = 2 uA).
 .subckt vgamp SNS FB PWR OUT CAL DEC TRP TRN IB VDD VSS
 
@@ -130,12 +132,44 @@ xms2 INS CAL SNS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 xms3 INS CAL PWR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input short, PMOS half (sized as xms2)
 xms4 INS CALB PWR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output switch to the feedback gate, on while CAL low; low VT so that it stays a low resistance in series with the feedback gate at mid-rail, 1.62 V, -40 C
-xmo1 VG CALB AO VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output switch to the feedback gate, on while ACAL low; low VT so that it stays a low resistance in series with the feedback gate at mid-rail, 1.62 V, -40 C
+xmo1 VG ACALB AO VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output switch, PMOS half (low VT, same reason)
-xmo2 VG CAL AO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* holds the feedback device off in CAL
-xmo3 VG CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2 VG ACAL AO VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* holds the feedback device off while ACAL is high
+xmo3 VG ACALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- release window: ACAL, CAL with a delayed falling edge ----
+* The window's nets are named A... on purpose. layout/vgcore.py orders the spines by name, and spines named CALD
+* and RAMP lengthened the gain nodes' tracks (0.4 deg of vg_pm at ss_cold, 1.3 % slower decisions).
+* ramp reset in CAL
+xmw1 ARAMP CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* ramp enable, on while CAL low
+xmw2 ARAMP CAL W1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ramp source, about 0.2 uA from VBP. W 0.5 because W 1 at L 6 to 16 has no valid ss model bin at -40 C.
+xmw3 W1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ramp capacitor, about 0.5 pF of gate in inversion
+xmw4 VSS ARAMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ramp detector NMOS (long channel against crowbar current on the slow ramp)
+xmw5 ACAL ARAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ramp detector PMOS (long channel)
+xmw6 ACAL ARAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ACALB inverter (kit-cell size)
+xmw7 ACALB ACAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* ACALB inverter
+xmw8 ACALB ACAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- output forced high in the window ----
+* While CAL is low and ACAL high, two switches feed the SNS-side folding node from VDD. The extra current (about
+* 25 uA, limited as the node rises toward VDD) runs through the left branch and the NMOS mirror out of the gain
+* nodes, so the output integrates up on the Miller capacitor, reaches VDD within 0.4 us and stays there. The
+* folding node has a low impedance, so the off switch costs neither the loop nor the decision anything.
+* window switch on TRP, off while ACAL low. L 0.5 because at L 0.15 its leakage into TRP at ff, 125 C moved the
+* trimmed error by 50 uV; W 4 keeps the forcing current.
+xmf1 TRP ACALB F1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* window enable, on while CAL low (sized as xmf1, which it stands in for in CAL)
+xmf2 F1 CAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ---- feedback device ----
 * low-VT PMOS, body on its source (FB); carries the sense current plus the 2 uA keep-alive. L 1, W 120: at L 0.35
 * W 40 it leaked 2,490 nA at ff, 125 C, 1.62 V with its gate at VDD (fb_off), more than the keep-alive, so the loop

@@ -492,7 +492,8 @@ FLOORPLAN = {}
 # sides share one centroid (two fingers of 8 um each: the trim replica's finger width, so the LSB's gm ratio holds);
 # the folding sources (xmp1, xmp2, in quarters of 19 um) and the NMOS load (xmn1, xmn2, in halves) are
 # interdigitated A B A B, with a dummy at each end; the cascoded tail stands next to the quad's row. Fingers are
-# at most 16 um wide elsewhere, so the drawn widths are the schematic's (the kit's models move with width).
+# at most 16 um wide elsewhere, so the drawn widths are the schematic's (the kit's models move with width). The
+# release window's logic stands in two rows above the Miller capacitor, away from the gain nodes' channels.
 FLOORPLAN["vgamp"] = [
     dict(kind="n", body="VSS", items=["dummy:xm1a/2", "xm1a:2", "xm2a:2", "xm2b:2", "xm1b:2", "dummy:xm1a/2"]),
     dict(kind="n", body="VSS", items=["xmt1", "xmt2", "xmb0", "xmb1", "xmb3", "xmb6", "xmr3", "xmd6", "xmd5",
@@ -506,6 +507,8 @@ FLOORPLAN["vgamp"] = [
     dict(kind="p", body="FB", items=["xmfb"]),
     dict(kind="res", body="VSS", nseg=8, items=["xrcp"]),
     dict(kind="cap", items=["xcc"]),
+    dict(kind="n", body="VSS", items=["xmw1", "xmw4", "xmw5", "xmw7"]),
+    dict(kind="p", body="VDD", items=["xmw2", "xmw3", "xmw6", "xmw8", "xmf2", "xmf1"]),
 ]
 
 

@@ -39,7 +39,7 @@ module meisense_rn (
 
     meisense_ctrl ctrl (
         .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL), .TRIM(TRIM), .RST(RST), .CLR(CLR),
-        .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR)
+        .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR), .DEM()
     );
 
     // the amplifier's parameters are set from the block runs (benches/model.py) through these variables

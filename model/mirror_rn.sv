@@ -1,12 +1,13 @@
-// mirror_rn: the cascoded current mirror (cells/mirror.spice) as a real-number model.
+// mirror_rn: a cascoded current mirror (cells/mirror.spice, cells/mirror_ref.spice) as a real-number model.
 //
-//   I(OA) = I(IN) / 10 * (1 + ra(I(IN)) / 100)        2 units of 20
-//   I(OB) = I(IN) / 20 * (1 + rb(I(IN)) / 100)        1 unit of 20
+//   I(OA) = I(IN) / 10 * (1 + ra(I(IN)) / 100)
+//   I(OB) = I(IN) / 20 * (1 + rb(I(IN)) / 100)
 //
-// ra and rb (% of ratio) against the input current are the block run model_mirror's table (2 to 12 uA entering IN,
-// OA and OB at the summing nodes' 0.4 V). The data mirror carries the sense current and the keep-alive (2 to 12 uA),
-// the reference mirror IREF (10 uA). Currents in amperes; the mirror is static (its input pole is a few tens of ns
-// in the channel, mirror_dc's tau_us, against 5 us of integration).
+// ra and rb (% of ratio) against the input current are the block run model_mirror's tables, OA and OB at the
+// summing nodes' 0.4 V: the data mirror over 2 to 12 uA (the sense current and the keep-alive; it has no OB), the
+// reference mirror over 9.5 to 10.5 uA (IREF). The data mirror's rotating output pair is not modelled: on the
+// nominal sample every pair gives the same ratio. Currents in amperes; the mirror is static (its input pole is a
+// few tens of ns in the channel, mirror_dc's tau_us, against 5 us of integration).
 `timescale 1ns / 1ps
 
 module mirror_rn (

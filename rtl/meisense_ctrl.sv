@@ -1,8 +1,8 @@
 // meisense_ctrl: calibration sequencer, 6-bit SAR offset trim and conversion framing of the meisense channel.
 //
 // EN low holds everything in reset: TRIM = 32, CAL high, integrators in reset (RST, CLR high), DONE low.
-// After EN rises (reset released through a two-flop synchroniser), the SAR trims the virtual-ground
-// amplifier: bit 5 down to bit 0, one slot of SLOT cycles each. The trial bit is set at the start of its slot;
+// After EN rises (reset released through a two-flop synchroniser), one slot of SLOT cycles passes with TRIM = 32
+// while the bias settles, then the SAR trims the virtual-ground amplifier: bit 5 down to bit 0, one slot each. The trial bit is set at the start of its slot;
 // at the slot's last cycle the synchronised DEC decides: DEC = 1 (the error at this code is still positive,
 // more code is needed) keeps the bit, DEC = 0 clears it. Two more cycles, then DONE rises and CAL falls.
 // Then conversion frames of FRAME cycles run: RST and CLR in cycles 0-1, integration from cycle 2, the
@@ -10,24 +10,27 @@
 // comparator's latch and ERR rises, and that frame has no HS or DRDY, so the hold keeps its last value.
 // HS in cycles 17-18 copies the integrators onto the hold capacitors; DRDY in cycle 19 marks a valid result.
 // The first frame after DONE runs with the loop just closed from its rail: it has no DRDY.
+// DEM selects the data mirror's output pair (one-hot, 11 pairs): pair 0 in reset, in calibration and in cycles 0-2,
+// then one pair further every cycle, pair (cycle - 2) mod 11, so every frame's integration sees the same sequence.
 // Every output comes straight from a flip-flop.
 module meisense_ctrl #(
     parameter int SLOT  = 8,    // cycles per SAR bit: 6 for the amplifier's decision, 2 for the DEC synchroniser
     parameter int FRAME = 20    // cycles per conversion frame (10 us at 2 MHz)
 ) (
-    input  logic       CLK,
-    input  logic       EN,
-    input  logic       STOP,    // comparator latch output, asynchronous
-    input  logic       DEC,     // amplifier decision during CAL, asynchronous
-    output logic       CAL,
-    output logic [5:0] TRIM,
-    output logic       RST,
-    output logic       CLR,
-    output logic       FSTOP,
-    output logic       HS,
-    output logic       DONE,
-    output logic       DRDY,
-    output logic       ERR
+    input  logic        CLK,
+    input  logic        EN,
+    input  logic        STOP,    // comparator latch output, asynchronous
+    input  logic        DEC,     // amplifier decision during CAL, asynchronous
+    output logic        CAL,
+    output logic [5:0]  TRIM,
+    output logic        RST,
+    output logic        CLR,
+    output logic        FSTOP,
+    output logic        HS,
+    output logic        DONE,
+    output logic        DRDY,
+    output logic        ERR,
+    output logic [10:0] DEM
 );
     // Reset: asserted at once by EN low, released on the clock through two flops.
     logic rst_m, rst_n;
@@ -46,18 +49,29 @@ module meisense_ctrl #(
     logic [SLOTW-1:0] slot_cnt;
     logic [2:0]       bit_idx;     // 5 .. 0 during the search
     logic [1:0]       tail_cnt;    // the two cycles after the last decision
-    logic             searching, tailing;
+    logic             settling, searching, tailing;
 
     always_ff @(posedge CLK or negedge rst_n)
         if (!rst_n) begin
             TRIM      <= 6'd32;
             slot_cnt  <= '0;
             bit_idx   <= 3'd5;
-            searching <= 1'b1;
+            settling  <= 1'b1;
+            searching <= 1'b0;
             tailing   <= 1'b0;
             tail_cnt  <= '0;
             CAL       <= 1'b1;
             DONE      <= 1'b0;
+        end else if (settling) begin
+            // The reference mirror's gate line settles with its own time constant after IREF starts, and every
+            // bias current follows it, so the first decision waits one slot.
+            if (slot_cnt == SLOTW'(SLOT - 1)) begin
+                slot_cnt  <= '0;
+                settling  <= 1'b0;
+                searching <= 1'b1;
+            end else begin
+                slot_cnt <= slot_cnt + 1'b1;
+            end
         end else if (searching) begin
             if (slot_cnt == SLOTW'(SLOT - 1)) begin
                 slot_cnt <= '0;
@@ -101,9 +115,11 @@ module meisense_ctrl #(
             HS          <= 1'b0;
             DRDY        <= 1'b0;
             ERR         <= 1'b0;
+            DEM         <= 11'd1;
         end else if (!DONE) begin
             RST <= 1'b1;
             CLR <= 1'b1;
+            DEM <= 11'd1;
         end else begin
             frame_cnt <= next_cnt;
             RST       <= (next_cnt <= 5'd1);
@@ -115,6 +131,7 @@ module meisense_ctrl #(
             FSTOP <= (next_cnt >= 5'd17) && ((frame_cnt == 5'd16) ? !stop_s : no_stop);
             HS    <= (next_cnt == 5'd17 || next_cnt == 5'd18) && ((frame_cnt == 5'd16) ? stop_s : !no_stop);
             DRDY  <= (next_cnt == 5'(FRAME - 1)) && !no_stop && !first_frame;
+            DEM   <= (next_cnt <= 5'd2) ? 11'd1 : {DEM[9:0], DEM[10]};
             if (frame_cnt == 5'(FRAME - 1) && !RST) first_frame <= 1'b0;
         end
 endmodule

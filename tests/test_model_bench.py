@@ -48,9 +48,17 @@ def test_keepalive_line_with_and_without_commas():
 
 
 def test_mirror_table_and_its_absence():
-    text = ("mirror_point i_ua 12 ra_pct -0.073 rb_pct -0.073\nmirror_point i_ua 2 ra_pct -0.021 rb_pct -0.020\n")
+    text = ("mirror_point i_ua 12 ra_pct -0.073\nmirror_point i_ua 2 ra_pct -0.021\n"
+            "mirror_ref_point i_ua 10.5 ra_pct -0.031 rb_pct -0.029\nmirror_ref_point i_ua 9.5 ra_pct -0.027 rb_pct -0.026\n")
     pts = model.mirror_table(text)
-    assert pts[0] == (pytest.approx(2e-6), -0.021, -0.020) and pts[-1][0] == pytest.approx(12e-6)
+    assert pts == [(pytest.approx(2e-6), -0.021), (pytest.approx(12e-6), -0.073)]
+    ref = model.mirror_ref_table(text)
+    assert ref[0] == (pytest.approx(9.5e-6), -0.027, -0.026) and ref[-1][0] == pytest.approx(10.5e-6)
+    # the reference mirror's lines are not data mirror points, nor the reverse
+    with pytest.raises(model.BenchError):
+        model.mirror_table("\n".join(ln for ln in text.splitlines() if ln.startswith("mirror_ref")))
+    with pytest.raises(model.BenchError):
+        model.mirror_ref_table("\n".join(ln for ln in text.splitlines() if ln.startswith("mirror_point")))
     with pytest.raises(model.BenchError):
         model.mirror_table(text.splitlines()[0])
 

@@ -9,7 +9,7 @@
 //
 // Each case sets an offset and a decision delay, holds EN low, then raises EN and checks:
 //   reset     with EN low every output is at its reset value (also right after EN falls mid-run)
-//   done      DONE rises within 52 clock edges of EN rising, and CAL falls on the same edge
+//   done      DONE rises within 60 clock edges of EN rising, and CAL falls on the same edge
 //   code      the final TRIM is vgamp_model::target_code(vos, lsb_up, lsb_dn): the code leaving the smallest
 //             positive CAL error, 63 when every code leaves a positive error, 0 when none does (the rule rejects
 //             every trial); where the target lies inside the range (1 to 62) the conversion error at the final
@@ -19,32 +19,40 @@
 //             no DRDY in the first frame after DONE; with no STOP by cycle 16 (none, or late), FSTOP in 17-19,
 //             ERR from 17 until the next frame's decision, no HS and no DRDY; TRIM, DONE, CAL held
 //   abort     EN low in mid-calibration (some cases) and mid-conversion (every case) returns to reset
+//   dem       DEM one-hot at every check: pair 0 at reset, in calibration and at DONE, and in each frame pair 0 in
+//             cycles 0-2, then pair (cycle - 2) mod 11; with EN high it changes only within T_DEM of a rising clock
+//             edge, at most once a cycle
 // A STOP counts as in time when it comes at most 6.2 us after RST falls (the two-flop synchroniser must see it by
 // the end of cycle 16, 6.5 us); late ones come 8 us after, in cycle 18. Nothing in between is used.
 // Prints failures (failed checks), cases_up and cases_down (cases run and checked whose target code is above or
-// below 32), cases_mid (target 32), cases (all run), done_cycles_max (most clock edges from EN to DONE), and a last
-// line "ctrl_tb complete" that the script requires.
+// below 32), cases_mid (target 32), cases (all run), done_cycles_max (most clock edges from EN to DONE), dem_checks
+// (DEM checks run, sampled and at its changes), and a last line "ctrl_tb complete" that the script requires.
 `timescale 1ns / 1ps
 
 module ctrl_tb;
     import vgamp_model::*;
 
     localparam real TCLK     = 500.0;   // 2 MHz
-    localparam int  DONE_MAX = 52;      // clock edges from EN to DONE
+    localparam int  DONE_MAX = 60;      // clock edges from EN to DONE
     localparam int  NF       = 5;       // frames checked per case
     localparam real T_OK_MAX = 6200.0;  // latest STOP (ns after RST falls) that must count as in time
     localparam int  STDERR   = 32'h8000_0002;
+    localparam int  PAIRS    = 11;      // data mirror output pairs on DEM
+    localparam time T_DEM    = 5;       // latest DEM change (ns after the rising clock edge)
 
     logic CLK = 1'b0, EN = 1'b0;
     wire  STOP, DEC;
     wire  CAL, RST, CLR, FSTOP, HS, DONE, DRDY, ERR;
     wire  [5:0] TRIM;
+    wire  [PAIRS-1:0] DEM;
     real  vos = 0.0, t_dec = 2000.0, t_stop = -1.0, lsb_up = 0.3e-3, lsb_dn = 0.3e-3;
 
     meisense_ctrl dut (
         .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL),
         .TRIM_0(TRIM[0]), .TRIM_1(TRIM[1]), .TRIM_2(TRIM[2]), .TRIM_3(TRIM[3]), .TRIM_4(TRIM[4]), .TRIM_5(TRIM[5]),
-        .RST(RST), .CLR(CLR), .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR)
+        .RST(RST), .CLR(CLR), .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR),
+        .DEM_0(DEM[0]), .DEM_1(DEM[1]), .DEM_2(DEM[2]), .DEM_3(DEM[3]), .DEM_4(DEM[4]), .DEM_5(DEM[5]),
+        .DEM_6(DEM[6]), .DEM_7(DEM[7]), .DEM_8(DEM[8]), .DEM_9(DEM[9]), .DEM_10(DEM[10])
     );
     vgamp_rn    vg (.vos(vos), .lsb_up(lsb_up), .lsb_dn(lsb_dn), .t_dec(t_dec), .dv(0.0), .cal(CAL), .code(TRIM),
                     .verr(), .dec(DEC));
@@ -52,7 +60,8 @@ module ctrl_tb;
 
     always #(TCLK / 2) CLK = ~CLK;
 
-    int failures = 0, cases_up = 0, cases_down = 0, cases_mid = 0, cases_run = 0, done_max = 0;
+    int failures = 0, cases_up = 0, cases_down = 0, cases_mid = 0, cases_run = 0, done_max = 0, dem_checks = 0;
+    int case_id = -1;
 
     task automatic fail(input int id, input string what);
         failures++;
@@ -60,8 +69,8 @@ module ctrl_tb;
     endtask
 
     function automatic string outs();
-        return $sformatf("CAL=%b TRIM=%0d(%b) RST=%b CLR=%b FSTOP=%b HS=%b DONE=%b DRDY=%b ERR=%b",
-                         CAL, TRIM, TRIM, RST, CLR, FSTOP, HS, DONE, DRDY, ERR);
+        return $sformatf("CAL=%b TRIM=%0d(%b) RST=%b CLR=%b FSTOP=%b HS=%b DONE=%b DRDY=%b ERR=%b DEM=%b",
+                         CAL, TRIM, TRIM, RST, CLR, FSTOP, HS, DONE, DRDY, ERR, DEM);
     endfunction
 
     function automatic bit at_reset();
@@ -69,9 +78,47 @@ module ctrl_tb;
                HS === 1'b0 && DONE === 1'b0 && DRDY === 1'b0 && ERR === 1'b0;
     endfunction
 
+    // ---- DEM ----
+    // the pair of frame cycle k, counted on from pair 0 in cycle 2
+    function automatic int frame_pair(input int k);
+        int pair = 0;
+        for (int c = 3; c <= k; c++) pair = (pair == PAIRS - 1) ? 0 : pair + 1;
+        return pair;
+    endfunction
+
+    // "" when DEM is one-hot at the pair wanted, else what is wrong
+    function automatic string dem_error(input int pair);
+        dem_checks++;
+        if ($isunknown(DEM) || $countones(DEM) != 1) return $sformatf("DEM=%b is not one-hot", DEM);
+        if (DEM !== PAIRS'(1) << pair) return $sformatf("DEM=%b, pair %0d wanted", DEM, pair);
+        return "";
+    endfunction
+
     task automatic check_reset(input int id, input string where);
+        string what;
         if (!at_reset()) fail(id, {where, ": not at reset: ", outs()});
+        what = dem_error(0);
+        if (what != "") fail(id, {where, ": ", what});
     endtask
+
+    // Changes of DEM while EN is high: each within T_DEM of a rising clock edge and at most one a cycle (EN low
+    // clears DEM at once). One report per case.
+    time t_edge = 0, t_dem = 0;
+    bit  dem_timing_bad = 1'b0;
+    always @(posedge CLK) t_edge = $time;
+    always @(DEM)
+        if (EN === 1'b1 && $time != t_dem) begin
+            dem_checks++;
+            if (!dem_timing_bad && t_dem > t_edge) begin
+                fail(case_id, $sformatf("DEM changed twice in one cycle, to %b at %0t ns after the clock edge", DEM,
+                                        $time - t_edge));
+                dem_timing_bad = 1'b1;
+            end else if (!dem_timing_bad && $time - t_edge > T_DEM) begin
+                fail(case_id, $sformatf("DEM changed to %b %0t ns after the clock edge", DEM, $time - t_edge));
+                dem_timing_bad = 1'b1;
+            end
+            t_dem = $time;
+        end
 
     // ---- The model's own known answers (model/vgamp_rn.sv), on a spare instance, LSB 0.3 mV both ways ----
     real        m_vos = 1.0e-3, m_tdec = 1000.0, m_lsb = 0.3e-3;
@@ -113,9 +160,12 @@ module ctrl_tb;
     // stops: the STOP of each frame: >= 0 in time (ns after RST falls), 8000 late, -1 none
     real stops [NF];
     task automatic run_case(input int id, input real v, input real td, input int abort_at, input real up, input real dn);
-        int  want, n, k_abort;
-        bit  done_seen, ok, err_exp, frame_bad;
+        int    want, n, k_abort;
+        bit    done_seen, ok, err_exp, frame_bad, dem_bad;
+        string what, kind;
 
+        case_id = id;
+        dem_timing_bad = 1'b0;
         vos = v; t_dec = td; t_stop = -1.0; lsb_up = up; lsb_dn = dn;
         want = target_code(v, up, dn);
         // EN is low here; the model settles on the new offset within t_dec (< 3 us) while in reset.
@@ -138,10 +188,16 @@ module ctrl_tb;
         #(60 + 29 * (id % 13)) EN = 1'b1;
         n = 0;
         done_seen = 1'b0;
+        dem_bad = 1'b0;
         while (n < 70 && !done_seen) begin
             @(posedge CLK);
             n++;
             #50;
+            what = dem_error(0);
+            if (!dem_bad && what != "") begin
+                fail(id, $sformatf("calibration cycle %0d, DONE=%b: %s", n, DONE, what));
+                dem_bad = 1'b1;
+            end
             if (DONE === 1'b1) done_seen = 1'b1;
             else if (!(CAL === 1'b1 && RST === 1'b1 && CLR === 1'b1 && DONE === 1'b0 && FSTOP === 1'b0 &&
                        HS === 1'b0 && DRDY === 1'b0 && ERR === 1'b0)) begin
@@ -174,7 +230,12 @@ module ctrl_tb;
         err_exp = 1'b0;
         for (int f = 0; f < NF; f++) begin
             ok = (stops[f] >= 0.0 && stops[f] <= T_OK_MAX);
+            if (ok) kind = "STOP in time";
+            else if (stops[f] < 0.0) kind = "no STOP";
+            else kind = "late STOP";
+            if (f == 0) kind = {kind, ", first"};
             frame_bad = 1'b0;
+            dem_bad = 1'b0;
             for (int k = 0; k < 20; k++) begin
                 @(posedge CLK);
                 #50;
@@ -187,10 +248,13 @@ module ctrl_tb;
                         FSTOP === (!ok && k >= 17) &&
                         ERR   === err_exp &&
                         DONE  === 1'b1 && CAL === 1'b0 && TRIM === want[5:0])) begin
-                    fail(id, $sformatf("frame %0d (%s%s) cycle %0d: %s", f,
-                                       ok ? "STOP in time" : (stops[f] < 0.0 ? "no STOP" : "late STOP"),
-                                       f == 0 ? ", first" : "", k, outs()));
+                    fail(id, $sformatf("frame %0d (%s) cycle %0d: %s", f, kind, k, outs()));
                     frame_bad = 1'b1;
+                end
+                what = dem_error(frame_pair(k));
+                if (!dem_bad && what != "") begin
+                    fail(id, $sformatf("frame %0d (%s) cycle %0d: %s", f, kind, k, what));
+                    dem_bad = 1'b1;
                 end
             end
         end
@@ -267,6 +331,7 @@ module ctrl_tb;
         $display("cases_mid = %0d", cases_mid);
         $display("cases = %0d", cases_run);
         $display("done_cycles_max = %0d", done_max);
+        $display("dem_checks = %0d", dem_checks);
         $display("ctrl_tb complete");
         $finish;
     end

@@ -4,6 +4,94 @@ Each design failure met while building the channel, with its cause and its fix. 
 corner that showed them, and say whether they come from the schematics or from the drawn core (vgamp and trimdac
 extracted by Magic, capacitance only); before the section "The drawn core" every figure is schematic.
 
+## Accuracy over mismatch (2026-12-24, second round)
+The channel met every row on the nominal sample, but over mismatch the full-scale gain had a sigma of about
+1.2 % and the zero level 0.74 % FS (design review F8, F9). This round matches the mirrors and the keep-alive, mends
+the keep-alive's servo at the low-supply hot crossing (F10), replaces fb_off (F11) and releases the loop from
+calibration (F12). The figures below come from signoff sim runs of the schematics, 20 fixed-seed samples where a
+sigma is given, unless a run is named.
+
+### The data mirror: a rotating output pair
+- **Why not more area or an active input.** The kit models mismatch as a VT draw alone, so a mirror output's
+  current sigma times its input pole is fixed by the device: in weak inversion sigma^2 tau ~ C'' A_VT^2 / (n UT I),
+  in strong inversion ~ (4/3) Cox A_VT^2 / (I Vov). For the OA's 1 uA this is about 0.01 us %^2 at full scale
+  and four times that at the keep-alive's light load, so 0.3 % of ratio sigma costs an input time constant of about
+  0.5 us at 1 % FS, where the 6/6 unit had 0.05 us (mirror_dc) and the 11/11 unit of the last round (about 0.2 us)
+  already lost zero_step at ff_hot. An amplifier holding the data mirror's input (the plan's route) does not escape
+  it: we built one (a symmetric OTA driving the bottoms' gate, 6 to 12 uA, a series R C at the input for the
+  zero) around 2-stack L 15 units, and it rang at 1 to 4 MHz with the input node kicking to 1.1 V on a 10 uA step
+  (the OTA slews its 10 pF load at its bias current) and an excess lag near 1 MHz from the long units' own channel
+  delay; the R C zero leaves a slow tail of about R C = 0.3 to 0.6 us holding the charge of each step. Rejected.
+- **Rotation.** The data mirror keeps its fast units (now 11 pairs of W 12 L 6) and averages their mismatch in
+  time: pair k feeds OA while the controller's DEM[k] is high, the other ten feed IN, and the controller moves the
+  pair once a cycle from the first integration cycle on, restarting at pair 0 in every frame. An integration
+  (about ten cycles) spans pairs 0 to 9, so the gain sees their average (a fixed error per chip, the same in every
+  frame). DC runs of the eleven states (tt): a single pair 1.16 % sigma, the 10-state average 0.105 %.
+- **Where the switches sit.** The first cut switched each unit's cascode drain between IN and OA. A swap then
+  moved the drain node by V(IN) - V(OA), about 0.18 V, and its charge (about 1.4 fC a swap) went into OA: -8 fC in
+  a frame, -0.28 % FS, against a DC error of -0.1 % (a transient bench of the mirror alone at 10 uA). The switches
+  now sit between each pair's bottom and two shared cascodes (ten pairs' worth on the input side, one on OA) whose
+  sources stand at the same voltage, so a swap moves no node: -0.4 fC of swap charge in a frame at 10 uA and +1.2 fC
+  at 2.1 uA.
+- **Simulation cost.** With a switch a unit (44 switches, 22 cascodes) the whole channel ran 1.45 times slower
+  than before (a 48 us piece of chan_conv at tt, 251 s against 170 s, both runs side by side); the rotation's edges
+  were not the cost (static pair 0: 255 s), the switch network was (the old mirror in the new channel: 192 s).
+  Pairs as single W 12 devices halve the switches.
+
+### The reference mirror: long channels
+IREF never steps, so the reference mirror has no pole to keep and can be matched by size. At fixed L the
+current's sigma in strong inversion no longer falls with W (2 A_VT sqrt(mu Cox / 2 I) / L), and the kit's
+longest channel is 20 um, so the unit is four W 8 L 20 in series (L 80 in effect, VGS 0.74 V tt, 0.78 V ss_cold
+on the IREF pin) under a low-VT W 4 L 2 cascode. It needs about 0.25 V across its bottoms, so it has its own
+cascode bias, VCNR (an lvt W 0.42 L 10 diode at 0.5 uA: bottoms at 0.28 / 0.26 / 0.31 V, ratio within 0.07 % of
+1/10 at the three corners). The 2-stack L 20 unit first tried gave a zero term of 0.17 to 0.21 % FS sigma from OB
+against OA, the 3-stack W 6 0.08 to 0.12 % FS; the 4-stack W 8 took mm_ratio's 3 sigma from 0.6 to 0.7 % down to
+0.44 to 0.57 %. The bias block's and keep-alive's copies of GREF are this unit.
+- **Groups as one instance.** Each group of equal units (20 in, 2 to OA, 1 to OB, and the copies) is one instance
+  with m and the kit's mult equal to its count. The kit then draws the group's mismatch as the average of that many
+  units, which is all a ratio sees; the reference mirror has 16 instances instead of 92. A 20-unit group and
+  twenty single instances gave the same currents and the same start-up waveform (ff_hot).
+- **Met on the way.** The kit's nfet_01v8 W 0.42 L 20 stops ngspice at ss (its model's Pclm comes out negative), so
+  no device of that size is used.
+- **Start-up.** The gate line GREF now carries about 100 pF (measured by a ramp at tt: 60 to 120 pF from 0.5 to
+  0.8 V), and its last tens of millivolts settle with C / gm of the 20 input units, about 1.3 us. With EN 1 us after
+  IREF, the bias currents arrived 6 to 6.5 us after IREF at ff_hot, just before the SAR's first decision at 7 us,
+  and chan_cal at ff_hot decided the MSB wrongly on every sample (codes 15 and 31 where 23 and 36 to 39 were
+  right; V(IN) - V(PWR) 1.6 to 2.7 mV against the 2 mV row, signoff sim of 3 samples). Two start-up circuits
+  on the gate line were tried and rejected. A resistor of about 1 Mohm from the IREF pin to GREF with an NMOS
+  follower from VDD (gate on the pin) overshot GREF to 1.0 to 1.3 V, because the input units cannot draw current
+  until VCNR is up and the pin then rises unchecked; a PMOS follower to discharge it needs a threshold under
+  0.7 V, and the low-VT one leaks 17 nA (0.17 % of IREF) at ff, 125 C. A diode clamp from the pin with a low-VT
+  follower overshot the same way. Fix: the controller waits one SAR slot (8 cycles) after reset before the first
+  trial, so the first decision comes 10 us after IREF; cal_time is 60 cycles against the 64 of the row, and every
+  whole-channel bench's frames start 4 us later.
+
+### The keep-alive
+- **The single low-VT copy (F9).** One pfet_01v8_lvt of 24 um2 (2.2 mV of VT sigma, 3.3 % of 0.2 uA) gave 0.6 % FS of
+  zero sigma. Fix: every unit (the diode's five, IKA's ten, the copy) is two pfet_01v8_hvt W 20 L 20 in series
+  with a W 10 L 1 at the drain, which keeps the long channels off IN and holds the current down to the 0.12 V of
+  VSD left at PWR 1.5 V, VDD 1.62 V. keepalive_dc over 20 samples: 0.047 / 0.090 / 0.041 % FS sigma at tt /
+  ss_cold / ff_hot, about 0.03 % FS of it at ss_cold, PWR 1.5 V from the servo's offset. The first version at twice
+  the width gave 0.025 / 0.045 / 0.021 % FS with twice the gate area (27,000 um2) and twice the capacitance on IN
+  at 1.62 V, PWR 1.5 V (1.9 to 4.9 pF at 3 MHz there, where the drain-side device leaves saturation); the zero
+  level is ruled by the reference mirror's OB against OA, so the half width was kept.
+- **The servo at ff, 125 C, 1.62 V (F10).** The single-stage servo could not fit the copy cascode's 0.47 V spread of
+  VSG (VKC needed VDD - 46 mV). Fix: a two-stage servo and an lvt W 12 L 3 cascode with positive VSG at every corner;
+  VKC stays 0.23 V or more from either rail and cancel_pct_fs is -0.003 % FS at that crossing (0.859 before).
+- **After STOP** the data integrator steers IKC to VDD, which lifted the copy's drain and left its long channels
+  recovering for microseconds (0.06 to 0.13 % FS into the next frame); an inverter on IKC now routes the cascode's
+  current to VSS while IKC is steered away.
+- **Start-up.** The gate line pk carries tens of pF, which the 1 uA feed alone took 60 to 100 us to pull down; a
+  quarter unit compared with about 31 nA turns a pull-down on pk on until the units conduct. IKA reaches its value
+  within 7 % by DONE; 10 IKC - IKA stays cancelled throughout.
+- **The feed.** Its copies of the reference unit need 0.25 V of VDS; a cascode on VCNR left the feed's cascode
+  0.07 to 0.11 V at ss_cold, so the feed has no cascode (its drain, the gate line, sits at 0.33 V or more).
+- **Compensation and traps.** A 0.2 pF Miller capacitor gave 54 to 74 % overshoot; 1 pF with 150 kohm in series
+  does not. Wire-load capacitors on nodes with nothing else made the operating point singular and ngspice fell
+  back to a transient one silently; keepalive_dc now checks the operating point it means. keepalive_dc and
+  mirror_mm gave IREF no DC path at the first operating point (a current source into gates only) and failed to
+  converge at ss_cold; both now have the channel's 20 Mohm of source resistance.
+
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
 mirror_rn, integrator_rn, comparator_rn, keepalive_rn; meisense_rn joins them with the controller's RTL), each
