@@ -30,8 +30,16 @@ SAR trims the virtual-ground amplifier's offset with its inputs shorted at the p
           ▼           └─────────────────────────────────► HOLDN             │
       comparator (VREF) ── STOP latch (set by crossing or FSTOP, cleared in RST) ── steers all three
  bias: copies of IREF for every block; keepalive: 2 uA into IN and its 1/10 copy cancelling it at integ_data;
- CLK 2 MHz, EN, VREF 1.2 V, VCM 0.4 V from the bench
+ mirror_data's output pair rotates on DEM[10:0] from ctrl; CLK 2 MHz, EN, VREF 1.2 V, VCM 0.4 V from the bench
 ```
+
+The two mirrors set the gain, so both are matched over mismatch. The data mirror has eleven equal pairs; the
+controller moves the pair that feeds the data integrator once a cycle (DEM), so every integration sees the
+average of ten pairs. The reference mirror, which never steps, uses long-channel units (four W 8 L 20 in series)
+on their own cascode bias (VCNR). The keep-alive's units are long-channel high-VT PMOS, and a two-stage servo
+holds its cancelling copy's drain at V(IN). After DONE the loop closes from off, with the feedback device held
+off for 0.8 to 2 us while the amplifier's output is driven high. The controller waits one slot after EN before
+the first trial, because the reference gate line's bias settles with its own time constant.
 
 Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR.
 
@@ -45,7 +53,7 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-24, 02:00 to 02:26; the later commit changed documents only), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
+into this page (2026-12-24, 14:59 to 16:30; the later commit changed documents and comments only), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
 for comparison (below).
@@ -56,59 +64,68 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 
 | row | limit | worst figure (corner) | verdict | source | run |
 |---|---|---|---|---|---|
-| vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.5126 (ff_hot) | pass | extracted core | CI |
-| vg_error_cal (every one of 3 samples) | -2 to 2 mV | -0.452 (ss_cold) | pass | extracted core | CI |
-| conv_gain | -2 to 2 % | 0.7144 (ff_hot) | pass | extracted core | CI |
-| inl | <= 0.5 % FS | 0.01897 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
-| hold_settle | <= 0.1 % FS | 0.001699 (ss_cold) | pass | extracted core | CI |
-| hold_droop | <= 0.1 % FS | 0.001023 (ff_hot) | pass | extracted core | CI |
-| vg_pm | >= 55 deg | 73.87 (ss_cold) | pass | extracted core | CI |
-| cal_time (every one of 3 samples) | <= 64 cycles | 52 (tt) | pass | extracted core | CI |
-| supply_current | <= 200 uA | 129.3 (tt) | pass | extracted core | CI |
-| noise (stretch) | <= 3 nA | 16.35 (ff_hot) | stretch, missed | extracted core | CI |
-| vg_error_fine (stretch) (3sigma of 20 samples) | -0.75 to 0.75 mV | -0.5126 (ff_hot) | stretch, met | extracted core | CI |
-| vg_offset_untrimmed (stretch) (every one of 20 samples) | reported | -2.185 to 4.509 (60 values) (tt) | stretch, measured | extracted core | CI |
-| main_tt | <= 2 % FS | 0.3157 (tt) | pass | extracted core | CI |
-| main_corners | <= 2 % FS | 0.3795 (ff_hot) | pass | extracted core | CI |
-| integrator_pm | >= 55 deg | 62.16 (tt) | pass | schematic | CI |
-| model_agree | -0.5 to 0.5 % | -0.02015 (tt) | pass | model (block runs: extracted core and schematic) | CI |
+| vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.5107 (ff_hot) | pass | extracted core | CI |
+| vg_error_cal (every one of 3 samples) | -2 to 2 mV | 0.498 (tt) | pass | extracted core | CI |
+| conv_gain | -2 to 2 % | 0.713 (ff_hot) | pass | extracted core | CI |
+| conv_gain_mismatch (3sigma of 5 samples) | -2 to 2 % | 0.9763 (tt) | pass | extracted core | CI |
+| inl | <= 0.5 % FS | 0.02108 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
+| hold_settle | <= 0.1 % FS | 0.002796 (ss_cold) | pass | extracted core | CI |
+| hold_droop | <= 0.1 % FS | 0.002554 (ff_hot) | pass | extracted core | CI |
+| vg_pm | >= 55 deg | 72.57 (ss_cold) | pass | extracted core | CI |
+| cal_time (every one of 3 samples) | <= 64 cycles | 60 (tt) | pass | extracted core | CI |
+| supply_current | <= 200 uA | 129.4 (tt) | pass | extracted core | CI |
+| noise (stretch) | <= 3 nA | 16.34 (ff_hot) | stretch, missed | extracted core | CI |
+| vg_error_fine (stretch) (3sigma of 20 samples) | -0.75 to 0.75 mV | -0.5107 (ff_hot) | stretch, met | extracted core | CI |
+| vg_offset_untrimmed (stretch) (every one of 20 samples) | reported | -2.758 to 3.39 (60 values) (tt) | stretch, measured | extracted core | CI |
+| main_tt | <= 2 % FS | 0.2957 (tt) | pass | extracted core | CI |
+| main_corners | <= 2 % FS | 0.3996 (ff_hot) | pass | extracted core | CI |
+| integrator_pm | >= 55 deg | 62.18 (tt) | pass | schematic | CI |
+| model_agree | -0.5 to 0.5 % | 0.0474 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
+| r100_vg_error (3sigma of 5 samples) | -2 to 2 mV | 45 (tt) | error | extracted core | CI |
+| r100_vg_pm | >= 55 deg | 27 (tt) | error | extracted core | CI |
+| r100_conv_gain | -2 to 2 % | 3 (tt) | error | extracted core | CI |
+| r100_main | <= 2 % FS | 3 (tt) | error | extracted core | CI |
+| r100_hold_settle | <= 0.1 % FS | 1 (ss_cold) | error | extracted core | CI |
+| r100_supply_current | <= 200 uA | 1 (tt) | error | extracted core | CI |
+| r100_inl | <= 0.5 % FS | 3 (tt) | error | model (block runs: extracted core and schematic) | CI |
+| r100_model_agree | -0.5 to 0.5 % | 3 (tt) | error | model (block runs: extracted core and schematic) | CI |
 | ctrl_bench | <= 0 failures | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_up | >= 16 cases | 34 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_down | >= 16 cases | 37 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_reset | <= 0 outputs | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | flow_violations | <= 0 violations | 0 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_setup_slow | >= 0 ns | 397 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_slow | >= 0 ns | 0.465 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_setup_fast | >= 0 ns | 398.9 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_fast | >= 0 ns | 0.116 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_setup_slow | >= 0 ns | 397.2 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.433 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_setup_fast | >= 0 ns | 399 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.137 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | badin_err | >= 1 flag | 1 (tt) | pass | extracted core | CI |
 | badin_hold | <= 0.5 % FS | 5e-05 (ff_hot) | pass | extracted core | CI |
-| vsum_min | >= 0.15 V | 0.3046 (ff_hot) | pass | extracted core | CI |
-| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 2.02 (tt) | missed, pending | extracted core | CI |
-| keepalive_cancel | -0.2 to 0.2 % FS | 0.106 (ss_cold) | pass | schematic | CI |
-| integ_reset_memory | -0.1 to 0.1 % FS | 4.51e-05 (ff_hot) | pass | schematic | CI |
+| vsum_min | >= 0.15 V | 0.3047 (ff_hot) | pass | extracted core | CI |
+| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 0.6574 (tt) | pass | extracted core | CI |
+| mm_ratio (3sigma of 20 samples) | -1 to 1 % | 0.5681 (ss_cold) | pass | schematic | CI |
+| mm_zero (3sigma of 20 samples) | -0.75 to 0.75 % FS | -0.4525 (ss_cold) | pass | schematic | CI |
+| keepalive_cancel | -0.2 to 0.2 % FS | -0.002808 (ff_hot) | pass | schematic | CI |
+| keepalive_cancel_low_supply | -0.2 to 0.2 % FS | -0.003107 (ff_hot) | pass | schematic | CI |
+| integ_reset_memory | -0.1 to 0.1 % FS | -0.0001128 (ff_hot) | pass | schematic | CI |
 | hold_mid_down | -0.1 to 0.1 % FS | 0.0006875 (ss_cold) | pass | schematic | CI |
 | hold_mid_up | -0.1 to 0.1 % FS | -0.0003625 (ss_cold) | pass | schematic | CI |
-| zero_step | <= 0.1 % FS | 0.01932 (ff_hot) | pass | extracted core | CI |
-| fb_off | <= 10 nA | 62.14 (ff_hot) | missed, pending | extracted core | CI |
+| zero_step | <= 0.1 % FS | 0.02477 (ff_hot) | pass | extracted core | CI |
+| release_depth | >= -50 mV | -1.073 (tt) | pass | extracted core | CI |
+| fb_zero | >= 1 uA | 1.926 (ss_cold) | pass | extracted core | CI |
+| fb_zero_low_supply | >= 1 uA | 1.964 (ff_hot) | pass | extracted core | CI |
 | trim_lsb | 0.25 to 0.35 mV | 0.261 (ss_cold) | pass | extracted core | CI |
 | trim_range_pos | >= 7.9 mV | 8.332 (ss_cold) | pass | extracted core | CI |
 | trim_range_neg | <= -7.9 mV | -8.112 (ss_cold) | pass | extracted core | CI |
-| mirror_tau | <= 1 us | 0.06859 (ff_hot) | pass | schematic | CI |
+| mirror_tau | <= 1 us | 0.06353 (ff_hot) | pass | schematic | CI |
 | comp_delay | <= 25 ns | 19.45 (ff_hot) | pass | schematic | CI |
-| vg_pm (vgcore) | >= 55 deg | 73.87 (ss_cold) | pass | extracted core | CI |
+| vg_pm (vgcore) | >= 55 deg | 72.57 (ss_cold) | pass | extracted core | CI |
 
-Planted faults (CI): inverted_sar_rule caught by ctrl_bench (468 failures), small_miller_cap by integrator_pm (10.2
-deg), narrow_oa_cascode by inl (0.72 to 1.03 % FS at the three corners; the model's block run model_mirror sees the
-data mirror's ratio fall with current), mcon_pitch by trimdac's DRC (ct.2, signoff/vgcore.toml). vgcore: DRC clean,
-LVS match (55 devices and 11 ports in vgamp, 124 devices and 14 ports in trimdac), vgamp 23,199 um2, trimdac 29,126
-um2.
+Planted faults (CI): inverted_sar_rule caught by ctrl_bench, small_miller_cap by integrator_pm, narrow_oa_cascode by
+inl (the model's block run model_mirror sees the data mirror's ratio fall with current), mcon_pitch by trimdac's DRC
+(ct.2, signoff/vgcore.toml). vgcore: DRC clean, LVS match (CI), vgamp 26,958 um2, trimdac 29,126 um2.
 
-Listed in signoff/pending with their figures and three recorded attempts each (docs/design-notes.md): fb_off and
-conv_mismatch (the data and reference mirrors' ratio mismatch). Nothing else is pending: the two crossing findings
-(the folding sources' headroom at ss, -40 C, 1.62 V with low passives, and the trim LSB at the passive crossings)
-are mended this round (vgamp's VCP stack; the trim DAC's step as a poly ratio across VREF - VCM).
-docs/datasheet.md says what each pending row would need.
+Listed in signoff/pending: the eight r100 rows of the 100 uA range, which is not built yet (the benches refuse
+range_ua = 100). Nothing else is pending. docs/datasheet.md says what each pending row would need.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
 sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). vgerr prints it at every point:
@@ -117,19 +134,17 @@ stage drops least (PWR 1.5 V); after the real calibration -0.76 to +0.87 % FS (c
 
 Runs outside CI, recorded in docs/design-notes.md with their dates: `make model-curves` and `make model-cal` (the
 model's transfer curve and INL at 397 levels, and 200 fixed-seed calibrations, at the three corners),
-`make chan-cal-transistor` (the same calibration with the controller as kit-cell transistors: cal_cycles 52 and
-codes 32 / 32 / 31 at tt / ss_cold / ff_hot, equal to the d_cosim runs'; run before this round's vgamp bias change),
-`make crossings` (each block's shortest bench at the six crossings of the ranges, re-run 2026-12-24 on this round's core: every row
-met but fb_off at the two fast crossings with 1.62 V, 62.1 nA as at ff_hot), `make spread` (2026-12-23, three fixed-seed
-mismatch samples of chan_conv at tt, extracted core: full-scale gain error -1.36, +0.27 and +1.33 %, sigma 1.36 %;
-zero-level error +0.25, -1.25 and -0.60 % FS, sigma 0.75 % FS; the mirrors' ratio mismatch, as in conv_mismatch;
-run before this round's vgamp bias change).
+`make chan-cal-transistor` (the same calibration with the controller as kit-cell transistors; last run before the
+settling slot, when it gave cal_cycles 52 equal to the d_cosim runs'), `make crossings` (each block's shortest bench
+at the six crossings of the ranges; last run 2026-12-24 before this round's mirrors and keep-alive, and not re-run
+on them yet), `make spread` (last run 2026-12-23, before this round; chan_mm and mirror_mm now give the spread over
+mismatch in CI).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 1,568 s (26.1 minutes), as it
-printed: `signoff run signoff/meisense.toml` 903 s of rows and 565 s of planted faults (narrow_oa_cascode reruns the
-model bench at three corners), signoff/vgcore.toml about 90 s. The longest runs are chan_conv, 297 to 316 s of wall
-time a corner in one ngspice thread (128 us simulated, reltol 1e-4, a 5 ns largest step), and the model bench, 247 to
-287 s a corner (its seven block runs one after another, the whole-channel model_gain the longest).
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 5,446 s (91 minutes, the run of 2026-12-24 from 14:59), far over
+the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 3,475 s on its rows and 1,576 s on the planted faults. The whole-channel
+benches are the cost (chan_conv, chan_cal, chan_mm, badin and the model's model_gain): the new mirrors and keep-alive
+and the 4 us of the settling slot made each run slower than in the landing before (26 minutes). Cutting it is open
+work (docs/design-notes.md).
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under
@@ -160,7 +175,7 @@ The two set-up commands, each doing everything on a fresh machine:
 CI run's build/signoff folders and make model-runs' build/model.
 
 ## Layout of the repository
-cells/ leaf blocks (one .subckt a file: vgamp, trimdac, mirror, integ_ota, comparator, bias, keepalive) · top/
+cells/ leaf blocks (one .subckt a file: vgamp, trimdac, mirror, mirror_ref, integ_ota, comparator, bias, keepalive) · top/
 parents (integrator, meisense) · rtl/ the controller (SystemVerilog) · layout/ the drawing of vgamp and trimdac (vgcore.py) · flow/ synthesis script and the stock
 OpenROAD flow · benches/ ngspice decks (the whole-channel set-up in chan_setup.spice, the integrator benches' in integ_setup.spice, the trim search in
 sar_search.spice), the d_cosim wrapper of the controller and the logic benches · tools/ the gm/ID table builder

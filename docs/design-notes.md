@@ -92,6 +92,53 @@ against OA, the 3-stack W 6 0.08 to 0.12 % FS; the 4-stack W 8 took mm_ratio's 3
   mirror_mm gave IREF no DC path at the first operating point (a current source into gates only) and failed to
   converge at ss_cold; both now have the channel's 20 Mohm of source resistance.
 
+### The feedback device's row (F11)
+With the keep-alive the feedback device carries IKA (about 2 uA) at zero sense current, so the state that fb_off
+judged (the device off at VSG = 1.5 V - VOHmin, ff, 125 C, 1.62 V) is no longer reached in conversion. In
+calibration and in the release window below the device is held off by a switch to VDD, not by the amplifier's
+output. fb_off is replaced by the hazard that remains: fb_zero, the lowest feedback current at 0 % of full scale
+over the PWR span after the controller's search (vgerr's zero points, fb0_ua), at least 1 uA at the three corners,
+and fb_zero_low_supply at ff_hot with VDD 1.62 V, the crossing where fb_off sat. That row is the run that shows
+the device on: vgerr's search (benches/sar_search.spice, the controller's bit rule on the transistor DEC), then
+0 % of full scale at PWR 0.9, 1.2 and 1.5 V. A whole-channel run at that crossing was not made.
+
+### The release from calibration (F12)
+At DONE the amplifier's output, a comparator in CAL, used to be switched onto the feedback gate at whichever rail
+the last decision had left it. At the low rail the device opened fully: chan_conv showed IN 459 to 634 mV under PWR
+and 298 to 357 uA through the sense device for about 0.2 us. Fix (cells/vgamp.spice): ACAL, CAL with its falling
+edge delayed 0.8 to 2 us by a current-starved ramp, keeps the feedback gate at VDD after CAL falls, and in that
+window two switches feed the SNS-side folding node from VDD so that the output integrates up to VDD on the Miller
+capacitor before it is connected. The loop then closes from off: IN rises above PWR by the keep-alive's current
+into a closed sense device and the loop pulls it back within the invalid frame. The project row release_depth
+(chan_conv.release_mv, the lowest V(IN) - V(PWR) in the 10 us after DONE, at least -50 mV at every corner) keeps the
+case. The window switch on the folding node is L 0.5 because at L 0.15 its leakage at ff, 125 C moved the trimmed
+error by 50 uV. The ramp source is W 0.5 because the kit has no valid ss model bin for W 1 at L 6 to 16 at -40 C.
+The window's nets are named A... because layout/vgcore.py orders its spines by name, and names that sorted
+between the gain nodes lengthened their tracks (0.4 deg of vg_pm at ss_cold).
+Closing from off takes up to 5.5 us at ff_hot with no sense current, so chan_cal's nine points now start after the
+first frame that carries DRDY.
+
+### Calibration waits for the bias
+The reference mirror's gate line (see above) made the bias currents arrive 6 to 6.5 us after IREF at ff_hot, and
+the SAR's first decision at 7 us came too early on every mismatch sample tried. The controller now waits one slot
+of 8 cycles after reset before the first trial (rtl/meisense_ctrl.sv), cal_time is 60 cycles, and the first
+decision comes 10 us after IREF. chan_cal at ff_hot then gave codes 23 and 36 and a virtual-ground error of -0.13
+to -0.09 mV on two samples (signoff sim, schematic). Every whole-channel bench's frames start 4 us later (tf0 32.25
+us). ctrl_tb's DONE_MAX follows (60 clock edges), with 0 failures over 78 cases.
+
+### Results and what is still open (CI of 2026-12-24, 14:59, fresh clone)
+Every row of the 10 uA range is met: conv_gain_mismatch mean +- 3 sigma +0.001 to +0.98 %, conv_mismatch 0.08 to
+0.66 % FS (chan_mm, extracted core); mm_ratio within -0.56 to +0.57 %, mm_zero within -0.45 to +0.43 % FS at 3 sigma
+(mirror_mm, schematic); vg_error_cal -0.32 to +0.50 mV, cal_time 60 (chan_cal, extracted core). Still open:
+- **CI time.** `signoff run signoff/meisense.toml` spent 3,475 s on its rows (26 minutes for all of CI in the
+  landing before). The whole-channel benches carry it: the data mirror's 22 switches, the keep-alive's servo and the
+  4 us of the settling slot. Candidates: fewer chan_cal samples per corner cannot be taken (the row is locked); a
+  shorter chan_cal (its nine points start after the first DRDY frame), a coarser largest step away from the
+  integration windows, and the data mirror's switch pairs merged per pair.
+- **make crossings** was started on the new blocks and stopped to keep the CI run's cores free; its table is not
+  recorded for this round yet (vgamp_dc alone takes about 8 minutes a crossing).
+- The gain's two known nominal terms (the comparator's delay and the reference integrator's start step) are unchanged.
+
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
 mirror_rn, integrator_rn, comparator_rn, keepalive_rn; meisense_rn joins them with the controller's RTL), each
