@@ -138,6 +138,13 @@ Every row of the 10 uA range is met: conv_gain_mismatch mean +- 3 sigma +0.001 t
 - **make crossings** was started on the new blocks and stopped to keep the CI run's cores free; its table is not
   recorded for this round yet (vgamp_dc alone takes about 8 minutes a crossing).
 - The gain's two known nominal terms (the comparator's delay and the reference integrator's start step) are unchanged.
+- **Matched groups as one instance.** The reference mirror, the bias block's copies and the keep-alive's units are
+  written as one instance with m and mult per group (to cut the device count). A review of the change asks for
+  matched devices as separate instances, as the data mirror's pairs and the cells before this round are written.
+  Splitting them back costs simulation time in a CI that already takes 91 minutes, and it was not done or re-run
+  in this round.
+- The CI run named above ran the code commit; the commit after it changed documents and vgamp's comments only
+  (its netlist compared equal, comments stripped), and CI was not run again on it.
 
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
