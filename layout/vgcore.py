@@ -231,7 +231,7 @@ def read_schematic(path):
     text = open(path).read()
     lines, cur = [], ""
     for raw in text.splitlines():
-        s = raw.strip()
+        s = re.split(r"\s[;$]|^[;$]", raw, maxsplit=1)[0].strip()  # ngspice's inline comments: ' ;' and ' $'
         if s.startswith("+"):
             cur += " " + s[1:]
             continue

@@ -43,3 +43,17 @@ def test_unknown_model_is_refused(tmp_path):
     sch.write_text(".subckt odd A B\nx1 A B nokit_device w=1 l=1\n.ends odd\n")
     with pytest.raises(SystemExit, match="no drawing"):
         vgcore.build("odd", str(sch), [])
+
+
+def test_inline_comments_are_not_read_as_nets_or_models(tmp_path):
+    sch = tmp_path / "commented.spice"
+    sch.write_text(".subckt commented D G S\n"
+                   "xm1 D G S S sky130_fd_pr__nfet_01v8 w=2 l=4  ; gm/ID 14, VGS 0.7\n"
+                   "xm2 D G S S sky130_fd_pr__nfet_01v8 $ w=9 l=9\n"
+                   "+ w=3 l=1 ; a continuation with its own comment 0.5\n"
+                   ".ends commented\n")
+    ports, devs = vgcore.read_schematic(str(sch))
+    assert ports == ["D", "G", "S"]
+    assert devs["xm1"]["model"] == "sky130_fd_pr__nfet_01v8" and (devs["xm1"]["w"], devs["xm1"]["l"]) == (2, 4)
+    assert devs["xm1"]["nets"] == dict(d="D", g="G", s="S", b="S")
+    assert (devs["xm2"]["w"], devs["xm2"]["l"]) == (3, 1)
