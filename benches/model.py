@@ -20,8 +20,8 @@ controller's RTL in Icarus, runs model/model_tb.sv (1 % to 100 % of full scale, 
 `name = number`: inl_pct_fs (endpoint fit, % FS, tools/inl.py), gain_diff_pct (the model's full-scale gain against
 the transistors': (1 + g_model) / (1 + g_transistors) - 1, in %), model_gain_err_pct, tr_gain_err_pct, and the
 model's calibration (model_code, vgerr_code, model_cal_cycles). Nothing is shared with another bench or kept from an
-earlier run. Exits non-zero, with the reason on stderr, when a run fails, a figure is missing or the model's log is
-incomplete.
+earlier run; model_gain runs in a second process beside the other block runs. Exits non-zero, with the reason on
+stderr, when a run fails, a figure is missing or the model's log is incomplete.
 """
 
 import os
@@ -82,8 +82,8 @@ def deck_body(path, seen=()):
     return out
 
 
-def run_block(name, deck, params, env):
-    """Runs one block bench at the corner in $SIGNOFF_DIR/name; returns its log text and folder."""
+def start_block(name, deck, params, env):
+    """Starts one block bench at the corner in $SIGNOFF_DIR/name; returns (name, process, folder)."""
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     body = deck_body(ROOT / deck)
@@ -92,14 +92,26 @@ def run_block(name, deck, params, env):
     lines += [f".param {k}={v}" for k, v in params.items()]
     lines += [f".include {env['SIGNOFF_NETLIST']}"] + body[1:]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    return name, proc, folder
+
+
+def finish_block(started):
+    """Waits for a started block run; returns its log text and folder, or raises when it failed."""
+    name, proc, folder = started
+    log, _ = proc.communicate()
     (folder / "run.log").write_text(log)
     errors = [ln for ln in log.splitlines() if ln.startswith("Error")]
     if proc.returncode != 0 or errors:
         raise BenchError(f"block run {name} failed (exit {proc.returncode}): {'; '.join(errors[:3])} "
                          f"(see {folder / 'run.log'})")
     return log, folder
+
+
+def run_block(name, deck, params, env):
+    """Runs one block bench at the corner in $SIGNOFF_DIR/name; returns its log text and folder."""
+    return finish_block(start_block(name, deck, params, env))
 
 
 def figures_of(log, name):
@@ -227,9 +239,21 @@ def main():
             raise BenchError(f"missing {f} (make build)")
     out = Path(env["SIGNOFF_DIR"]).resolve()
     logs, figs = {}, {}
-    for name, deck, params in BLOCK_RUNS:
-        logs[name], folder = run_block(name, deck, params, env)
-        figs[name] = figures_of(logs[name], name)
+    # model_gain, the longest run, in a second process beside the others (run one after another): two ngspice
+    # threads in all, and the bench's time about model_gain's alone
+    longest = [r for r in BLOCK_RUNS if r[0] == "model_gain"]
+    started = start_block(*longest[0], env)
+    try:
+        for name, deck, params in BLOCK_RUNS:
+            if name != "model_gain":
+                logs[name], _ = run_block(name, deck, params, env)
+                figs[name] = figures_of(logs[name], name)
+    except BenchError:
+        started[1].kill()
+        started[1].communicate()
+        raise
+    logs["model_gain"], folder = finish_block(started)
+    figs["model_gain"] = figures_of(logs["model_gain"], "model_gain")
     # the transistors' full-scale gain
     raw = folder / "model_gain.raw"
     proc = subprocess.run([sys.executable, str(ROOT / "tools/gain.py"), "--raw", str(raw), "--levels", "0,0,100",

@@ -13,6 +13,8 @@
 .include ../cells/bias.spice
 .include pmic_stage.spice
 .param vdd=1.8 code=32
+* KLU: some 20 % less time a cold operating point of this circuit (vgerr, ss_cold sample, alone: 32 s against 40)
+.option klu
 * pwp: PWR during the run; vinp: VIN - PWR; calp: CAL level (1 = calibrating)
 .param pwp=1.2 vinp=20e-3 calp=0
 vdd vdd 0 {vdd}
@@ -65,8 +67,12 @@ xl3 b3 b3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl4 b4 b4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl5 b5 b5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl6 b6 b6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.csparam vddc = {vdd}
 .control
 set num_threads=1
+* the code's sources are altered between operating points (no reset: the circuit is not read again)
+let vddv = vddc
+set vddl = "$&vddv"
 set e0 = 0
 set e32 = 0
 set e63 = 0
@@ -76,9 +82,24 @@ set dmin = 100
 set dmax = -100
 set bad = 0
 foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alterparam code = $cc
-  reset
+  let lv = $vddl * ($cc - 2*floor($cc/2))
+  alter vd0 dc = $&lv
+  let lv = $vddl * (floor($cc/2) - 2*floor($cc/4))
+  alter vd1 dc = $&lv
+  let lv = $vddl * (floor($cc/4) - 2*floor($cc/8))
+  alter vd2 dc = $&lv
+  let lv = $vddl * (floor($cc/8) - 2*floor($cc/16))
+  alter vd3 dc = $&lv
+  let lv = $vddl * (floor($cc/16) - 2*floor($cc/32))
+  alter vd4 dc = $&lv
+  let lv = $vddl * (floor($cc/32) - 2*floor($cc/64))
+  alter vd5 dc = $&lv
   op
+  let dnow = (v(d0) gt $vddl/2) + 2*(v(d1) gt $vddl/2) + 4*(v(d2) gt $vddl/2) + 8*(v(d3) gt $vddl/2) + 16*(v(d4) gt $vddl/2) + 32*(v(d5) gt $vddl/2)
+  if dnow ne $cc
+    echo Error: the DAC inputs hold code $&dnow, not code $cc
+    set bad = 1
+  end
   let e = (v(in) - v(pwr))*1e3
   let itp = i(vitp)*1e9
   let itn = i(vitn)*1e9

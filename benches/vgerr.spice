@@ -18,6 +18,8 @@
 .include ../cells/keepalive.spice
 .include pmic_stage.spice
 .param vdd=1.8 vd=1.2 code=32
+* KLU: some 20 % less time a cold operating point of this circuit (vgerr, ss_cold sample, alone: 32 s against 40)
+.option klu
 * itg: the target sense current in uA; calp: CAL level (both altered by the control section)
 .param itg=0 calp=1
 * full scale of the range in uA (10: low range)

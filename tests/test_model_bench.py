@@ -95,3 +95,34 @@ def test_model_gain_levels_are_checked():
                 good.split("# frame 2")[0]):
         with pytest.raises(model.BenchError):
             model.check_levels(bad)
+
+
+def _block_env(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "netlist.spice").write_text("* no cells\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_CORNER": "tt"}
+
+
+def test_block_run_beside_another_returns_its_own_log(tmp_path, monkeypatch):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    for name, value in (("first", 1), ("second", 2)):
+        (cases / f"{name}.spice").write_text(f"* {name}\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+                                             f"echo x_{name} = {value}\n.endc\n.end\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    env = _block_env(tmp_path)
+    started = model.start_block("second", "cases/second.spice", {}, env)
+    log1, _ = model.run_block("first", "cases/first.spice", {}, env)
+    log2, folder = model.finish_block(started)
+    assert model.figures_of(log1, "first") == {"x_first": 1.0}
+    assert model.figures_of(log2, "second") == {"x_second": 2.0}
+    assert folder == tmp_path / "second" and "x_second = 2" in (folder / "run.log").read_text()
+
+
+def test_block_run_with_an_error_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "bad.spice").write_text("* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+                                        "echo Error: a deliberate test error\n.endc\n.end\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(model.BenchError, match="block run bad failed.*a deliberate test error"):
+        model.finish_block(model.start_block("bad", "bad.spice", {}, _block_env(tmp_path)))
