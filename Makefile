@@ -85,14 +85,15 @@ chan-cal-transistor: build
 # nominal sample, outside CI; the rows' verdicts at each crossing are collected in build/crossings/table.txt and
 # written into docs/design-notes.md with the date of the run.
 XCORNERS := ss_m40_1v98 ss_125_1v62 ff_m40_1v98 ff_125_1v62 ss_cold_plow ff_hot_phigh
-XBENCHES := vgerr vgamp_dc trimdac_dc mirror_dc mirror_mm keepalive_dc integ_tran hold_mid intloop comp_td bias_op
+XBENCHES := vgamp_dc vgerr trimdac_dc mirror_dc mirror_mm keepalive_dc integ_tran hold_mid intloop comp_td bias_op
+# one run a core at a time, the longest bench (vgamp_dc, its DC sweeps: some 15 minutes a crossing) first
+XJOBS    := $(shell nproc)
 crossings: build
-	@mkdir -p build/crossings; for c in $(XCORNERS); do for b in $(XBENCHES); do \
-	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 -j 1 --out build/crossings/$$c.$$b \
-	    > build/crossings/$$c.$$b.log 2>&1 & \
-	done; wait; done; \
+	@mkdir -p build/crossings; for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$c $$b"; done; done | \
+	  xargs -P $(XJOBS) -L 1 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1'; \
 	for c in $(XCORNERS); do for b in $(XBENCHES); do \
-	  echo "== $$c $$b"; grep -E '^(row|$$b) ' build/crossings/$$c.$$b.log || echo "no result (see build/crossings/$$c.$$b.log)"; \
+	  echo "== $$c $$b"; grep -E "^(row|$$b) " build/crossings/$$c.$$b.log || echo "no result (see build/crossings/$$c.$$b.log)"; \
 	done; done | tee build/crossings/table.txt
 
 # The records too long for CI, from the real-number model (model/): the model bench (benches/model.py: its block runs,

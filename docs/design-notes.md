@@ -146,6 +146,80 @@ Every row of the 10 uA range is met: conv_gain_mismatch mean +- 3 sigma +0.001 t
 - The CI run named above ran the code commit; the commit after it changed documents and vgamp's comments only
   (its netlist compared equal, comments stripped), and CI was not run again on it.
 
+### Crossings on this round's blocks (`make crossings`, 2026-12-24, 18:13 to 18:29, nominal sample)
+Each block's shortest bench at the six crossings of benches/crossings.toml (signoff sim, vgamp and trimdac
+extracted, the rest schematic), keepalive_dc and mirror_mm among them now (design review F10). Every row these
+benches print is met at every crossing; vgamp_dc's, trimdac_dc's and vgerr's own operating-point checks pass.
+mirror_mm runs its nominal sample here (its rows take 20 samples at the three corners in CI), and prints the nominal
+ratio and zero errors. The table is build/crossings/table.txt of that run.
+
+| crossing | comp_delay (ns) | integrator_pm (deg) | mirror_tau (us) | trim_lsb (mV) | range (mV) | vgerr err_mv (vd 1.2 V) | fb_zero (uA) | keepalive_cancel (% FS) | mirror_mm ratio (%) / zero (% FS) | folding / output cascode VSD (V) | feedback device, gate at VDD (nA) | vgamp A0 (dB) | hold_mid (% FS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | 16.3 | 69.4 | 0.042 | 0.269 | +8.59 / -8.36 | -0.040 | 1.98 | -0.0001 | -0.104 / -0.023 | 0.267 / 0.519 | 0.011 | 106.6 | 0.0000 |
+| ss, 125 C, 1.62 V | 19.9 | 64.5 | 0.063 | 0.298 | +9.51 / -9.25 | -0.015 | 1.80 | -0.0025 | +0.075 / -0.005 | 0.256 / 0.272 | 1.87 | 90.4 | 0.0002 |
+| ff, -40 C, 1.98 V | 15.9 | 57.7 | 0.043 | 0.298 | +9.52 / -9.26 | -0.102 | 1.99 | -0.0001 | -0.093 / -0.024 | 0.206 / 0.418 | 0.011 | 100.0 | 0.0003 |
+| ff, 125 C, 1.62 V | 18.8 | 61.6 | 0.063 | 0.325 | +10.37 / -10.10 | -0.296 | 1.96 | -0.0031 | +0.065 / +0.007 | 0.202 / 0.185 | 62.1 | 80.2 | 0.0000 |
+| ss_cold, low passives | 15.0 | 62.3 | 0.042 | 0.261 | +8.34 / -8.12 | -0.045 | 1.93 | -0.0002 | -0.113 / -0.025 | 0.193 / 0.584 | 0.011 | 101.1 | 0.0095 |
+| ff_hot, high passives | 20.9 | 67.7 | 0.064 | 0.332 | +10.59 / -10.32 | +0.112 | 1.96 | -0.0028 | +0.064 / +0.007 | 0.271 / 0.123 | 0.061 | 79.2 | 0.0001 |
+
+- The feedback device's current with its gate at VDD (vgamp_dc, 62.1 nA at ff, 125 C, 1.62 V) is no row since F11:
+  with the keep-alive the device carries 1.80 uA or more at 0 % of full scale at every crossing (fb_zero above).
+- **make crossings took 60 to 90 minutes** (each crossing's eleven benches side by side, vgamp_dc alone some 15
+  minutes a crossing, the six crossings one after another). It now puts all 66 runs in one queue, one a core,
+  vgamp_dc first: 15 minutes on 8 cores. Its table step grepped for the literal text `$b` (the bench name inside
+  single quotes), so benches without a row (vgamp_dc, mirror_mm at --samples 0, integ_tran, bias_op) printed "no
+  result"; mended.
+
+### The landing's CI failed in its build
+The commit that shortened vgamp's comments to one line beside each device (ce48f47) was checked by comparing
+ngspice's netlist, not by a build: layout/vgcore.py read the schematic's lines whole, took a comment's last word
+("0.7" of "VGS 0.7") for the device's model and stopped (`xmb0: no drawing for model 0.7`), so CI failed after
+19 s. Fix: the reader drops ngspice's inline comments (' ;' and ' $'), tests/test_layout.py has a case with both
+on a device and its continuation line; the drawn vgamp is polygon for polygon the one drawn from the schematic
+before the comments changed.
+
+### Where CI's time goes (the CI run of 2026-12-24, 14:59, read run by run)
+Each run's start and end (its log's birth and last write) give the seconds below, summed over the bench's runs,
+with eight runs sharing the eight cores (eight copies of chan_conv side by side take 1.7 times as long as one
+alone, one ngspice thread each):
+
+| bench | runs | seconds | note |
+|---|---|---|---|
+| vgerr | 229 (180 of vg_error's samples) | 9,680 | about 40 s a run alone (16 s in the landing before) |
+| chan_cal | 9 | 3,515 | 69.6 us of the channel each |
+| chan_conv | 3 | 3,022 | 132.2 us each, largest step 5 ns |
+| chan_mm | 5 | 2,242 | 72.2 us each |
+| vgloop | 27 | 2,110 | the trim search, three operating points and an AC run |
+| model (rows) | 3 | about 2,300 | block runs in series, then model_gain (62.2 us, 5 ns) |
+| badin | 3 | 1,272 | 72.5 us each |
+| flow | 1 | 653 | started last (its rows come last) |
+| mirror_mm, trimdac_dc, the rest | | about 1,500 | |
+| narrow_oa_cascode (fault) | 1 | 1,576 | the model bench at three corners, after all rows |
+
+- **vgerr's operating points.** Each of its 19 operating points (offset, six trials of the search, nine span and
+  three zero points) starts cold: the direct iteration fails, and gmin stepping takes 2,000 to 2,500 iterations
+  (dynamic gmin stepping fails on 13 of 19 and true gmin stepping finishes). With ideal sources in place of the
+  keep-alive the first point's dynamic stepping completes, in 1,283 iterations against 2,501. A DC sweep, which
+  starts each point from the one before, does not help here: in the kit's compatibility mode (ngbehavior=hsa, which
+  signoff sets) every point of a sweep of this circuit falls back to gmin stepping, even a 1 uA step of the target
+  (the keep-alive alone with the reference mirror: 4 of 5 points). A search by one sweep of the code (64 points) and
+  the span by one sweep of a point index were written and run: the same figures to the last digit (code 37, err_mv
+  0.0973347 at tt, vd 1.2 V, sample 1) in 135 s against 40, and were dropped. A static .nodeset of the keep-alive's
+  and vgamp's nodes from one operating point makes that point converge in 34 iterations, but only 4 of the 19 points
+  of a run. KLU takes some 20 % off each run (an ss_cold sample alone: 32 s against 40, every figure equal) and is
+  now in vgerr, vgloop and trimdac_dc.
+- **trimdac_dc** re-read the circuit at each of its 64 codes (alterparam and reset); it now alters the code's
+  sources and checks the code on the DAC's inputs at each point (101 s at tt alone, every figure equal to CI's).
+- **The model bench** ran its block runs and model_gain one after another; model_gain now runs beside them, so
+  the bench takes about model_gain's time, and the planted fault's tail with it.
+- **Measured outside signoff.** A deck of a run folder run by hand without signoff's start-up file (its folder is
+  given by SPICE_USERINIT_DIR: num_threads=1, ngbehavior=hsa and others) simulates another circuit: the same
+  vgerr deck gave code 34 and os_mv 0.72 against CI's 37 and 1.48. Timings and figures above are from runs with
+  that file.
+- The whole-channel benches (about 11,000 s of the rows) are not shortened: their length is set by calibration
+  (32 us) and the frames each row reads, and about half of their time points fall within 10 ns after the clock's
+  edges (the kit buffers at the controller's boundary, the DEM switches' inverters).
+
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
 mirror_rn, integrator_rn, comparator_rn, keepalive_rn; meisense_rn joins them with the controller's RTL), each
