@@ -15,8 +15,6 @@
 .include ../cells/keepalive.spice
 .include pmic_stage.spice
 .param vdd=1.8 vd=1.2 ifrac=1
-* KLU: some 20 % less time a cold operating point of this circuit (vgerr, ss_cold sample, alone: 32 s against 40)
-.option klu
 * full scale of the range in uA (10: low range)
 .param range_ua=10
 .csparam range_c = {range_ua}

@@ -207,7 +207,11 @@ alone, one ngspice thread each):
   0.0973347 at tt, vd 1.2 V, sample 1) in 135 s against 40, and were dropped. A static .nodeset of the keep-alive's
   and vgamp's nodes from one operating point makes that point converge in 34 iterations, but only 4 of the 19 points
   of a run. KLU takes some 20 % off each run (an ss_cold sample alone: 32 s against 40, every figure equal) and is
-  now in vgerr, vgloop and trimdac_dc.
+  now in vgerr and trimdac_dc; every vg_error and trim row of the CI run of 18:44 equals the run of 14:59 to the
+  last digit. **In vgloop KLU failed**: in that CI run two of its 27 points (tt, 1 % FS, vd 0.9 V; ss_cold, 1 % FS,
+  vd 1.2 V) found their operating point only by ngspice's transient fallback, off the loop's operating point
+  (sense current 0.117 and 0.094 uA for 0.1), so vg_pm had no value there; the runs tried beforehand were at vd
+  1.2 V, tt, only. vgloop is back on ngspice's own solver, and both points give 86.3 to 91.4 deg again.
 - **trimdac_dc** re-read the circuit at each of its 64 codes (alterparam and reset); it now alters the code's
   sources and checks the code on the DAC's inputs at each point (101 s at tt alone, every figure equal to CI's).
 - **The model bench** ran its block runs and model_gain one after another; model_gain now runs beside them, so
