@@ -53,7 +53,8 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-24, 14:59 to 16:30; the later commit changed documents and comments only), which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
+into this page (2026-12-24, 19:58 to 20:50; every figure equal to the run of 14:59 before the bench-time changes),
+which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
 for comparison (below).
@@ -136,15 +137,16 @@ Runs outside CI, recorded in docs/design-notes.md with their dates: `make model-
 model's transfer curve and INL at 397 levels, and 200 fixed-seed calibrations, at the three corners),
 `make chan-cal-transistor` (the same calibration with the controller as kit-cell transistors; last run before the
 settling slot, when it gave cal_cycles 52 equal to the d_cosim runs'), `make crossings` (each block's shortest bench
-at the six crossings of the ranges; last run 2026-12-24 before this round's mirrors and keep-alive, and not re-run
-on them yet), `make spread` (last run 2026-12-23, before this round; chan_mm and mirror_mm now give the spread over
+at the six crossings of the ranges, 15 minutes on 8 cores; last run 2026-12-24, 18:13, on this round's blocks: every
+row met), `make spread` (last run 2026-12-23, before this round; chan_mm and mirror_mm now give the spread over
 mismatch in CI).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 5,446 s (91 minutes, the run of 2026-12-24 from 14:59), far over
-the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 3,475 s on its rows and 1,576 s on the planted faults. The whole-channel
-benches are the cost (chan_conv, chan_cal, chan_mm, badin and the model's model_gain): the new mirrors and keep-alive
-and the 4 us of the settling slot made each run slower than in the landing before (26 minutes). Cutting it is open
-work (docs/design-notes.md).
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 3,100 s (52 minutes, the run of
+2026-12-24 from 19:58), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 2,396 s on
+its rows and 491 s on the planted faults, signoff/vgcore.toml 183 s. The run before the bench-time changes of this
+commit series took 5,446 s with every figure equal. vg_error's 180 sample runs (each of its 19 operating points a
+cold start through gmin stepping, the keep-alive holding ngspice off a warm start) and the whole-channel benches
+carry it; cutting it further is open work (docs/design-notes.md, "Where CI's time goes").
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under
@@ -165,7 +167,8 @@ The two set-up commands, each doing everything on a fresh machine:
 
     make conv     # the main job: build, then one conversion run of the whole channel at the typical corner,
                   # printing each frame's held output against the ideal Vref (Qin/Qref - 1/2); it simulates
-                  # 128 us of the channel (its controller in d_cosim) in about 6 minutes of CPU (378 to 393 s a corner in CI)
+                  # 132 us of the channel (its controller in d_cosim); 740 to 780 s a corner in the CI of 2026-12-24, 19:58,
+                  # beside seven other runs
 
     make test     # the tests of the project's own tools (pytest)
 

@@ -17,12 +17,12 @@ Every figure on this page names its source and its run. **Sources:** "extracted 
 vgamp and trimdac are their drawn layout (layout/vgcore.py), extracted by Magic with device parameters and wiring
 capacitance (no wire resistance), and every other block its transistor schematic; "schematic" is a bench with no
 drawn cell; "model" is the real-number model of model/ with the block parameters of its own runs at the corner.
-**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-24, 02:00 to 02:26,
-1,568 s on 8 cores; the later commit changed documents only), which ran
+**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-24, 19:58 to
+20:50, 3,100 s on 8 cores; every figure equal to the run of 14:59 to 16:30, before the bench-time changes), which ran
 `signoff run signoff/meisense.toml` (every row at tt, ss_cold and ff_hot, the mismatch samples, the planted faults)
 and `signoff run signoff/vgcore.toml` (the drawn core's DRC, LVS and loop). "make model-runs" is the model bench run
-again outside CI (2026-12-24, 01:19 to 01:27) for the long records `make model-curves` and `make model-cal`; its
-figures equal CI's (the same deck, corner and nominal sample).
+again outside CI (2026-12-24, 01:19 to 01:27, before this round's mirrors and keep-alive; not re-run since) for the
+long records `make model-curves` and `make model-cal`.
 
 ## Pins
 
@@ -55,8 +55,8 @@ figures equal CI's (the same deck, corner and nominal sample).
 | the sense stage | a PMIC's power switch with a 1:N sense copy in triode: the benches' stage drops 34 mV at 10 uA (tt, PWR 1.2 V) | benches/pmic_stage.spice |
 
 The crossings of these ranges that the three corners leave out (slow and hot, fast and cold, each process with
-the other passives) are run outside CI by `make crossings`. Its last table (2026-12-24, docs/design-notes.md) was made before this
-round's mirrors and keep-alive, and it has not been re-run on them.
+the other passives) are run outside CI by `make crossings`. Its last table (2026-12-24, 18:13, nominal sample,
+docs/design-notes.md) is on this round's blocks: every row of its benches met at the six crossings.
 
 ## Block diagram
 
@@ -231,7 +231,10 @@ conv_gain), so this error belongs to the virtual-ground rows alone, and a user a
 
 ## Curves
 
-Made by `python3 tools/datasheet_plots.py` (it names its inputs and the run in each figure's footnote; generated):
+Made by `python3 tools/datasheet_plots.py` (it names its inputs and the run in each figure's footnote; generated).
+The five PNGs were drawn on 2026-12-24 at 01:48 from the runs of that time, before this round's mirrors,
+keep-alive and settling slot, and have not been redrawn since: their footnotes name those runs, and the tables
+above, not the curves, hold this design's figures.
 - docs/transfer_inl.png: the held output's error against ideal and the endpoint INL over 1 % to 100 %, at the three
   corners (model, `make model-curves`, 397 levels).
 - docs/vg_error.png: the virtual-ground error over the drain span, at 1 %, 10 % and 100 % of full scale, trimmed

@@ -126,25 +126,23 @@ decision comes 10 us after IREF. chan_cal at ff_hot then gave codes 23 and 36 an
 to -0.09 mV on two samples (signoff sim, schematic). Every whole-channel bench's frames start 4 us later (tf0 32.25
 us). ctrl_tb's DONE_MAX follows (60 clock edges), with 0 failures over 78 cases.
 
-### Results and what is still open (CI of 2026-12-24, 14:59, fresh clone)
+### Results and what is still open (CI of 2026-12-24, 19:58, fresh clone)
 Every row of the 10 uA range is met: conv_gain_mismatch mean +- 3 sigma +0.001 to +0.98 %, conv_mismatch 0.08 to
 0.66 % FS (chan_mm, extracted core); mm_ratio within -0.56 to +0.57 %, mm_zero within -0.45 to +0.43 % FS at 3 sigma
-(mirror_mm, schematic); vg_error_cal -0.32 to +0.50 mV, cal_time 60 (chan_cal, extracted core). Still open:
-- **CI time.** `signoff run signoff/meisense.toml` spent 3,475 s on its rows (26 minutes for all of CI in the
-  landing before). The whole-channel benches carry it: the data mirror's 22 switches, the keep-alive's servo and the
-  4 us of the settling slot. Candidates: fewer chan_cal samples per corner cannot be taken (the row is locked); a
-  shorter chan_cal (its nine points start after the first DRDY frame), a coarser largest step away from the
-  integration windows, and the data mirror's switch pairs merged per pair.
-- **make crossings** was started on the new blocks and stopped to keep the CI run's cores free; its table is not
-  recorded for this round yet (vgamp_dc alone takes about 8 minutes a crossing).
+(mirror_mm, schematic); vg_error_cal -0.32 to +0.50 mV, cal_time 60 (chan_cal, extracted core). Every figure of that
+run equals the one of 14:59 (the first landing's CI, whose commit the bench-time changes below follow) to the last
+digit. Still open:
+- **CI time.** .ci/run took 3,100 s (52 minutes) on 8 cores (rows 2,396 s, planted faults 491 s), against 5,446 s before
+  the bench-time changes below and the 30 minutes CI is kept to. Where the time goes, and what was tried, is below
+  ("Where CI's time goes"): vg_error's 180 sample runs of cold operating points and the whole-channel benches carry
+  it, and neither shortens without a change to the keep-alive's DC convergence or to the benches' frames.
 - The gain's two known nominal terms (the comparator's delay and the reference integrator's start step) are unchanged.
+- **The datasheet's five plots** and `make model-runs`, `make model-curves`, `make model-cal` and `make spread`
+  date from before this round (2026-12-24, 01:48 and earlier) and were not run again on its blocks.
 - **Matched groups as one instance.** The reference mirror, the bias block's copies and the keep-alive's units are
   written as one instance with m and mult per group (to cut the device count). A review of the change asks for
   matched devices as separate instances, as the data mirror's pairs and the cells before this round are written.
-  Splitting them back costs simulation time in a CI that already takes 91 minutes, and it was not done or re-run
-  in this round.
-- The CI run named above ran the code commit; the commit after it changed documents and vgamp's comments only
-  (its netlist compared equal, comments stripped), and CI was not run again on it.
+  Splitting them back adds devices to every whole-channel run of a CI already over its time; not done.
 
 ### Crossings on this round's blocks (`make crossings`, 2026-12-24, 18:13 to 18:29, nominal sample)
 Each block's shortest bench at the six crossings of benches/crossings.toml (signoff sim, vgamp and trimdac
@@ -178,23 +176,27 @@ ngspice's netlist, not by a build: layout/vgcore.py read the schematic's lines w
 on a device and its continuation line; the drawn vgamp is polygon for polygon the one drawn from the schematic
 before the comments changed.
 
-### Where CI's time goes (the CI run of 2026-12-24, 14:59, read run by run)
+### Where CI's time goes (the CI runs of 2026-12-24, 14:59 and 19:58, read run by run)
 Each run's start and end (its log's birth and last write) give the seconds below, summed over the bench's runs,
-with eight runs sharing the eight cores (eight copies of chan_conv side by side take 1.7 times as long as one
-alone, one ngspice thread each):
+with up to eight runs (one ngspice thread each) sharing the eight cores, so a run's seconds depend on what runs
+beside it:
 
-| bench | runs | seconds | note |
-|---|---|---|---|
-| vgerr | 229 (180 of vg_error's samples) | 9,680 | about 40 s a run alone (16 s in the landing before) |
-| chan_cal | 9 | 3,515 | 69.6 us of the channel each |
-| chan_conv | 3 | 3,022 | 132.2 us each, largest step 5 ns |
-| chan_mm | 5 | 2,242 | 72.2 us each |
-| vgloop | 27 | 2,110 | the trim search, three operating points and an AC run |
-| model (rows) | 3 | about 2,300 | block runs in series, then model_gain (62.2 us, 5 ns) |
-| badin | 3 | 1,272 | 72.5 us each |
-| flow | 1 | 653 | started last (its rows come last) |
-| mirror_mm, trimdac_dc, the rest | | about 1,500 | |
-| narrow_oa_cascode (fault) | 1 | 1,576 | the model bench at three corners, after all rows |
+| bench | runs | seconds, 14:59 | seconds, 19:58 | note |
+|---|---|---|---|---|
+| vgerr | 229 (180 of vg_error's samples) | 9,680 | 6,188 | about 40 s a run alone (16 s in the landing before); KLU |
+| chan_cal | 9 | 3,515 | 3,308 | 69.6 us of the channel each |
+| chan_conv | 3 | 3,022 | 2,283 | 132.2 us each, largest step 5 ns |
+| chan_mm | 5 | 2,242 | 1,744 | 72.2 us each |
+| vgloop | 27 | 2,110 | 1,154 | the trim search, three operating points and an AC run |
+| model (rows) | 3 | about 2,300 | about 1,000 | block runs, then model_gain (62.2 us, 5 ns); model_gain beside them at 19:58 |
+| badin | 3 | 1,272 | 611 | 72.5 us each |
+| flow | 1 | 653 | 452 | started last (its rows come last) |
+| mirror_mm, trimdac_dc, the rest | | about 1,500 | about 800 | trimdac_dc without re-reading its circuit at 19:58 |
+| narrow_oa_cascode (fault) | 1 | 1,576 | 491 | the model bench at three corners, after all rows |
+
+The whole-channel runs' seconds fall too (chan_conv by a quarter) with nothing of theirs changed: fewer runs beside
+them at a time (vgerr's finished at 752 s, not 3,043 s). .ci/run took 5,446 s at 14:59 and 3,100 s at 19:58 (rows
+2,396 s, faults 491 s, vgcore 183 s), with every figure of the two runs equal.
 
 - **vgerr's operating points.** Each of its 19 operating points (offset, six trials of the search, nine span and
   three zero points) starts cold: the direct iteration fails, and gmin stepping takes 2,000 to 2,500 iterations
@@ -207,7 +209,7 @@ alone, one ngspice thread each):
   0.0973347 at tt, vd 1.2 V, sample 1) in 135 s against 40, and were dropped. A static .nodeset of the keep-alive's
   and vgamp's nodes from one operating point makes that point converge in 34 iterations, but only 4 of the 19 points
   of a run. KLU takes some 20 % off each run (an ss_cold sample alone: 32 s against 40, every figure equal) and is
-  now in vgerr and trimdac_dc; every vg_error and trim row of the CI run of 18:44 equals the run of 14:59 to the
+  now in vgerr and trimdac_dc; every vg_error and trim row of the CI runs of 18:44 and 19:58 equals the run of 14:59 to the
   last digit. **In vgloop KLU failed**: in that CI run two of its 27 points (tt, 1 % FS, vd 0.9 V; ss_cold, 1 % FS,
   vd 1.2 V) found their operating point only by ngspice's transient fallback, off the loop's operating point
   (sense current 0.117 and 0.094 uA for 0.1), so vg_pm had no value there; the runs tried beforehand were at vd
