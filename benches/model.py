@@ -43,8 +43,9 @@ BLOCK_RUNS = [
     ("model_mirror", "benches/model_mirror.spice", {}),
     ("model_integ", "benches/model_integ.spice", {}),
     ("comp_td", "benches/comp_td.spice", {}),
-    ("model_gain", "benches/model_gain.spice", {}),
 ]
+# the longest run, in a second process beside the block runs above (two ngspice threads in all)
+GAIN_RUN = ("model_gain", "benches/model_gain.spice", {})
 MODEL_FILES = ["model/table_rn.sv", "model/vgamp_rn.sv", "model/mirror_rn.sv", "model/keepalive_rn.sv",
                "model/integrator_rn.sv", "model/comparator_rn.sv", "model/meisense_rn.sv", "rtl/meisense_ctrl.sv",
                "model/model_tb.sv"]
@@ -239,21 +240,16 @@ def main():
             raise BenchError(f"missing {f} (make build)")
     out = Path(env["SIGNOFF_DIR"]).resolve()
     logs, figs = {}, {}
-    # model_gain, the longest run, in a second process beside the others (run one after another): two ngspice
-    # threads in all, and the bench's time about model_gain's alone
-    longest = [r for r in BLOCK_RUNS if r[0] == "model_gain"]
-    started = start_block(*longest[0], env)
+    started = start_block(*GAIN_RUN, env)
     try:
         for name, deck, params in BLOCK_RUNS:
-            if name != "model_gain":
-                logs[name], _ = run_block(name, deck, params, env)
-                figs[name] = figures_of(logs[name], name)
-    except BenchError:
+            logs[name], _ = run_block(name, deck, params, env)
+            figs[name] = figures_of(logs[name], name)
+    except BaseException:
         started[1].kill()
         started[1].communicate()
         raise
     logs["model_gain"], folder = finish_block(started)
-    figs["model_gain"] = figures_of(logs["model_gain"], "model_gain")
     # the transistors' full-scale gain
     raw = folder / "model_gain.raw"
     proc = subprocess.run([sys.executable, str(ROOT / "tools/gain.py"), "--raw", str(raw), "--levels", "0,0,100",

@@ -13,7 +13,7 @@
 .include ../cells/bias.spice
 .include pmic_stage.spice
 .param vdd=1.8 code=32
-* KLU: some 20 % less time a cold operating point of this circuit (vgerr, ss_cold sample, alone: 32 s against 40)
+* KLU, as in vgerr, whose circuit this one shares but for the keep-alive (there: 32 s a sample against 40, figures equal)
 .option klu
 * pwp: PWR during the run; vinp: VIN - PWR; calp: CAL level (1 = calibrating)
 .param pwp=1.2 vinp=20e-3 calp=0

@@ -130,8 +130,8 @@ us). ctrl_tb's DONE_MAX follows (60 clock edges), with 0 failures over 78 cases.
 Every row of the 10 uA range is met: conv_gain_mismatch mean +- 3 sigma +0.001 to +0.98 %, conv_mismatch 0.08 to
 0.66 % FS (chan_mm, extracted core); mm_ratio within -0.56 to +0.57 %, mm_zero within -0.45 to +0.43 % FS at 3 sigma
 (mirror_mm, schematic); vg_error_cal -0.32 to +0.50 mV, cal_time 60 (chan_cal, extracted core). Every figure of that
-run equals the one of 14:59 (the first landing's CI, whose commit the bench-time changes below follow) to the last
-digit. Still open:
+run equals the one of the CI run of 14:59, on the code before the bench-time changes below, to the last digit.
+Still open:
 - **CI time.** .ci/run took 3,100 s (52 minutes) on 8 cores (rows 2,396 s, planted faults 491 s), against 5,446 s before
   the bench-time changes below and the 30 minutes CI is kept to. Where the time goes, and what was tried, is below
   ("Where CI's time goes"): vg_error's 180 sample runs of cold operating points and the whole-channel benches carry
@@ -209,8 +209,8 @@ them at a time (vgerr's finished at 752 s, not 3,043 s). .ci/run took 5,446 s at
   0.0973347 at tt, vd 1.2 V, sample 1) in 135 s against 40, and were dropped. A static .nodeset of the keep-alive's
   and vgamp's nodes from one operating point makes that point converge in 34 iterations, but only 4 of the 19 points
   of a run. KLU takes some 20 % off each run (an ss_cold sample alone: 32 s against 40, every figure equal) and is
-  now in vgerr and trimdac_dc; every vg_error and trim row of the CI runs of 18:44 and 19:58 equals the run of 14:59 to the
-  last digit. **In vgloop KLU failed**: in that CI run two of its 27 points (tt, 1 % FS, vd 0.9 V; ss_cold, 1 % FS,
+  now in vgerr and trimdac_dc; every vg_error and trim row of the CI runs of 18:44 and 19:58 equals the run of
+  14:59 to the last digit. **In vgloop KLU failed**: in the CI run of 18:44 two of its 27 points (tt, 1 % FS, vd 0.9 V; ss_cold, 1 % FS,
   vd 1.2 V) found their operating point only by ngspice's transient fallback, off the loop's operating point
   (sense current 0.117 and 0.094 uA for 0.1), so vg_pm had no value there; the runs tried beforehand were at vd
   1.2 V, tt, only. vgloop is back on ngspice's own solver, and both points give 86.3 to 91.4 deg again.

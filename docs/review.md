@@ -7,7 +7,8 @@ that takes the current as charge hides it), the test or run of this project that
 Magic and every other block is its schematic; "schematic" means a bench with no drawn cell; "model" means the
 real-number model of model/ with the parameters of its own block runs at the corner. Figures name the run that made
 them: "CI" is .ci/run on a fresh clone of the commit before the one that states these figures (2026-12-24, 19:58 to
-20:50; every figure equal to the run of 14:59 to 16:30 before the bench-time changes), which ran `signoff run` on signoff/meisense.toml and signoff/vgcore.toml; docs/datasheet.md has every row at
+20:50; every figure equal to the run of 14:59 to 16:30 before the bench-time changes), which ran `signoff run` on
+signoff/meisense.toml and signoff/vgcore.toml; docs/datasheet.md has every row at
 every corner, README.md the worst corner of each.
 
 | # | finding (short) | answered by | state |
