@@ -226,6 +226,34 @@ them at a time (vgerr's finished at 752 s, not 3,043 s). .ci/run took 5,446 s at
   (32 us) and the frames each row reads, and about half of their time points fall within 10 ns after the clock's
   edges (the kit buffers at the controller's boundary, the DEM switches' inverters).
 
+### CI's time, third round (2026-12-24, from 22:05)
+CI took 3,100 s against the 30 minutes it is kept to. Read run by run (the table above), the rows' 2,396 s were
+close to their work spread over eight cores (about 17,500 run-seconds, 2,190 s at eight), with one tail: the
+flow bench, started last because its rows come last, ran 452 s alone. Three attempts this round:
+- **Warm-started DC sweeps in vgerr (tried, dropped).** vgerr's 19 operating points each start cold. In the kit's
+  compatibility mode (ngbehavior=hsa) ngspice's DC sweep also solves every point from nothing; with an
+  event-driven instance in the circuit it takes another path, which starts each point from the last (an
+  adc_bridge alone made the keep-alive bench's 13-point sweep 719 iterations against 7,661, every figure equal to
+  nine digits). On vgerr's circuit that path does not hold: a sweep of all 64 codes in CAL fell back to a cold
+  solve at 24 of its 64 points (Gray order, one bit a step: 12 of 16), even steps of 2 mV of PWR in CAL or
+  0.05 uA of target in conversion fell back at 2 to 3 of 20, and a nested sweep of the span stopped the run
+  ("too many analog/event-driven solution alternations"). The span as three-point sweeps of PWR at each target
+  gave every figure of the nominal runs at the three corners unchanged but only 4 fewer cold solves of 19 (about
+  20 % of a run), with a failure mode that ends a run; not taken. Ideal stand-ins showed where the cold solves'
+  2,000 iterations come from: with ideal keep-alive, bias, data and reference mirrors, vgamp and trimdac (drawn)
+  with the bench's stage still need 1,350 iterations of gmin stepping; the keep-alive adds a turning point of the
+  gmin continuation (dynamic stepping stalls at 4.65e-8 S and true gmin stepping finishes). ngspice options tried
+  on one vgerr run (tt, vd 1.2 V): itl1 1000 (slower), gminsteps 5 to 20 and source stepping (slower; source
+  stepping found another operating point at 10 uA, 1.2 V: 13.4 uA of sense current), gminfactor 3 or 100, noopiter,
+  bypass (wrong figures), optran 100 to 1,000 us (wrong figures: the keep-alive's gate line does not settle).
+- **The flow (taken).** ORFS took 452 s, 386 of them in the detailed router, which cleared two met3 spacing
+  violations between VDD and the pins of DEM[2] and DEM[8] at the die's right edge only at its 27th iteration.
+  At 25 % or 35 % core utilisation (30 % before) it routes clean in about 30 s; at a placement density of 0.50 it
+  does not (272 s). flow/config.mk takes 35 %: ORFS 97 s, every flow row met (setup slack 397.191 / 399.032 ns,
+  hold slack 0.554 / 0.135 ns slow / fast, against 397.208 / 399.035 and 0.433 / 0.137 ns at 30 %).
+- **vgcore beside meisense (taken).** .ci/run starts both configurations' `signoff run` at once and prints each
+  one's output when it ends; vgcore's 183 s then overlap meisense's rows.
+
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
 mirror_rn, integrator_rn, comparator_rn, keepalive_rn; meisense_rn joins them with the controller's RTL), each
