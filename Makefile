@@ -3,8 +3,8 @@
 #   make test     the tests of the project's own tools (pytest)
 #   make check    signoff run on every configuration in signoff/ (minutes; the verdict is its last line)
 PYTHON ?= python3
-PORTS  := CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR \
-          DEM_0 DEM_1 DEM_2 DEM_3 DEM_4 DEM_5 DEM_6 DEM_7 DEM_8 DEM_9 DEM_10
+PORTS  := CLK EN STOP DEC RANGE CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR \
+          DEM_0 DEM_1 DEM_2 DEM_3 DEM_4 DEM_5 DEM_6 DEM_7 DEM_8 DEM_9 DEM_10 ARANGE
 SIMDIR := build/signoff/meisense.sim.chan_conv/spec/chan_conv/tt
 
 .PHONY: all setup build gmid ctrl layout layout-png test conv spread chan-cal-transistor crossings model-runs model-curves \
@@ -45,7 +45,7 @@ build/ctrl/meisense_ctrl.spice: build/ctrl/meisense_ctrl.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< --top meisense_ctrl --ports "$(PORTS)" -o $@
 build/ctrl/meisense_ctrl_cosim.spice: build/ctrl/meisense_ctrl.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< --top meisense_ctrl --ports "$(PORTS)" -o $@ \
-	  --cosim build/ctrl/meisense_ctrl.vvp --inputs "CLK EN STOP DEC"
+	  --cosim build/ctrl/meisense_ctrl.vvp --inputs "CLK EN STOP DEC RANGE"
 build/ctrl/meisense_ctrl.vvp: build/ctrl/meisense_ctrl.v benches/ctrl_cosim.v
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s ctrl_cosim -o $@ benches/ctrl_cosim.v $< \
 	  $(KITV)/primitives.v $(KITV)/sky130_fd_sc_hd.v

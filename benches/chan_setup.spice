@@ -36,9 +36,12 @@ vclk clk_s 0 pulse(0 {vdd} 0.25u {tr} {tr} {0.25u-tr} 0.5u)
 rclk clk_s clk 100
 ven en_s 0 pwl(0 0 2u 0 {2u+tr} {vdd})
 ren en_s en 1k
+* RANGE low: the 10 uA range (the benches refuse range_ua = 100 until the high range is built)
+vrange range_s 0 0
+rrange range_s range 1k
 
 * ---- the channel ----
-xch vdd 0 in pwr iref vref vcm clk en holdp holdn done drdy err meisense
+xch vdd 0 in pwr iref vref vcm clk en range holdp holdn done drdy err meisense
 * next stage on each held output: an nfet gate (4 um / 1 um) and 50 fF
 xlp 0 holdp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xln 0 holdn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,19 +12,21 @@ set_clock_transition 0.5 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# Inputs: EN (enable, from the PMIC's sequencer), STOP (the comparator's latch) and DEC (the virtual-ground
-# amplifier's reader) change with no relation to CLK; each goes through a two-flop synchroniser (EN as the
-# asynchronous clear of the reset synchroniser). They come from the analog blocks beside the controller, so
-# a 20 % budget (100 ns) of the period bounds their setup and recovery. Driven like a small inverter's output.
-set async_inputs [get_ports {EN STOP DEC}]
+# Inputs: EN (enable, from the PMIC's sequencer), STOP (the comparator's latch), DEC (the virtual-ground
+# amplifier's reader) and RANGE (the PMIC's range select) change with no relation to CLK; each goes through a
+# two-flop synchroniser (EN as the asynchronous clear of the reset synchroniser). They come from the blocks beside
+# the controller, so a 20 % budget (100 ns) of the period bounds their setup and recovery. Driven like a small
+# inverter's output.
+set async_inputs [get_ports {EN STOP DEC RANGE}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $async_inputs
 set_input_delay -clock clk -max [expr {0.2 * $period}] $async_inputs
 set_input_delay -clock clk -min 0.0 $async_inputs
 # Exception: these inputs are asynchronous to CLK, so no hold (or removal) relation to it exists; the max-delay
-# bound above stays. Matches the paths from EN, STOP and DEC to the first synchroniser stages only.
+# bound above stays. Matches the paths from EN, STOP, DEC and RANGE to the first synchroniser stages only.
 set_false_path -hold -from $async_inputs
 
-# Outputs drive the analog switches, the trim DAC and the comparator latch (a few gates and a short wire each):
+# Outputs drive the analog switches, the trim DAC, the comparator latch and the range banks (a few gates and a short
+# wire each):
 # 20 fF, and 20 % of the period (100 ns) left to the analog side.
 set_load 0.02 [all_outputs]
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]

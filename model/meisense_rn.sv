@@ -38,8 +38,8 @@ module meisense_rn (
     real  ika, ikc, id_a, id_b, ir_a, ir_b, vo_d, vo_r, vo_z, vh_r;
 
     meisense_ctrl ctrl (
-        .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL), .TRIM(TRIM), .RST(RST), .CLR(CLR),
-        .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR), .DEM()
+        .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .RANGE(1'b0), .CAL(CAL), .TRIM(TRIM), .RST(RST), .CLR(CLR),
+        .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR), .DEM(), .ARANGE()
     );
 
     // the amplifier's parameters are set from the block runs (benches/model.py) through these variables

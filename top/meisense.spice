@@ -7,7 +7,7 @@
 * keep-alive's 1/10 copy cancels it at the data integrator's input. IREF (10 uA) feeds the
 * reference mirror: 1/10 to the reference integrator, 1/20 to the zero integrator. The comparator stops all
 * three integrators when the reference integrator reaches VREF; HOLDP - HOLDN = Vref (Iin/Iref - 1/2).
-.subckt meisense VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR
+.subckt meisense VDD VSS IN PWR IREF VREF VCM CLK EN RANGE HOLDP HOLDN DONE DRDY ERR
 * virtual-ground amplifier (SNS and FB both on IN; PWR is the Kelvin reference) and its offset trim
 xvg IN IN PWR MIND CAL DEC TRP TRN IBVG VDD VSS vgamp
 xtr TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 CAL TRP TRN IBTR VDD VSS VREF VCM trimdac
@@ -26,14 +26,17 @@ xiz IOZ VCM RST STOP HS VOZ HOLDN IBIZ VDD VSS integrator
 * comparator: fires when the reference integrator reaches VREF, or on FSTOP; cleared in CLR
 xcmp VOR VREF CLR FSTOP STOP STOPB IBCMP VDD VSS comparator
 * controller: sequencer, SAR trim, framing (kit cells, transistor level)
-xctrl CLK EN STOP DEC CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
-+ DEM_0 DEM_1 DEM_2 DEM_3 DEM_4 DEM_5 DEM_6 DEM_7 DEM_8 DEM_9 DEM_10 VDD VSS meisense_ctrl
+* RANGE: the full scale asked for (0: 10 uA, 1: 100 uA); ARANGE: the range applied, which the high range's banks will
+* follow (not built yet: ARANGE loads only its wire)
+xctrl CLK EN STOP DEC RANGE CAL TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 TRIM_5 RST CLR FSTOP HS DONE DRDY ERR
++ DEM_0 DEM_1 DEM_2 DEM_3 DEM_4 DEM_5 DEM_6 DEM_7 DEM_8 DEM_9 DEM_10 ARANGE VDD VSS meisense_ctrl
 * estimated wire loads of the top-level routes (about 0.1 fF/um of metal 2, lengths from a 300 um x 250 um plan)
 cw_mind MIND VSS 10f
 cw_iod IOD VSS 10f
 cw_ior IOR VSS 10f
 cw_ioz IOZ VSS 10f
 cw_stop STOP VSS 30f
+cw_arange ARANGE VSS 10f
 cw_vor VOR VSS 10f
 cw_rst RST VSS 30f
 cw_hs HS VSS 30f

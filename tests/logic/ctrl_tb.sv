@@ -22,6 +22,20 @@
 //   dem       DEM one-hot at every check: pair 0 at reset, in calibration and at DONE, and in each frame pair 0 in
 //             cycles 0-2, then pair (cycle - 2) mod 11; with EN high it changes only within T_DEM of a rising clock
 //             edge, at most once a cycle
+//   range     ARANGE, the applied range: 0 at reset and through calibration, RANGE's value from DONE when RANGE
+//             holds still (every fourth case runs with RANGE high throughout, and calibrates as the others do)
+// The range cases (run_range_case) change RANGE once, off the clock edges, and check HS, DRDY and ARANGE at every
+// cycle of six frames against the rule of rtl/meisense_ctrl.sv as the plan states it. RANGE passes a two-flop
+// synchroniser, so a change in cycle k is seen from cycle k + 2:
+//   in conversion, a change in cycle k of frame f with k <= 14 is seen before HS: frames f and f + 1 have no HS
+//             and no DRDY, and ARANGE takes the new value in cycle 0 of frame f + 1; with k >= 15 frame f is as
+//             usual and the same happens one frame later (frames f + 1 and f + 2, ARANGE from frame f + 2)
+//   in calibration, a change in the cycle after clock edge m (counted from EN) with DONE at edge d is applied
+//             with DONE when m <= d - 3, and costs no frame; later, it is seen in frame 0, which loses HS (it has
+//             no DRDY anyway), frame 1 has no HS and no DRDY and ARANGE changes in its cycle 0
+//   toggling  RANGE changing in cycle 5 of every frame from frame 1: no HS and no DRDY from frame 1 on, and ARANGE
+//             following at each frame's cycle 0 from frame 2
+// All in both directions. range_cases counts the range cases run.
 // A STOP counts as in time when it comes at most 6.2 us after RST falls (the two-flop synchroniser must see it by
 // the end of cycle 16, 6.5 us); late ones come 8 us after, in cycle 18. Nothing in between is used.
 // Prints failures (failed checks), cases_up and cases_down (cases run and checked whose target code is above or
@@ -40,19 +54,19 @@ module ctrl_tb;
     localparam int  PAIRS    = 11;      // data mirror output pairs on DEM
     localparam time T_DEM    = 5;       // latest DEM change (ns after the rising clock edge)
 
-    logic CLK = 1'b0, EN = 1'b0;
+    logic CLK = 1'b0, EN = 1'b0, RANGE = 1'b0;
     wire  STOP, DEC;
-    wire  CAL, RST, CLR, FSTOP, HS, DONE, DRDY, ERR;
+    wire  CAL, RST, CLR, FSTOP, HS, DONE, DRDY, ERR, ARANGE;
     wire  [5:0] TRIM;
     wire  [PAIRS-1:0] DEM;
     real  vos = 0.0, t_dec = 2000.0, t_stop = -1.0, lsb_up = 0.3e-3, lsb_dn = 0.3e-3;
 
     meisense_ctrl dut (
-        .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .CAL(CAL),
+        .CLK(CLK), .EN(EN), .STOP(STOP), .DEC(DEC), .RANGE(RANGE), .CAL(CAL),
         .TRIM_0(TRIM[0]), .TRIM_1(TRIM[1]), .TRIM_2(TRIM[2]), .TRIM_3(TRIM[3]), .TRIM_4(TRIM[4]), .TRIM_5(TRIM[5]),
         .RST(RST), .CLR(CLR), .FSTOP(FSTOP), .HS(HS), .DONE(DONE), .DRDY(DRDY), .ERR(ERR),
         .DEM_0(DEM[0]), .DEM_1(DEM[1]), .DEM_2(DEM[2]), .DEM_3(DEM[3]), .DEM_4(DEM[4]), .DEM_5(DEM[5]),
-        .DEM_6(DEM[6]), .DEM_7(DEM[7]), .DEM_8(DEM[8]), .DEM_9(DEM[9]), .DEM_10(DEM[10])
+        .DEM_6(DEM[6]), .DEM_7(DEM[7]), .DEM_8(DEM[8]), .DEM_9(DEM[9]), .DEM_10(DEM[10]), .ARANGE(ARANGE)
     );
     vgamp_rn    vg (.vos(vos), .lsb_up(lsb_up), .lsb_dn(lsb_dn), .t_dec(t_dec), .dv(0.0), .cal(CAL), .code(TRIM),
                     .verr(), .dec(DEC));
@@ -61,6 +75,7 @@ module ctrl_tb;
     always #(TCLK / 2) CLK = ~CLK;
 
     int failures = 0, cases_up = 0, cases_down = 0, cases_mid = 0, cases_run = 0, done_max = 0, dem_checks = 0;
+    int range_cases = 0;
     int case_id = -1;
 
     task automatic fail(input int id, input string what);
@@ -69,13 +84,13 @@ module ctrl_tb;
     endtask
 
     function automatic string outs();
-        return $sformatf("CAL=%b TRIM=%0d(%b) RST=%b CLR=%b FSTOP=%b HS=%b DONE=%b DRDY=%b ERR=%b DEM=%b",
-                         CAL, TRIM, TRIM, RST, CLR, FSTOP, HS, DONE, DRDY, ERR, DEM);
+        return $sformatf("CAL=%b TRIM=%0d(%b) RST=%b CLR=%b FSTOP=%b HS=%b DONE=%b DRDY=%b ERR=%b DEM=%b RANGE=%b ARANGE=%b",
+                         CAL, TRIM, TRIM, RST, CLR, FSTOP, HS, DONE, DRDY, ERR, DEM, RANGE, ARANGE);
     endfunction
 
     function automatic bit at_reset();
         return CAL === 1'b1 && TRIM === 6'd32 && RST === 1'b1 && CLR === 1'b1 && FSTOP === 1'b0 &&
-               HS === 1'b0 && DONE === 1'b0 && DRDY === 1'b0 && ERR === 1'b0;
+               HS === 1'b0 && DONE === 1'b0 && DRDY === 1'b0 && ERR === 1'b0 && ARANGE === 1'b0;
     endfunction
 
     // ---- DEM ----
@@ -200,7 +215,7 @@ module ctrl_tb;
             end
             if (DONE === 1'b1) done_seen = 1'b1;
             else if (!(CAL === 1'b1 && RST === 1'b1 && CLR === 1'b1 && DONE === 1'b0 && FSTOP === 1'b0 &&
-                       HS === 1'b0 && DRDY === 1'b0 && ERR === 1'b0)) begin
+                       HS === 1'b0 && DRDY === 1'b0 && ERR === 1'b0 && ARANGE === 1'b0)) begin
                 fail(id, {$sformatf("calibration cycle %0d: ", n), outs()});
                 n = 1000;     // one report for the case
             end
@@ -213,6 +228,7 @@ module ctrl_tb;
         if (n > done_max) done_max = n;
         if (n > DONE_MAX) fail(id, $sformatf("DONE %0d clock edges after EN (at most %0d)", n, DONE_MAX));
         if (CAL !== 1'b0) fail(id, "CAL did not fall with DONE");
+        if (ARANGE !== RANGE) fail(id, $sformatf("ARANGE is %b at DONE with RANGE %b throughout", ARANGE, RANGE));
         if (TRIM !== want[5:0])
             fail(id, $sformatf("final code %0d, target %0d (error there %0.4f mV)", TRIM, want,
                                error_v(v, want, up, dn) * 1e3));
@@ -247,7 +263,7 @@ module ctrl_tb;
                         DRDY  === (ok && k == 19 && f >= 1) &&
                         FSTOP === (!ok && k >= 17) &&
                         ERR   === err_exp &&
-                        DONE  === 1'b1 && CAL === 1'b0 && TRIM === want[5:0])) begin
+                        DONE  === 1'b1 && CAL === 1'b0 && TRIM === want[5:0] && ARANGE === RANGE)) begin
                     fail(id, $sformatf("frame %0d (%s) cycle %0d: %s", f, kind, k, outs()));
                     frame_bad = 1'b1;
                 end
@@ -268,6 +284,7 @@ module ctrl_tb;
         #50 check_reset(id, "EN low, 2 cycles after");
     endtask
 
+
     // ---- Cases ----
     // Each case runs with one of three LSB pairs (the trim DAC at tt, ss_cold, ff_hot: range_pos / 31 and
     // -range_neg / 32 of trimdac_dc in the CI run named at the top); offsets on code boundaries are placed by the
@@ -279,6 +296,7 @@ module ctrl_tb;
     real tdec [4] = '{1000.0, 2000.0, 2500.0, 2900.0};
     real ups  [3] = '{9.68e-3 / 31, 9.00e-3 / 31, 10.60e-3 / 31};
     real dns  [3] = '{9.42e-3 / 32, 8.76e-3 / 32, 10.32e-3 / 32};
+    int  cal_edges [6] = '{5, 40, 56, 57, 58, 59};   // range changes after these edges of calibration (DONE at 60)
 
     task automatic add(input real v);
         sets.push_back(offs.size() % 3);
@@ -290,6 +308,101 @@ module ctrl_tb;
         int s = offs.size() % 3;
         return trim_v(MID + k, ups[s], dns[s]) - (ups[s] + dns[s]) / 4.0;
     endfunction
+
+    // ---- Range cases ----
+    // Calibration at offset 0 with the first LSB pair, STOP 2.5 us after RST falls in every frame, RANGE at r0
+    // before EN; then one change, or toggling, as the header states, and NRF frames checked at every cycle.
+    // kind 0: a change in cycle kc of frame 1; kind 1: a change in the cycle after clock edge kc (from EN) of
+    // calibration; kind 2: a change in cycle 5 of every frame from frame 1.
+    localparam int NRF = 6;
+    task automatic run_range_case(input int id, input int kind, input int kc, input bit r0);
+        int    n, d, want, fa, fs0, fs1;   // DONE's edge; ARANGE's new value from frame fa; no HS/DRDY in fs0 .. fs1
+        bit    done_seen, frame_bad, dem_bad, want_a, sup, at_done;
+        string what, kname;
+
+        case_id = id;
+        dem_timing_bad = 1'b0;
+        vos = 0.0; t_dec = 1000.0; t_stop = -1.0; lsb_up = ups[0]; lsb_dn = dns[0];
+        want = target_code(vos, lsb_up, lsb_dn);
+        if (kind == 0) kname = $sformatf("change in frame 1, cycle %0d", kc);
+        else if (kind == 1) kname = $sformatf("change after calibration edge %0d", kc);
+        else kname = "toggling";
+        kname = $sformatf("range %0d to %0d, %s", r0, !r0, kname);
+        RANGE = r0;
+        repeat (8) @(posedge CLK);
+        #50 check_reset(id, {kname, ": EN low"});
+        @(posedge CLK);
+        #(60 + 29 * (id % 13)) EN = 1'b1;
+        n = 0;
+        done_seen = 1'b0;
+        while (n < 70 && !done_seen) begin
+            @(posedge CLK);
+            n++;
+            #50;
+            if (DONE === 1'b1) done_seen = 1'b1;
+            else if (!(CAL === 1'b1 && DONE === 1'b0 && HS === 1'b0 && DRDY === 1'b0 && ARANGE === 1'b0)) begin
+                fail(id, {kname, $sformatf(": calibration cycle %0d: ", n), outs()});
+                n = 1000;
+            end
+            if (kind == 1 && n == kc) #80 RANGE = !r0;
+        end
+        if (!done_seen) begin
+            fail(id, {kname, ": no DONE"});
+            EN = 1'b0; RANGE = 1'b0;
+            return;
+        end
+        d = n;
+        if (TRIM !== want[5:0]) fail(id, {kname, $sformatf(": final code %0d, target %0d", TRIM, want)});
+
+        // what the rule gives
+        at_done = 1'b0;
+        fa = NRF; fs0 = NRF; fs1 = -1;
+        case (kind)
+            0: if (kc <= 14) begin fa = 2; fs0 = 1; fs1 = 2; end
+               else          begin fa = 3; fs0 = 2; fs1 = 3; end
+            1: if (kc >= d) fail(id, {kname, $sformatf(": the change is not in calibration (DONE at edge %0d)", d)});
+               else if (kc <= d - 3) at_done = 1'b1;
+               else begin fa = 1; fs0 = 0; fs1 = 1; end
+            default: begin fa = 2; fs0 = 1; fs1 = NRF - 1; end
+        endcase
+        if (ARANGE !== (at_done ? !r0 : r0))
+            fail(id, {kname, $sformatf(": ARANGE %b at DONE (edge %0d)", ARANGE, d)});
+
+        for (int f = 0; f < NRF; f++) begin
+            frame_bad = 1'b0;
+            dem_bad = 1'b0;
+            sup = (f >= fs0 && f <= fs1);
+            for (int k = 0; k < 20; k++) begin
+                @(posedge CLK);
+                #50;
+                if (k == 0) t_stop = 2500.0;
+                if (at_done) want_a = !r0;
+                else if (kind == 2) want_a = (f < fa) ? r0 : r0 ^ ((f - 1) % 2);
+                else want_a = (f < fa) ? r0 : !r0;
+                if (!frame_bad && !(
+                        RST   === (k <= 1) && CLR === (k <= 1) &&
+                        HS    === (!sup && (k == 17 || k == 18)) &&
+                        DRDY  === (!sup && k == 19 && f >= 1) &&
+                        FSTOP === 1'b0 && ERR === 1'b0 &&
+                        DONE  === 1'b1 && CAL === 1'b0 && TRIM === want[5:0] && ARANGE === want_a)) begin
+                    fail(id, {kname, $sformatf(": frame %0d cycle %0d (HS and DRDY suppressed %b, ARANGE %b wanted): ",
+                                               f, k, sup, want_a), outs()});
+                    frame_bad = 1'b1;
+                end
+                what = dem_error(frame_pair(k));
+                if (!dem_bad && what != "") begin
+                    fail(id, {kname, $sformatf(": frame %0d cycle %0d: ", f, k), what});
+                    dem_bad = 1'b1;
+                end
+                if ((kind == 0 && f == 1 && k == kc) || (kind == 2 && f >= 1 && k == 5)) #80 RANGE = !RANGE;
+            end
+        end
+        range_cases++;
+        #(37 + 17 * (id % 11)) EN = 1'b0;
+        #20 check_reset(id, {kname, ": EN low after the frames"});
+        RANGE = 1'b0;
+        repeat (2) @(posedge CLK);
+    endtask
 
     initial begin
         int  pat;
@@ -322,7 +435,16 @@ module ctrl_tb;
                 4: begin stops[1] = 8000.0; stops[3] = -1.0; end
                 default: ;
             endcase
+            RANGE = (i % 4 == 3);
             run_case(i, offs[i], tdec[i % 4], (i % 3 == 0) ? 3 + (i * 7) % 45 : 0, ups[sets[i]], dns[sets[i]]);
+            RANGE = 1'b0;
+        end
+
+        // Range changes in every cycle of a frame, around DONE and in calibration, and toggling; both directions.
+        for (int r = 0; r < 2; r++) begin
+            for (int kc = 0; kc < 20; kc++) run_range_case(1000 + 100 * r + kc, 0, kc, r[0]);
+            foreach (cal_edges[j]) run_range_case(1040 + 100 * r + j, 1, cal_edges[j], r[0]);
+            run_range_case(1060 + 100 * r, 2, 0, r[0]);
         end
 
         $display("failures = %0d", failures);
@@ -332,6 +454,7 @@ module ctrl_tb;
         $display("cases = %0d", cases_run);
         $display("done_cycles_max = %0d", done_max);
         $display("dem_checks = %0d", dem_checks);
+        $display("range_cases = %0d", range_cases);
         $display("ctrl_tb complete");
         $finish;
     end

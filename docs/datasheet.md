@@ -36,6 +36,7 @@ long records `make model-curves` and `make model-cal`.
 | VCM | analog, voltage | 0.4 V; the integrators' common level (MOS gates and the reset switches' plates); takes the trim DAC divider's 1 uA |
 | CLK | logic in | 2 MHz |
 | EN | logic in | low: reset (TRIM 32, integrators reset, DONE low); rising: calibration, then conversion |
+| RANGE | logic in, asynchronous | full scale: 0 for 10 uA, 1 for 100 uA. **Hold it low: only the 10 uA range is built.** The controller's range rule is built and tested (ctrl_tb), the high range's front end is not: the applied range (ARANGE, inside) switches nothing yet |
 | HOLDP, HOLDN | analog out | the held output, capacitive: 2 pF hold capacitors behind switches, for a MOS-gate load (the benches load each with an nfet gate W 4 L 1 and 50 fF) |
 | DONE | logic out | high once the calibration is done (60 clock cycles after EN) |
 | DRDY | logic out | high in cycle 19 of a frame whose result was transferred to the hold; the first frame after DONE has none |
@@ -91,6 +92,14 @@ docs/design-notes.md) is on this round's blocks: every row of its benches met at
 Timing: EN rises; 60 cycles (30 us) later DONE rises and CAL falls; then frames of 20 cycles (10 us): RST and
 CLR in cycles 0 and 1, integration from cycle 2 until the comparator fires (about 5 us), the hold transfer HS in
 cycles 17 and 18, DRDY in cycle 19. A result is valid from DRDY until the next frame's HS.
+
+Range changes (the controller's rule; the high range's front end is not built): RANGE passes a two-flop
+synchroniser, so a change is seen two cycles after it. The range applied inside (ARANGE) is 0 through reset and
+calibration and takes RANGE with DONE. In conversion, a frame in which the seen RANGE differs from the applied one
+in any of cycles 0 to 16 has no HS and no DRDY, so the hold keeps its last value; the next frame applies the new
+range in its first RST cycle and has no HS and no DRDY either. A change in cycles 15 to 19 is seen in the next
+frame. A change in calibration is applied with DONE (in its last two cycles: in frames 0 and 1, which then have no
+HS and no DRDY). RANGE toggling every frame gives no DRDY. tests/logic/ctrl_tb.sv checks this at every cycle.
 
 ## Specification
 

@@ -253,6 +253,38 @@ flow bench, started last because its rows come last, ran 452 s alone. Three atte
   hold slack 0.554 / 0.135 ns slow / fast, against 397.208 / 399.035 and 0.433 / 0.137 ns at 30 %).
 - **vgcore beside meisense (taken).** .ci/run starts both configurations' `signoff run` at once and prints each
   one's output when it ends; vgcore's 183 s then overlap meisense's rows.
+- **Result: no gain on the clock.** The fresh-clone CI of these two changes (2026-12-24, 23:04 to 23:56, commit
+  cf522e9) took 3,103 s against 3,100: rows 2,319 s (2,396), the flow 127 s (452) but badin, now the last to
+  end, 370 s a run against about 200; planted faults 764 s (491); vgcore done inside meisense's rows (397 s of
+  spec beside them). Every figure of both configurations equals the 19:58 run's except the flow's four slacks
+  (above). The machine itself ran slower: the same model_gain took about 400 s against 250 in the faults' runs
+  (the same 25,660 data rows), and one vgerr run alone took 42.2 s at 23:58 against 33.8 s at 22:20 with three
+  others beside it; CI's CPU time was 19,432 s against 19,857 s at 19:58. The faults' stage runs the model bench at
+  three corners two at a time (signoff gives each planted fault -j 2), so it lasts two model runs.
+- CI stays over its 30 minutes: what is left is vg_error's cold operating points (about a third of the rows'
+  work), the whole-channel benches, and the model bench twice over in the faults' stage. The time is printed by
+  every CI run; it is the open item of this round.
+
+## The range input at the controller (2026-12-24, the first part of the 100 uA range)
+The plan's range rule (design review N3) is built in rtl/meisense_ctrl.sv; the high range's front end is not
+(signoff/pending: range_front_end and the rows that need it), so the channel's RANGE pin must be held low and the
+benches tie it low through 1 kohm (benches/chan_setup.spice).
+- RANGE passes a two-flop synchroniser. ARANGE, the range the banks will follow, is 0 in reset and calibration and
+  takes the synchronised value on the edge on which DONE rises. In conversion the synchronised value is compared
+  with ARANGE at every edge while the frame counter is at 0 to 16; a frame that saw a difference loses HS (the
+  compare of cycle 16 is on the edge that registers HS) and DRDY, the next frame takes the new value on the edge
+  that starts its RST and loses both too. With the synchroniser's two cycles a change in cycle k of a frame is
+  seen in that frame for k up to 14 and in the next from 15; a change in the last two cycles before DONE is
+  applied in frame 1, frames 0 and 1 losing HS.
+- The synthesised controller grows from 157 to 176 cells (1,901 to 2,067 um2, build/ctrl/synth_stat.txt).
+- ctrl_tb: 54 range cases beside the 78 of calibration and framing (every fourth of which now runs with RANGE
+  high throughout and checks that calibration and framing are unchanged and ARANGE follows at DONE): a change in
+  each of the 20 cycles of frame 1, after calibration edges 5, 40, 56, 57, 58 and 59 (DONE at 60), and RANGE
+  toggling in cycle 5 of every frame, in both directions, with HS, DRDY and ARANGE checked at every cycle of six
+  frames. Three slips were tried on the RTL by hand and each was caught: the compare taking the synchroniser's
+  first flop (6 failures), the frame after a change keeping its HS (44), and ARANGE taken from the pin, not the
+  synchroniser (12). The last is the planted fault range_unsynchronised (tests/faults/, caught by ctrl_bench).
+- ctrl_reset: ARANGE is among the outputs checked at their reset value, with RANGE at 0, 1 and unknown.
 
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
