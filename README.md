@@ -41,7 +41,8 @@ holds its cancelling copy's drain at V(IN). After DONE the loop closes from off,
 off for 0.8 to 2 us while the amplifier's output is driven high. The controller waits one slot after EN before
 the first trial, because the reference gate line's bias settles with its own time constant.
 
-Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN HOLDP HOLDN DONE DRDY ERR.
+Top cell `meisense` (top/meisense.spice): VDD VSS IN PWR IREF VREF VCM CLK EN RANGE HOLDP HOLDN DONE DRDY ERR.
+RANGE must be held low: the controller's range rule is built, the 100 uA range's front end is not (signoff/pending).
 
 ## Results
 Figures come from ngspice with the kit's models, or from the real-number model with the parameters of its own
