@@ -24,11 +24,11 @@ corners = ["ss_cold"]
 """
 
 
-def make_run(tmp, values, report_names=("gain", "delay")):
+def make_run(tmp, values, report_names=("gain", "delay"), items=None):
     run = tmp / "run"
     (run / "spec").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(values))
-    items = [{"name": n, "status": "pass", "text": "x"} for n in report_names]
+    items = items or [{"name": n, "status": "pass", "text": "x"} for n in report_names]
     (run / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items, "notes": []}}}))
     cfg = tmp / "cfg.toml"
     cfg.write_text(CONFIG)
@@ -72,3 +72,14 @@ def test_missing_or_garbled_input_fails(tmp_path):
 def test_a_row_the_report_lacks_fails(tmp_path):
     code, _, err = run_table(tmp_path, *make_run(tmp_path, ["gain,tt,0.5,%,schematic\n"], report_names=("gain",)))
     assert code != 0 and "delay" in err
+
+
+def test_runs_with_no_value_are_no_figure(tmp_path):
+    """signoff's text for a row whose runs gave no value starts with a count of runs: not a figure."""
+    items = [{"name": "gain", "status": "error", "text": "3 of 3 runs gave no value: at tt range_ua=100, Error"},
+             {"name": "delay", "status": "pass", "text": "17.6 ns (at most 25) at ss_cold"}]
+    code, rows, _ = run_table(tmp_path, *make_run(tmp_path, [], items=items))
+    assert code == 0
+    assert rows["gain"][2:5] == ["no value", "no value", "no value"]
+    assert rows["gain"][5] == "-; error"
+    assert rows["delay"][2:5] == ["-", "17.6", "-"]            # the report's own figure, where values.csv has none

@@ -11,7 +11,8 @@ limit: for a sampled row with a statistic, the worst bound of mean +- 3 sigma (v
 worst sample; where values.csv lists none, the figure that report.json gives for its corner), its margin
 to the limit in the row's unit, the verdict (a stretch row's from its note), the source (model, schematic or
 extracted core) and the run; a failed row on signoff/pending reads "missed, pending". A row with no value
-at a corner it names prints "not measured" there. Anything missing or unreadable is an error (exit 1): a run folder
+at a corner it names prints "not measured" there, or "no value" where signoff reports that its runs gave none (a
+row on signoff/pending then reads "no value, pending"). Anything missing or unreadable is an error (exit 1): a run folder
 without report.json or values.csv, a values.csv line that does not parse, a row of the configuration that the
 report does not list. With --worst, one figure a row: the worst corner's (README.md's table, the same figures).
 """
@@ -145,7 +146,8 @@ def table(configs_runs, run_name, worst_only=False):
             # a sampled row without corners of its own runs its samples at the typical corner
             named = row.get("corners", ["tt"] if "samples" in row else list(CORNERS))
             judged = items[name].get("text", "")
-            m_judged = re.match(r"^(-?[0-9.eE+-]+) \S+.* at (\w+)", judged)
+            no_value = items[name].get("status") == "error"   # runs that gave no value: the text counts runs
+            m_judged = None if no_value else re.match(r"^(-?[0-9.eE+-]+) \S+.* at (\w+)", judged)
             cells, margins = [], []
             for c in CORNERS:
                 here = [v for corner, v, _, _ in vals if corner == c]
@@ -155,7 +157,7 @@ def table(configs_runs, run_name, worst_only=False):
                 if not here and m_judged and m_judged.group(2) == c:
                     here = [float(m_judged.group(1))]   # the report's own figure (no values listed for the row)
                 if not here:
-                    cells.append("not measured")
+                    cells.append("no value" if no_value else "not measured")
                 elif row.get("min") is None and row.get("max") is None:
                     cells.append(f"{fmt(min(here))} to {fmt(max(here))} ({len(here)} values)")
                 else:
@@ -168,17 +170,20 @@ def table(configs_runs, run_name, worst_only=False):
             status = items[name].get("status", "").replace(" on the schematic", "")
             if status == "fail" and f"{Path(config).stem}:spec:{name}" in pending:
                 status = "missed, pending"
+            elif status == "error" and f"{Path(config).stem}:spec:{name}" in pending:
+                status = "no value, pending"
             tag = " (stretch)" if row.get("stretch") else ""
             label = name if config.endswith("meisense.toml") else f"{name} ({Path(config).stem})"
             if worst_only:
-                measured = [(cell, c) for cell, c in zip(cells, CORNERS) if cell not in ("-", "not measured")]
+                measured = [(cell, c) for cell, c in zip(cells, CORNERS)
+                            if cell not in ("-", "not measured", "no value")]
                 if row.get("min") is None and row.get("max") is None:
                     pick = [f"{cell} ({c})" for cell, c in measured]
                 elif measured:
                     cell, c = min(measured, key=lambda m: margin(row, float(m[0])))
                     pick = [f"{cell} ({c})"]
                 else:
-                    pick = ["not measured"]
+                    pick = ["no value" if no_value else "not measured"]
                 lines.append(f"| {label}{tag}{stat} | {limit_text(row)} | {'; '.join(pick)} | {status} | "
                              f"{source(row)} | {run_name} |")
             else:

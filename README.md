@@ -54,7 +54,9 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-24, 19:58 to 20:50; every figure equal to the run of 14:59 before the bench-time changes),
+into this page (2026-12-25, 00:10 to 01:15, commit f1c900c; every figure equal to the runs of 2026-12-24 19:58 and
+23:04 except the flow's slacks (a new floorplan), and, by at most 0.0004 in their own units, conv_gain_mismatch,
+conv_mismatch and three vg_error_cal samples, after the controller gained its RANGE input),
 which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
@@ -67,9 +69,9 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 | row | limit | worst figure (corner) | verdict | source | run |
 |---|---|---|---|---|---|
 | vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.5107 (ff_hot) | pass | extracted core | CI |
-| vg_error_cal (every one of 3 samples) | -2 to 2 mV | 0.498 (tt) | pass | extracted core | CI |
+| vg_error_cal (every one of 3 samples) | -2 to 2 mV | 0.499 (tt) | pass | extracted core | CI |
 | conv_gain | -2 to 2 % | 0.713 (ff_hot) | pass | extracted core | CI |
-| conv_gain_mismatch (3sigma of 5 samples) | -2 to 2 % | 0.9763 (tt) | pass | extracted core | CI |
+| conv_gain_mismatch (3sigma of 5 samples) | -2 to 2 % | 0.9761 (tt) | pass | extracted core | CI |
 | inl | <= 0.5 % FS | 0.02108 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
 | hold_settle | <= 0.1 % FS | 0.002796 (ss_cold) | pass | extracted core | CI |
 | hold_droop | <= 0.1 % FS | 0.002554 (ff_hot) | pass | extracted core | CI |
@@ -83,27 +85,27 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 | main_corners | <= 2 % FS | 0.3996 (ff_hot) | pass | extracted core | CI |
 | integrator_pm | >= 55 deg | 62.18 (tt) | pass | schematic | CI |
 | model_agree | -0.5 to 0.5 % | 0.0474 (ss_cold) | pass | model (block runs: extracted core and schematic) | CI |
-| r100_vg_error (3sigma of 5 samples) | -2 to 2 mV | 45 (tt) | error | extracted core | CI |
-| r100_vg_pm | >= 55 deg | 27 (tt) | error | extracted core | CI |
-| r100_conv_gain | -2 to 2 % | 3 (tt) | error | extracted core | CI |
-| r100_main | <= 2 % FS | 3 (tt) | error | extracted core | CI |
-| r100_hold_settle | <= 0.1 % FS | 1 (ss_cold) | error | extracted core | CI |
-| r100_supply_current | <= 200 uA | 1 (tt) | error | extracted core | CI |
-| r100_inl | <= 0.5 % FS | 3 (tt) | error | model (block runs: extracted core and schematic) | CI |
-| r100_model_agree | -0.5 to 0.5 % | 3 (tt) | error | model (block runs: extracted core and schematic) | CI |
+| r100_vg_error (3sigma of 5 samples) | -2 to 2 mV | no value | no value, pending | extracted core | CI |
+| r100_vg_pm | >= 55 deg | no value | no value, pending | extracted core | CI |
+| r100_conv_gain | -2 to 2 % | no value | no value, pending | extracted core | CI |
+| r100_main | <= 2 % FS | no value | no value, pending | extracted core | CI |
+| r100_hold_settle | <= 0.1 % FS | no value | no value, pending | extracted core | CI |
+| r100_supply_current | <= 200 uA | no value | no value, pending | extracted core | CI |
+| r100_inl | <= 0.5 % FS | no value | no value, pending | model (block runs: extracted core and schematic) | CI |
+| r100_model_agree | -0.5 to 0.5 % | no value | no value, pending | model (block runs: extracted core and schematic) | CI |
 | ctrl_bench | <= 0 failures | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_up | >= 16 cases | 34 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_down | >= 16 cases | 37 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_reset | <= 0 outputs | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | flow_violations | <= 0 violations | 0 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_slow | >= 0 ns | 397.2 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_slow | >= 0 ns | 0.433 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.492 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_fast | >= 0 ns | 399 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_fast | >= 0 ns | 0.137 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.148 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | badin_err | >= 1 flag | 1 (tt) | pass | extracted core | CI |
 | badin_hold | <= 0.5 % FS | 5e-05 (ff_hot) | pass | extracted core | CI |
 | vsum_min | >= 0.15 V | 0.3047 (ff_hot) | pass | extracted core | CI |
-| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 0.6574 (tt) | pass | extracted core | CI |
+| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 0.6577 (tt) | pass | extracted core | CI |
 | mm_ratio (3sigma of 20 samples) | -1 to 1 % | 0.5681 (ss_cold) | pass | schematic | CI |
 | mm_zero (3sigma of 20 samples) | -0.75 to 0.75 % FS | -0.4525 (ss_cold) | pass | schematic | CI |
 | keepalive_cancel | -0.2 to 0.2 % FS | -0.002808 (ff_hot) | pass | schematic | CI |
@@ -122,12 +124,14 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 | comp_delay | <= 25 ns | 19.45 (ff_hot) | pass | schematic | CI |
 | vg_pm (vgcore) | >= 55 deg | 72.57 (ss_cold) | pass | extracted core | CI |
 
-Planted faults (CI): inverted_sar_rule caught by ctrl_bench, small_miller_cap by integrator_pm, narrow_oa_cascode by
+Planted faults (CI): inverted_sar_rule and range_unsynchronised caught by ctrl_bench, small_miller_cap by integrator_pm, narrow_oa_cascode by
 inl (the model's block run model_mirror sees the data mirror's ratio fall with current), mcon_pitch by trimdac's DRC
 (ct.2, signoff/vgcore.toml). vgcore: DRC clean, LVS match (CI), vgamp 26,958 um2, trimdac 29,126 um2.
 
-Listed in signoff/pending: the eight r100 rows of the 100 uA range, which is not built yet (the benches refuse
-range_ua = 100). Nothing else is pending. docs/datasheet.md says what each pending row would need.
+Listed in signoff/pending: the eight r100 rows of the 100 uA range, which gives no value yet (the benches refuse
+range_ua = 100), and the high range's parts not built (range_front_end, range_change_bench, range_model,
+range_crossings). The range rule at the controller is built (ctrl_tb's 54 range cases, CI). Nothing else is
+pending. docs/datasheet.md says what each pending row would need.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
 sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). vgerr prints it at every point:
@@ -142,12 +146,14 @@ at the six crossings of the ranges, 15 minutes on 8 cores; last run 2026-12-24, 
 row met), `make spread` (last run 2026-12-23, before this round; chan_mm and mirror_mm now give the spread over
 mismatch in CI).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 3,100 s (52 minutes, the run of
-2026-12-24 from 19:58), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 2,396 s on
-its rows and 491 s on the planted faults, signoff/vgcore.toml 183 s. The run before the bench-time changes of this
-commit series took 5,446 s with every figure equal. vg_error's 180 sample runs (each of its 19 operating points a
-cold start through gmin stepping, the keep-alive holding ngspice off a warm start) and the whole-channel benches
-carry it; cutting it further is open work (docs/design-notes.md, "Where CI's time goes").
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 3,888 s (65 minutes, the run of
+2026-12-25 from 00:10), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 2,972 s
+on its rows and 886 s on the four planted faults; signoff/vgcore.toml ran beside it. The machine ran slower than in
+the earlier runs: one vgerr run of vg_error took 51.2 s on average against 29.1 s in the run of 23:04 (the same
+deck), which took 3,103 s, and the run of 19:58 3,100 s. vg_error's 180 sample runs (each of their 19 operating
+points a cold start through gmin stepping), the whole-channel benches and the model bench run twice over in the
+faults' stage carry it; cutting it is open work (docs/design-notes.md, "Where CI's time goes" and "CI's time, third
+round").
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under

@@ -17,8 +17,10 @@ Every figure on this page names its source and its run. **Sources:** "extracted 
 vgamp and trimdac are their drawn layout (layout/vgcore.py), extracted by Magic with device parameters and wiring
 capacitance (no wire resistance), and every other block its transistor schematic; "schematic" is a bench with no
 drawn cell; "model" is the real-number model of model/ with the block parameters of its own runs at the corner.
-**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-24, 19:58 to
-20:50, 3,100 s on 8 cores; every figure equal to the run of 14:59 to 16:30, before the bench-time changes), which ran
+**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-25, 00:10 to
+01:15, commit f1c900c, 3,888 s on 8 cores on a machine running about 1.75 times slower than at 23:04; every figure
+equal to the runs of 2026-12-24 19:58 and 23:04 but the flow's slacks and, by at most 0.0004 in their own units,
+conv_gain_mismatch, conv_mismatch and three vg_error_cal samples), which ran
 `signoff run signoff/meisense.toml` (every row at tt, ss_cold and ff_hot, the mismatch samples, the planted faults)
 and `signoff run signoff/vgcore.toml` (the drawn core's DRC, LVS and loop). "make model-runs" is the model bench run
 again outside CI (2026-12-24, 01:19 to 01:27, before this round's mirrors and keep-alive; not re-run since) for the
@@ -119,9 +121,9 @@ edit by hand).
 | row | limit | tt | ss_cold | ff_hot | least margin | source | run |
 |---|---|---|---|---|---|---|---|
 | vg_error (3sigma of 20 samples) | -2 to 2 mV | -0.371 | -0.321 | -0.5107 | 1.489; pass | extracted core | CI |
-| vg_error_cal (every one of 3 samples) | -2 to 2 mV | 0.498 | -0.3193 | -0.132 | 1.502; pass | extracted core | CI |
+| vg_error_cal (every one of 3 samples) | -2 to 2 mV | 0.499 | -0.3192 | -0.132 | 1.501; pass | extracted core | CI |
 | conv_gain | -2 to 2 % | 0.5304 | 0.3594 | 0.713 | 1.287; pass | extracted core | CI |
-| conv_gain_mismatch (3sigma of 5 samples) | -2 to 2 % | 0.9763 | - | - | 1.024; pass | extracted core | CI |
+| conv_gain_mismatch (3sigma of 5 samples) | -2 to 2 % | 0.9761 | - | - | 1.024; pass | extracted core | CI |
 | inl | <= 0.5 % FS | 0.01007 | 0.02108 | 0.003351 | 0.4789; pass | model (block runs: extracted core and schematic) | CI |
 | hold_settle | <= 0.1 % FS | - | 0.002796 | - | 0.0972; pass | extracted core | CI |
 | hold_droop | <= 0.1 % FS | - | - | 0.002554 | 0.09745; pass | extracted core | CI |
@@ -135,27 +137,27 @@ edit by hand).
 | main_corners | <= 2 % FS | 0.2957 | 0.2569 | 0.3996 | 1.6; pass | extracted core | CI |
 | integrator_pm | >= 55 deg | 62.18 | 69.9 | 63.14 | 7.179; pass | schematic | CI |
 | model_agree | -0.5 to 0.5 % | 0.02643 | 0.0474 | 0.007695 | 0.4526; pass | model (block runs: extracted core and schematic) | CI |
-| r100_vg_error (3sigma of 5 samples) | -2 to 2 mV | 45 | not measured | not measured | -43; error | extracted core | CI |
-| r100_vg_pm | >= 55 deg | 27 | not measured | not measured | -28; error | extracted core | CI |
-| r100_conv_gain | -2 to 2 % | 3 | not measured | not measured | -1; error | extracted core | CI |
-| r100_main | <= 2 % FS | 3 | not measured | not measured | -1; error | extracted core | CI |
-| r100_hold_settle | <= 0.1 % FS | - | 1 | - | -0.9; error | extracted core | CI |
-| r100_supply_current | <= 200 uA | 1 | - | - | 199; error | extracted core | CI |
-| r100_inl | <= 0.5 % FS | 3 | not measured | not measured | -2.5; error | model (block runs: extracted core and schematic) | CI |
-| r100_model_agree | -0.5 to 0.5 % | 3 | not measured | not measured | -2.5; error | model (block runs: extracted core and schematic) | CI |
+| r100_vg_error (3sigma of 5 samples) | -2 to 2 mV | no value | no value | no value | -; no value, pending | extracted core | CI |
+| r100_vg_pm | >= 55 deg | no value | no value | no value | -; no value, pending | extracted core | CI |
+| r100_conv_gain | -2 to 2 % | no value | no value | no value | -; no value, pending | extracted core | CI |
+| r100_main | <= 2 % FS | no value | no value | no value | -; no value, pending | extracted core | CI |
+| r100_hold_settle | <= 0.1 % FS | - | no value | - | -; no value, pending | extracted core | CI |
+| r100_supply_current | <= 200 uA | no value | - | - | -; no value, pending | extracted core | CI |
+| r100_inl | <= 0.5 % FS | no value | no value | no value | -; no value, pending | model (block runs: extracted core and schematic) | CI |
+| r100_model_agree | -0.5 to 0.5 % | no value | no value | no value | -; no value, pending | model (block runs: extracted core and schematic) | CI |
 | ctrl_bench | <= 0 failures | 0 | - | - | 0; pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_up | >= 16 cases | 34 | - | - | 18; pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_search_down | >= 16 cases | 37 | - | - | 21; pass | logic (Icarus, synthesised netlist) | CI |
 | ctrl_reset | <= 0 outputs | 0 | - | - | 0; pass | logic (Icarus, synthesised netlist) | CI |
 | flow_violations | <= 0 violations | 0 | - | - | 0; pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_slow | >= 0 ns | 397.2 | - | - | 397.2; pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_slow | >= 0 ns | 0.433 | - | - | 0.433; pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.492 | - | - | 0.492; pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_fast | >= 0 ns | 399 | - | - | 399; pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_fast | >= 0 ns | 0.137 | - | - | 0.137; pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.148 | - | - | 0.148; pass | logic (Icarus, OpenROAD) | CI |
 | badin_err | >= 1 flag | 1 | 1 | 1 | 0; pass | extracted core | CI |
 | badin_hold | <= 0.5 % FS | 1.25e-05 | 1.25e-05 | 5e-05 | 0.4999; pass | extracted core | CI |
 | vsum_min | >= 0.15 V | - | - | 0.3047 | 0.1547; pass | extracted core | CI |
-| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 0.6574 | - | - | 1.343; pass | extracted core | CI |
+| conv_mismatch (3sigma of 5 samples) | <= 2 % FS | 0.6577 | - | - | 1.342; pass | extracted core | CI |
 | mm_ratio (3sigma of 20 samples) | -1 to 1 % | not measured | 0.5681 | not measured | 0.4319; pass | schematic | CI |
 | mm_zero (3sigma of 20 samples) | -0.75 to 0.75 % FS | not measured | -0.4525 | not measured | 0.2975; pass | schematic | CI |
 | keepalive_cancel | -0.2 to 0.2 % FS | -0.0001238 | -0.0001579 | -0.002808 | 0.1972; pass | schematic | CI |
@@ -202,9 +204,11 @@ Read with it:
 
 ## Pending, and why
 
-The eight r100 rows of the 100 uA range are listed in signoff/pending as not built yet: the range (RANGE, the
-feedback and mirror banks, the high-range keep-alive) is later work, and the benches refuse range_ua = 100. Every
-row of the 10 uA range is met.
+The eight r100 rows of the 100 uA range are listed in signoff/pending as not built yet: the high range's front end
+(the feedback and mirror banks, the 20 uA keep-alive) is later work, and the benches refuse range_ua = 100, so they
+give no value. RANGE reaches the controller, whose range rule is built and tested (pins, timing above); the
+front end, the range-change bench, the model's high range and the crossings in it are pending rows of their own.
+Every row of the 10 uA range is met.
 
 ## Noise (an estimate)
 

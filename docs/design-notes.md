@@ -261,6 +261,13 @@ flow bench, started last because its rows come last, ran 452 s alone. Three atte
   (the same 25,660 data rows), and one vgerr run alone took 42.2 s at 23:58 against 33.8 s at 22:20 with three
   others beside it; CI's CPU time was 19,432 s against 19,857 s at 19:58. The faults' stage runs the model bench at
   three corners two at a time (signoff gives each planted fault -j 2), so it lasts two model runs.
+- **The next CI (2026-12-25, 00:10 to 01:15, commit f1c900c, with the range input at the controller)** took
+  3,888 s: rows 2,972 s, four planted faults 886 s. The machine was slower again: vg_error's sample runs took
+  51.2 s on average against 29.1 s at 23:04, the same deck; CPU time 24,842 s against 19,432 s. Every figure equals
+  the 23:04 run's but the flow's slacks (setup 397.156 / 399.023 ns, hold 0.492 / 0.148 ns, its netlist having two
+  ports more) and, by at most 0.0004 in their own units, conv_gain_mismatch (mean + 3 sigma 0.97607 against 0.97629
+  %), conv_mismatch (0.65773 against 0.65735 % FS) and three vg_error_cal samples (0.0001 mV): the whole-channel
+  circuit gained the RANGE receiver and the ARANGE driver, kit cells at the controller's boundary.
 - CI stays over its 30 minutes: what is left is vg_error's cold operating points (about a third of the rows'
   work), the whole-channel benches, and the model bench twice over in the faults' stage. The time is printed by
   every CI run; it is the open item of this round.
@@ -285,6 +292,9 @@ benches tie it low through 1 kohm (benches/chan_setup.spice).
   first flop (6 failures), the frame after a change keeping its HS (44), and ARANGE taken from the pin, not the
   synchroniser (12). The last is the planted fault range_unsynchronised (tests/faults/, caught by ctrl_bench).
 - ctrl_reset: ARANGE is among the outputs checked at their reset value, with RANGE at 0, 1 and unknown.
+- CI (2026-12-25, 00:10): ctrl_tb 0 failures in 78 + 54 cases, ctrl_reset 0 unknown outputs, range_unsynchronised
+  caught; the flow with the two new ports routes clean (ORFS about 125 s), slacks above. Not run: a whole-channel
+  bench that changes RANGE (nothing analog follows ARANGE yet).
 
 ## The real-number model (model/, benches/model.py, 2026-12-24)
 model/ holds the channel as a SystemVerilog real-number model, one block a module (vgamp_rn with its trim,
