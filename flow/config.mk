@@ -26,7 +26,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Repair hold with some margin beyond zero at both corners.
 export HOLD_SLACK_MARGIN = 0.1
 
-# A small block: about 120 cells, 1,400 um2. At 30 % the detailed router spent five of its six minutes on two met3
+# A small block: about 180 cells, 2,100 um2 after synthesis. At 30 % the detailed router spent five of its six minutes on two met3
 # spacing violations between VDD and the DEM outputs' pins at the right edge (cleared at its 27th iteration); at
 # 25 % and 35 % it routes clean in about 30 s (docs/design-notes.md).
 export CORE_UTILIZATION = 35

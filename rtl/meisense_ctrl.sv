@@ -57,6 +57,8 @@ module meisense_ctrl #(
     logic [2:0]       bit_idx;     // 5 .. 0 during the search
     logic [1:0]       tail_cnt;    // the two cycles after the last decision
     logic             settling, searching, tailing;
+    logic             done_edge;   // the edge on which DONE rises: the tail's last cycle
+    assign done_edge = tailing && tail_cnt == 2'd1;
 
     always_ff @(posedge CLK or negedge rst_n)
         if (!rst_n) begin
@@ -95,7 +97,7 @@ module meisense_ctrl #(
             end
         end else if (tailing) begin
             tail_cnt <= tail_cnt + 1'b1;
-            if (tail_cnt == 2'd1) begin
+            if (done_edge) begin
                 tailing <= 1'b0;
                 DONE    <= 1'b1;
                 CAL     <= 1'b0;
@@ -136,8 +138,7 @@ module meisense_ctrl #(
             RST <= 1'b1;
             CLR <= 1'b1;
             DEM <= 11'd1;
-            // the edge on which DONE rises (the calibration tail's last cycle) applies the range
-            if (tailing && tail_cnt == 2'd1) ARANGE <= range_s;
+            if (done_edge) ARANGE <= range_s;   // a change during calibration is applied with DONE
         end else begin
             frame_cnt <= next_cnt;
             RST       <= (next_cnt <= 5'd1);

@@ -35,9 +35,9 @@ def make_run(tmp, values, report_names=("gain", "delay"), items=None):
     return run, cfg
 
 
-def run_table(tmp, run, cfg):
+def run_table(tmp, run, cfg, pending=""):
     (tmp / "signoff").mkdir(exist_ok=True)
-    (tmp / "signoff" / "pending").write_text("")
+    (tmp / "signoff" / "pending").write_text(pending)
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet_table.py"), "--run", str(run),
                            "--config", str(cfg), "--run-name", "test"], capture_output=True, text=True, cwd=tmp,
                           timeout=60)
@@ -83,3 +83,7 @@ def test_runs_with_no_value_are_no_figure(tmp_path):
     assert rows["gain"][2:5] == ["no value", "no value", "no value"]
     assert rows["gain"][5] == "-; error"
     assert rows["delay"][2:5] == ["-", "17.6", "-"]            # the report's own figure, where values.csv has none
+    # the same row on the pending list
+    code, rows, _ = run_table(tmp_path, tmp_path / "run", tmp_path / "cfg.toml",
+                              pending="cfg:spec:gain  not built yet: the high range\n")
+    assert code == 0 and rows["gain"][5] == "-; no value, pending"

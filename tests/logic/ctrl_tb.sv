@@ -284,7 +284,6 @@ module ctrl_tb;
         #50 check_reset(id, "EN low, 2 cycles after");
     endtask
 
-
     // ---- Cases ----
     // Each case runs with one of three LSB pairs (the trim DAC at tt, ss_cold, ff_hot: range_pos / 31 and
     // -range_neg / 32 of trimdac_dc in the CI run named at the top); offsets on code boundaries are placed by the
