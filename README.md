@@ -54,9 +54,11 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-25, 00:10 to 01:15, commit f1c900c; every figure equal to the runs of 2026-12-24 19:58 and
-23:04 except the flow's slacks (a new floorplan), and, by at most 0.0004 in their own units, conv_gain_mismatch,
-conv_mismatch and three vg_error_cal samples, after the controller gained its RANGE input),
+into this page (2026-12-25, 01:25 to 02:18, commit a241455, cloned to /tmp/x, where no ../shared/lock lies beside
+it, so the lock check reads N/A there; the run of 00:10 to 01:15 in a sibling clone passed it with every other
+figure equal but the flow's slacks. Against the runs of 2026-12-24 19:58 and 23:04 every figure is equal except the
+flow's slacks (a new floorplan and a controller with RANGE) and, by at most 0.0004 in their own units,
+conv_gain_mismatch, conv_mismatch and three vg_error_cal samples, after the controller gained its RANGE input),
 which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
 whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
 transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
@@ -99,9 +101,9 @@ same run. Both tables are written by tools/datasheet_table.py from that run's re
 | ctrl_reset | <= 0 outputs | 0 (tt) | pass | logic (Icarus, synthesised netlist) | CI |
 | flow_violations | <= 0 violations | 0 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_slow | >= 0 ns | 397.2 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_slow | >= 0 ns | 0.492 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.392 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_fast | >= 0 ns | 399 (tt) | pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_fast | >= 0 ns | 0.148 (tt) | pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.128 (tt) | pass | logic (Icarus, OpenROAD) | CI |
 | badin_err | >= 1 flag | 1 (tt) | pass | extracted core | CI |
 | badin_hold | <= 0.5 % FS | 5e-05 (ff_hot) | pass | extracted core | CI |
 | vsum_min | >= 0.15 V | 0.3047 (ff_hot) | pass | extracted core | CI |
@@ -146,14 +148,13 @@ at the six crossings of the ranges, 15 minutes on 8 cores; last run 2026-12-24, 
 row met), `make spread` (last run 2026-12-23, before this round; chan_mm and mirror_mm now give the spread over
 mismatch in CI).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 3,888 s (65 minutes, the run of
-2026-12-25 from 00:10), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 2,972 s
-on its rows and 886 s on the four planted faults; signoff/vgcore.toml ran beside it. The machine ran slower than in
-the earlier runs: one vgerr run of vg_error took 51.2 s on average against 29.1 s in the run of 23:04 (the same
-deck), which took 3,103 s, and the run of 19:58 3,100 s. vg_error's 180 sample runs (each of their 19 operating
-points a cold start through gmin stepping), the whole-channel benches and the model bench run twice over in the
-faults' stage carry it; cutting it is open work (docs/design-notes.md, "Where CI's time goes" and "CI's time, third
-round").
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 3,180 s (53 minutes, the run of
+2026-12-25 from 01:25), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 2,539 s
+on its rows and 625 s on the four planted faults; signoff/vgcore.toml ran beside it. The machine's speed varies:
+one vgerr run of vg_error took 40.6 s on average in that run, 29.1 s in the run of 23:04 (3,103 s) and 51.2 s in
+the run of 00:10 (3,888 s), the same deck. vg_error's 180 sample runs (each of their 19 operating points a cold
+start through gmin stepping), the whole-channel benches and the model bench run twice over in the faults' stage
+carry it; cutting it is open work (docs/design-notes.md, "Where CI's time goes" and "CI's time, third round").
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under

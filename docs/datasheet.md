@@ -17,10 +17,11 @@ Every figure on this page names its source and its run. **Sources:** "extracted 
 vgamp and trimdac are their drawn layout (layout/vgcore.py), extracted by Magic with device parameters and wiring
 capacitance (no wire resistance), and every other block its transistor schematic; "schematic" is a bench with no
 drawn cell; "model" is the real-number model of model/ with the block parameters of its own runs at the corner.
-**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-25, 00:10 to
-01:15, commit f1c900c, 3,888 s on 8 cores on a machine running about 1.75 times slower than at 23:04; every figure
-equal to the runs of 2026-12-24 19:58 and 23:04 but the flow's slacks and, by at most 0.0004 in their own units,
-conv_gain_mismatch, conv_mismatch and three vg_error_cal samples), which ran
+**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-25, 01:25 to
+02:18, commit a241455, 3,180 s on 8 cores; every figure equal to the runs of 2026-12-24 19:58 and 23:04 but the
+flow's slacks and, by at most 0.0004 in their own units, conv_gain_mismatch, conv_mismatch and three vg_error_cal
+samples; the clone had no ../shared/lock beside it, so its lock check read N/A, and the run of 00:10, in a clone
+beside it, passed the lock check), which ran
 `signoff run signoff/meisense.toml` (every row at tt, ss_cold and ff_hot, the mismatch samples, the planted faults)
 and `signoff run signoff/vgcore.toml` (the drawn core's DRC, LVS and loop). "make model-runs" is the model bench run
 again outside CI (2026-12-24, 01:19 to 01:27, before this round's mirrors and keep-alive; not re-run since) for the
@@ -151,9 +152,9 @@ edit by hand).
 | ctrl_reset | <= 0 outputs | 0 | - | - | 0; pass | logic (Icarus, synthesised netlist) | CI |
 | flow_violations | <= 0 violations | 0 | - | - | 0; pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_slow | >= 0 ns | 397.2 | - | - | 397.2; pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_slow | >= 0 ns | 0.492 | - | - | 0.492; pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_slow | >= 0 ns | 0.392 | - | - | 0.392; pass | logic (Icarus, OpenROAD) | CI |
 | flow_setup_fast | >= 0 ns | 399 | - | - | 399; pass | logic (Icarus, OpenROAD) | CI |
-| flow_hold_fast | >= 0 ns | 0.148 | - | - | 0.148; pass | logic (Icarus, OpenROAD) | CI |
+| flow_hold_fast | >= 0 ns | 0.128 | - | - | 0.128; pass | logic (Icarus, OpenROAD) | CI |
 | badin_err | >= 1 flag | 1 | 1 | 1 | 0; pass | extracted core | CI |
 | badin_hold | <= 0.5 % FS | 1.25e-05 | 1.25e-05 | 5e-05 | 0.4999; pass | extracted core | CI |
 | vsum_min | >= 0.15 V | - | - | 0.3047 | 0.1547; pass | extracted core | CI |

@@ -268,6 +268,10 @@ flow bench, started last because its rows come last, ran 452 s alone. Three atte
   ports more) and, by at most 0.0004 in their own units, conv_gain_mismatch (mean + 3 sigma 0.97607 against 0.97629
   %), conv_mismatch (0.65773 against 0.65735 % FS) and three vg_error_cal samples (0.0001 mV): the whole-channel
   circuit gained the RANGE receiver and the ARANGE driver, kit cells at the controller's boundary.
+- **The last CI (2026-12-25, 01:25 to 02:18, commit a241455, after the review's clean-up of the controller)** took
+  3,180 s: rows 2,539 s, four planted faults 625 s; vg_error's sample runs 40.6 s on average. Every figure equals
+  the 00:10 run's but the flow's slacks (setup 397.16 / 399.023 ns, hold 0.392 / 0.128 ns: Yosys gave 180 cells for
+  the same logic). It ran in /tmp/x, with no ../shared/lock beside it, so its lock check read N/A.
 - CI stays over its 30 minutes: what is left is vg_error's cold operating points (about a third of the rows'
   work), the whole-channel benches, and the model bench twice over in the faults' stage. The time is printed by
   every CI run; it is the open item of this round.
@@ -283,7 +287,7 @@ benches tie it low through 1 kohm (benches/chan_setup.spice).
   that starts its RST and loses both too. With the synchroniser's two cycles a change in cycle k of a frame is
   seen in that frame for k up to 14 and in the next from 15; a change in the last two cycles before DONE is
   applied in frame 1, frames 0 and 1 losing HS.
-- The synthesised controller grows from 157 to 176 cells (1,901 to 2,067 um2, build/ctrl/synth_stat.txt).
+- The synthesised controller grows from 157 to 180 cells (1,901 to 2,071 um2, build/ctrl/synth_stat.txt).
 - ctrl_tb: 54 range cases beside the 78 of calibration and framing (every fourth of which now runs with RANGE
   high throughout and checks that calibration and framing are unchanged and ARANGE follows at DONE): a change in
   each of the 20 cycles of frame 1, after calibration edges 5, 40, 56, 57, 58 and 59 (DONE at 60), and RANGE
@@ -292,6 +296,11 @@ benches tie it low through 1 kohm (benches/chan_setup.spice).
   first flop (6 failures), the frame after a change keeping its HS (44), and ARANGE taken from the pin, not the
   synchroniser (12). The last is the planted fault range_unsynchronised (tests/faults/, caught by ctrl_bench).
 - ctrl_reset: ARANGE is among the outputs checked at their reset value, with RANGE at 0, 1 and unknown.
+- **The datasheet's table printed a count of runs as a figure.** For a row whose runs all gave no value (the r100
+  rows), signoff's text reads "45 of 45 runs gave no value: at tt ...", and tools/datasheet_table.py took its first
+  number for the row's figure at tt (r100_vg_error "45", margin -43). Fix: a row that signoff reports as an error
+  prints "no value" at its corners ("no value, pending" when signoff/pending lists it); tests/test_datasheet_table.py
+  has both cases.
 - CI (2026-12-25, 00:10): ctrl_tb 0 failures in 78 + 54 cases, ctrl_reset 0 unknown outputs, range_unsynchronised
   caught; the flow with the two new ports routes clean (ORFS about 125 s), slacks above. Not run: a whole-channel
   bench that changes RANGE (nothing analog follows ARANGE yet).
