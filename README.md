@@ -136,9 +136,11 @@ range_crossings). The range rule at the controller is built (ctrl_tb's 54 range 
 pending. docs/datasheet.md says what each pending row would need.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
-sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). vgerr prints it at every point:
-within -1.02 to +1.60 % FS over the 20 samples at each corner and vd (extracted core, CI), the largest where the
-stage drops least (PWR 1.5 V); after the real calibration -0.76 to +0.87 % FS (chan_cal, 9 samples, CI).
+sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). The rows are met with that stage; one
+that drops about 200 mV misses vg_pm at 1 % FS (docs/datasheet.md, operating conditions). vgerr prints the copy
+error at every point: within -1.02 to +1.60 % FS over the 20 samples at each corner and vd (extracted core, CI),
+the largest where the stage drops least (PWR 1.5 V); after the real calibration -0.76 to +0.87 % FS (chan_cal, 9
+samples, CI).
 
 Runs outside CI, recorded in docs/design-notes.md with their dates: `make model-curves` and `make model-cal` (the
 model's transfer curve and INL at 397 levels, and 200 fixed-seed calibrations, at the three corners),

@@ -56,7 +56,7 @@ long records `make model-curves` and `make model-cal`.
 | IREF | 10 uA | every whole-channel bench, through a real source impedance |
 | VREF, VCM | 1.2 V, 0.4 V | idem |
 | CLK | 2 MHz, frames of 20 cycles | idem |
-| the sense stage | a PMIC's power switch with a 1:N sense copy in triode: the benches' stage drops 34 mV at 10 uA (tt, PWR 1.2 V) | benches/pmic_stage.spice |
+| the sense stage | a PMIC's power switch with a 1:N sense copy in triode. Every row of the 10 uA range is met with the benches' stage, which drops 34 mV at 10 uA (tt, PWR 1.2 V); vgloop also runs its stiff extreme (4.3 mV). A stage that drops more at full scale gives the virtual-ground loop less phase margin at low current: one that drops about 200 mV (pfet_01v8 W 1 L 0.44, 190 mV at tt, PWR 1.2 V) fails vg_pm at 1 % FS, tt, PWR 0.9 V (54.3 deg; a loop-broken run outside CI, extracted core, not a bench of the project's) | benches/pmic_stage.spice, benches/vgloop.spice |
 
 The crossings of these ranges that the three corners leave out (slow and hot, fast and cold, each process with
 the other passives) are run outside CI by `make crossings`. Its last table (2026-12-24, 18:13, nominal sample,
@@ -229,13 +229,13 @@ The sense device copies the power device's current at its design ratio only whil
 device's drain. The channel holds IN at PWR within the virtual-ground error Verr (rows vg_error and vg_error_cal).
 With the sense device in triode, as a PMIC's power switch is, an error Verr moves the sense current by
 Verr / Rsense = Verr x (10 uA) / Vdrop,FS, where Vdrop,FS is the power switch's drop at full-scale load: an offset
-of 100 Verr / Vdrop,FS % of full scale, the same at every load.
+of 100 Verr / Vdrop,FS % of full scale, the same at every load. The 100 mV row is arithmetic for a stage that no
+bench runs (operating conditions: the stage the rows hold for).
 
 | Vdrop,FS (the PMIC's switch at full load) | Verr 0.51 mV (the worst measured, vg_error) | Verr 2 mV (the locked limit) |
 |---|---|---|
 | 34 mV (the benches' stage at tt, PWR 1.2 V) | 1.5 % FS | 5.9 % FS |
 | 100 mV | 0.51 % FS | 2.0 % FS |
-| 200 mV | 0.26 % FS | 1.0 % FS |
 
 Measured on the benches' stage, point by point as the sense current less the current the same device carries with
 its drain at PWR: -1.02 to +1.60 % FS over the 20 samples at each corner and vd (vgerr, extracted core, CI), the

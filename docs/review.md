@@ -3,7 +3,8 @@
 Each finding of the plan's design review (R1 to R13), of the review of the first cut (F1 to F7), of the review of
 the landed specification (F8 to F12), of the review of the next steps (N1 to N5: the 100 uA range) and the case of
 the second review of the plan (S1: after zero load, a light load reads as zero in a frame marked valid, and a bench
-that takes the current as charge hides it), the test or run of this project that answers it, and its state.
+that takes the current as charge hides it) and a finding of the project's own runs (P1), the test or run of this
+project that answers it, and its state.
 "Extracted core" means the figure comes from a bench in which vgamp and trimdac are their drawn layout extracted by
 Magic and every other block is its schematic; "schematic" means a bench with no drawn cell; "model" means the
 real-number model of model/ with the parameters of its own block runs at the corner. Figures name the run that made
@@ -46,3 +47,4 @@ every corner, README.md the worst corner of each.
 | N3 | the range-change rule flags the wrong frame | rtl/meisense_ctrl.sv: RANGE through a two-flop synchroniser, compared at every cycle with the applied range ARANGE; a frame that differs in cycles 0-16 has no HS and no DRDY, nor has the next, in whose first RST cycle ARANGE changes; a change in calibration is applied with DONE. ctrl_tb's 54 range cases (a change in each cycle of a frame, around DONE and in calibration, toggling, both directions; HS, DRDY and ARANGE at every cycle); ctrl_reset checks ARANGE with RANGE at 0, 1 and unknown; planted fault range_unsynchronised (ARANGE taken from the pin) caught by ctrl_bench. The whole-channel bench that changes RANGE is not built | the controller's part met: ctrl_tb 0 failures in 78 + 54 cases, ctrl_reset 0 unknown outputs, range_unsynchronised caught (CI); the whole-channel bench open (signoff/pending: range_change_bench) |
 | N4 | the accuracy table did not add up | the plan's table lists the nominal gain's and zero's terms with their own budgets; conv_gain_mismatch and conv_mismatch (chan_mm, five samples at tt) judge the sum | met: conv_gain_mismatch mean +- 3 sigma +0.001 to +0.98 %, conv_mismatch 0.08 to 0.66 % FS (chan_mm, extracted core, CI) |
 | N5 | the new rows would not fit CI's 30 minutes | r100_vg_error on five samples (locked); the high range's runs beside the low range's; CI's time printed by every run | open: CI takes over 50 minutes without the high range (R12) |
+| P1 | the loop's rows hold only for stages like the benches' | datasheet, operating conditions; no bench runs a larger drop | stated: a 200 mV stage gives vg_pm 54.3 deg at 1 % FS, tt, PWR 0.9 V (outside CI) |
