@@ -54,14 +54,13 @@ integ_reset, hold_mid, comp_td, mirror_dc, keepalive_dc). "model" is the real-nu
 its block runs vgerr and trimdac_dc on the extracted core, keepalive_dc, model_mirror, model_integ and comp_td on the
 schematics, and the transistors' full-scale gain from model_gain, the whole channel on the extracted core). "Run"
 names what made each figure: "CI" is .ci/run on a fresh clone of the commit before the one that wrote these figures
-into this page (2026-12-25, 01:25 to 02:18, commit a241455, cloned to /tmp/x, where no ../shared/lock lies beside
-it, so the lock check reads N/A there; the run of 00:10 to 01:15 in a sibling clone passed it with every other
-figure equal but the flow's slacks. Against the runs of 2026-12-24 19:58 and 23:04 every figure is equal except the
-flow's slacks (a new floorplan and a controller with RANGE) and, by at most 0.0004 in their own units,
-conv_gain_mismatch, conv_mismatch and three vg_error_cal samples, after the controller gained its RANGE input),
-which ran `signoff run signoff/meisense.toml` and `signoff run signoff/vgcore.toml`. In the
-whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim (Icarus) with kit cells as
-transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
+into this page (2026-12-25, 12:41 to 14:03, commit eaf90d5, a clone beside ../shared, so the lock check passed;
+every figure equal to the run of 01:25 to 02:18 on commit a241455, the flow's slacks too. Against the runs of
+2026-12-24 19:58 and 23:04 every figure is equal except the flow's slacks (a new floorplan and a controller with
+RANGE) and, by at most 0.0004 in their own units, conv_gain_mismatch, conv_mismatch and three vg_error_cal samples,
+after the controller gained its RANGE input), which ran `signoff run signoff/meisense.toml` and `signoff run
+signoff/vgcore.toml`. In the whole-channel benches the controller's synthesised netlist runs in ngspice's d_cosim
+(Icarus) with kit cells as transistors at its boundary; `make chan-cal-transistor` runs chan_cal with the controller as kit-cell transistors
 for comparison (below).
 
 The table is the worst corner of each row; docs/datasheet.md has every row at every corner with its margin, from the
@@ -136,11 +135,11 @@ range_crossings). The range rule at the controller is built (ctrl_tb's 54 range 
 pending. docs/datasheet.md says what each pending row would need.
 
 The copy error: with VIN set for the target, a virtual-ground error Verr moves the sense current by Verr over the
-sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). The rows are met with that stage; one
-that drops about 200 mV misses vg_pm at 1 % FS (docs/datasheet.md, operating conditions). vgerr prints the copy
-error at every point: within -1.02 to +1.60 % FS over the 20 samples at each corner and vd (extracted core, CI),
-the largest where the stage drops least (PWR 1.5 V); after the real calibration -0.76 to +0.87 % FS (chan_cal, 9
-samples, CI).
+sense stage's full-scale drop (34 mV at tt, PWR 1.2 V on the bench's stage). The 10 uA range's rows are met with
+that stage; one that drops about 200 mV misses vg_pm at 1 % FS (docs/datasheet.md, operating conditions). vgerr
+prints the copy error at every point: within -1.02 to +1.60 % FS over the 20 samples at each corner and vd
+(extracted core, CI), the largest where the stage drops least (PWR 1.5 V); after the real calibration -0.76 to +0.87
+% FS (chan_cal, 9 samples, CI).
 
 Runs outside CI, recorded in docs/design-notes.md with their dates: `make model-curves` and `make model-cal` (the
 model's transfer curve and INL at 397 levels, and 200 fixed-seed calibrations, at the three corners),
@@ -150,13 +149,14 @@ at the six crossings of the ranges, 15 minutes on 8 cores; last run 2026-12-24, 
 row met), `make spread` (last run 2026-12-23, before this round; chan_mm and mirror_mm now give the spread over
 mismatch in CI).
 
-CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 3,180 s (53 minutes, the run of
-2026-12-25 from 01:25), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 2,539 s
-on its rows and 625 s on the four planted faults; signoff/vgcore.toml ran beside it. The machine's speed varies:
-one vgerr run of vg_error took 40.6 s on average in that run, 29.1 s in the run of 23:04 (3,103 s) and 51.2 s in
-the run of 00:10 (3,888 s), the same deck. vg_error's 180 sample runs (each of their 19 operating points a cold
-start through gmin stepping), the whole-channel benches and the model bench run twice over in the faults' stage
-carry it; cutting it is open work (docs/design-notes.md, "Where CI's time goes" and "CI's time, third round").
+CI's time: .ci/run on a fresh clone with an empty HOME on this 8-core machine took 4,719 s (79 minutes, the run of
+2026-12-25 from 12:41), over the 30 minutes that CI is kept to: `signoff run signoff/meisense.toml` spent 4,015 s
+on its rows and 662 s on the four planted faults; signoff/vgcore.toml ran beside it. The machine's speed varies:
+the same decks took 3,180 s in the run of 01:25; one vgerr run of vg_error took 40.6 s on average there, 29.1 s in
+the run of 23:04 (3,103 s) and 51.2 s in the run of 00:10 (3,888 s). vg_error's 180 sample runs (each of their 19
+operating points a cold start through gmin stepping), the whole-channel benches and the model bench run twice over
+in the faults' stage carry it; cutting it is open work (docs/design-notes.md, "Where CI's time goes" and "CI's time,
+third round").
 
 ## The drawn core
 layout/vgcore.py (gdstk) draws vgamp and trimdac from their schematics' devices (`make layout`, GDS under

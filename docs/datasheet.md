@@ -17,11 +17,10 @@ Every figure on this page names its source and its run. **Sources:** "extracted 
 vgamp and trimdac are their drawn layout (layout/vgcore.py), extracted by Magic with device parameters and wiring
 capacitance (no wire resistance), and every other block its transistor schematic; "schematic" is a bench with no
 drawn cell; "model" is the real-number model of model/ with the block parameters of its own runs at the corner.
-**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-25, 01:25 to
-02:18, commit a241455, 3,180 s on 8 cores; every figure equal to the runs of 2026-12-24 19:58 and 23:04 but the
-flow's slacks and, by at most 0.0004 in their own units, conv_gain_mismatch, conv_mismatch and three vg_error_cal
-samples; the clone had no ../shared/lock beside it, so its lock check read N/A, and the run of 00:10, in a clone
-beside it, passed the lock check), which ran
+**Runs:** "CI" is .ci/run on a fresh clone of the commit before the one that wrote this page (2026-12-25, 12:41 to
+14:03, commit eaf90d5, 4,719 s on 8 cores, lock check passed; every figure equal to the run of 01:25 on commit
+a241455, and to the runs of 2026-12-24 19:58 and 23:04 but the flow's slacks and, by at most 0.0004 in their own
+units, conv_gain_mismatch, conv_mismatch and three vg_error_cal samples), which ran
 `signoff run signoff/meisense.toml` (every row at tt, ss_cold and ff_hot, the mismatch samples, the planted faults)
 and `signoff run signoff/vgcore.toml` (the drawn core's DRC, LVS and loop). "make model-runs" is the model bench run
 again outside CI (2026-12-24, 01:19 to 01:27, before this round's mirrors and keep-alive; not re-run since) for the

@@ -268,10 +268,13 @@ flow bench, started last because its rows come last, ran 452 s alone. Three atte
   ports more) and, by at most 0.0004 in their own units, conv_gain_mismatch (mean + 3 sigma 0.97607 against 0.97629
   %), conv_mismatch (0.65773 against 0.65735 % FS) and three vg_error_cal samples (0.0001 mV): the whole-channel
   circuit gained the RANGE receiver and the ARANGE driver, kit cells at the controller's boundary.
-- **The last CI (2026-12-25, 01:25 to 02:18, commit a241455, after the review's clean-up of the controller)** took
+- **The CI of 2026-12-25, 01:25 to 02:18 (commit a241455, after the review's clean-up of the controller)** took
   3,180 s: rows 2,539 s, four planted faults 625 s; vg_error's sample runs 40.6 s on average. Every figure equals
   the 00:10 run's but the flow's slacks (setup 397.16 / 399.023 ns, hold 0.392 / 0.128 ns: Yosys gave 180 cells for
   the same logic). It ran in /tmp/x, with no ../shared/lock beside it, so its lock check read N/A.
+- **The CI of 2026-12-25, 12:41 to 14:03 (commit eaf90d5, documents only)** took 4,719 s: rows 4,015 s, four
+  planted faults 662 s, on the same decks as the run of 01:25. Every figure of the README's and the datasheet's
+  tables equals that run's, the flow's slacks too; run in a clone beside ../shared, its lock check passed.
 - CI stays over its 30 minutes: what is left is vg_error's cold operating points (about a third of the rows'
   work), the whole-channel benches, and the model bench twice over in the faults' stage. The time is printed by
   every CI run; it is the open item of this round.

@@ -8,11 +8,11 @@ project that answers it, and its state.
 "Extracted core" means the figure comes from a bench in which vgamp and trimdac are their drawn layout extracted by
 Magic and every other block is its schematic; "schematic" means a bench with no drawn cell; "model" means the
 real-number model of model/ with the parameters of its own block runs at the corner. Figures name the run that made
-them: "CI" is .ci/run on a fresh clone of the commit before the one that states these figures (2026-12-25, 01:25 to
-02:18, commit a241455; every figure equal to the runs of 2026-12-24 19:58 and 23:04 but the flow's slacks and, by
-at most 0.0004, conv_gain_mismatch, conv_mismatch and three vg_error_cal samples), which ran `signoff run` on
-signoff/meisense.toml and signoff/vgcore.toml; docs/datasheet.md has every row at
-every corner, README.md the worst corner of each.
+them: "CI" is .ci/run on a fresh clone of the commit before the one that states these figures (2026-12-25, 12:41 to
+14:03, commit eaf90d5; every figure equal to the run of 01:25 on commit a241455, and to the runs of 2026-12-24 19:58
+and 23:04 but the flow's slacks and, by at most 0.0004, conv_gain_mismatch, conv_mismatch and three vg_error_cal
+samples), which ran `signoff run` on signoff/meisense.toml and signoff/vgcore.toml; docs/datasheet.md has every row
+at every corner, README.md the worst corner of each.
 
 | # | finding (short) | answered by | state |
 |---|---|---|---|
@@ -27,7 +27,7 @@ every corner, README.md the worst corner of each.
 | R9 | integrator offsets reach the output | offset-storing reset in top/integrator.spice; integ_tran prints start_step_mv; the model's block run model_integ reads the start step on the full-scale ramp (ramp_mv) and the end residual at four levels | built; model_integ's ramp -2.0 mV at tt and -2.07 at ss_cold (schematic, model runs, 2026-12-24), +0.25 % of gain in the model; integ_tran start_step_mv -1.99 / -1.76 / -2.27 mV at tt / ss_cold / ff_hot (schematic, signoff sim, 2026-12-23); what the reset remembers of the previous frame is the project row integ_reset_memory, met: at most 0.00005 % FS (integ_reset, schematic, CI); hold_settle 0.0017 % FS at ss_cold (chan_conv, extracted core, CI); a transfer onto mid-scale, which hold_settle does not take, kept 0.90 % FS of the old value at ss_cold (the hold gate's minimum NMOS; docs/design-notes.md, Integrator): with the NMOS at W 2 the project rows hold_mid_down and hold_mid_up read at most 0.0007 % FS (hold_mid, schematic, CI) |
 | R10 | trim range and LSB contradict each other | trimdac's replica at the pair's gm/ID (design review F2); project rows trim_lsb, trim_range_pos, trim_range_neg on trimdac_dc at every corner; vgerr prints os_mv and code | met at the three corners: trim_lsb 0.261 to 0.332 mV, ranges at least +8.33 / -8.11 mV (trimdac_dc, extracted core, CI); the replica step is now a poly ratio across VREF - VCM, so the passive crossings read 0.261 and 0.332 mV too (the step on one resistor had given 0.217 and 0.422; docs/design-notes.md, trimdac_dc at both crossings on the drawn core) |
 | R11 | mirror matching against speed | mirror sized for tau <= 1 us at 1 % FS (project row mirror_tau); the keep-alive keeps 2 uA in the data mirror at zero sense current; `make spread` (the gain's spread over three chan_conv samples at tt) | mirror_tau 0.045 to 0.069 us at the channel's 1 % FS point, 0.1 uA and the 2 uA keep-alive (mirror_dc, schematic, CI; the mirror alone at 0.1 uA: 0.66 to 1.36 us, printed); the first cut's bench judged tau at 0.24 uA (docs/design-notes.md, mended); the ratio mismatch shows in conv_mismatch (F3) and in `make spread` (gain error sigma 1.36 %, zero-level sigma 0.75 % FS over three samples at tt (extracted core, 2026-12-23)) |
-| R12 | the whole-channel run would break CI's time | controller in d_cosim, KLU (F7); CI's time printed by .ci/run and written in README.md | open: .ci/run on a fresh clone 3,180 s on 8 cores (2026-12-25, 01:25, CI; 3,888 s at 00:10 on a slower machine, 3,103 s at 23:04, 3,100 s at 19:58), against the 30 minutes CI is kept to; the flow's floorplan (ORFS 452 to about 125 s) and vgcore beside meisense were taken, warm-started DC sweeps in vgerr tried and dropped (docs/design-notes.md, "CI's time, third round") |
+| R12 | the whole-channel run would break CI's time | controller in d_cosim, KLU (F7); CI's time printed by .ci/run and written in README.md | open: .ci/run on a fresh clone 4,719 s on 8 cores (2026-12-25, 12:41, CI; 3,180 s at 01:25, 3,888 s at 00:10, 3,103 s at 23:04, 3,100 s at 19:58), against the 30 minutes CI is kept to; the flow's floorplan (ORFS 452 to about 125 s) and vgcore beside meisense were taken, warm-started DC sweeps in vgerr tried and dropped (docs/design-notes.md, "CI's time, third round") |
 | R13 | the model missed terms that the transistors have | the real-number model (model/, one module a block) takes from block runs at each corner the amplifier's offset and the trim's two LSBs (vgerr, trimdac_dc), the mirror's ratio against current (model_mirror), the integrator's capacitance, start step on the ramp, end residual, leak and hold transfer against voltage (model_integ), the comparator's delay and offset on the real ramp (comp_td) and the keep-alive's cancellation (keepalive_dc); benches/model.py compares its full-scale gain with model_gain's transistors (row model_agree) and prints its INL (row inl); planted fault narrow_oa_cascode | met: model_agree -0.020 / -0.015 / -0.007 % at tt / ss_cold / ff_hot (model against the whole channel on the extracted core, CI), the model's gain +0.60 / +0.49 / +0.75 % against +0.62 / +0.50 / +0.75 %; inl 0.008 / 0.019 / 0.005 % FS (model, CI); narrow_oa_cascode caught by inl (0.72 to 1.03 % FS, CI) |
 | S1 | after zero load a light load reads as zero in a valid frame, and the bench hides it | chan_conv steps 0 % to 3 % right after the invalid frame and holds it three frames; project row zero_step (first frame against the third, and the third against the channel's own line, max 0.1 % FS); answered by the keep-alive (F1) | met: zero_step 0.0025 / 0.0014 / 0.019 % FS at tt / ss_cold / ff_hot (chan_conv, extracted core, CI; it was 5.8 % FS at tt at the first cut, 0.223 at ff_hot with the 0.5 uA keep-alive), judged at each frame's measured charge; the 2 uA keep-alive with its servo (F1) closed it at ff_hot |
 | F1 | dead zone and copy error of the one-quadrant loop | bench sense stage of a PMIC's drop (benches/pmic_stage.spice, W 2: 34 mV at 10 uA, tt, PWR 1.2 V; the first cut's stage kept as pmic_stiff in vgloop); cells/keepalive.spice (2 uA into IN, its 1/10 copy into the data integrator with a servo that holds the copy's drain at V(IN); project row keepalive_cancel on keepalive_dc); the SAR residual centred by a CAL-only half LSB in trimdac; vgerr and chan_cal print the copy error at every point and fail a point resting on a rail; zero_step | met: main_tt 0.31 % FS (it was 3.05), main_corners 0.38 % FS worst (ff_hot; ss_cold read 0.97 before the hold gate's NMOS was widened), zero_step as S1 (chan_conv, extracted core, CI); keepalive_cancel -0.011 to +0.106 % FS (keepalive_dc, schematic, CI); vgerr copy error -1.02 to +1.60 % FS over the samples (extracted core, CI) |
